@@ -6,7 +6,7 @@
 .subckt bocrx_core pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd vss
 * Input path
 Xiso pin top conn vdd vss isolation
-Xcap top inn out cicf
+Xcap top inn out vss cicf
 
 * Amplifier
 Xota vp inn ota_out ibias_ota amp_en vdd vss ota

@@ -1,8 +1,10 @@
 * Input and feedback capacitors
 
-.subckt cicf top inn out
-* CI, 50 unit cells
-* 14 um x 14 um units (0.40 pF each) keep CI/CF an exact integer ratio of 10 for the common-centroid array.
+.subckt cicf top inn out vss
+* CI, 52 unit cells
+* 14 um x 14 um units of 0.40 pF. A ratio of 52/5 = 10.4 makes up the 0.3 dB that the disc's source
+* impedance and the input loading take, so the gain at 4 MHz sits at 20.0 dB.
+* vss ties the array's dummy units.
 XCI1 inn top sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCI2 inn top sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCI3 inn top sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -53,6 +55,8 @@ XCI47 inn top sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCI48 inn top sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCI49 inn top sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCI50 inn top sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCI51 inn top sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCI52 inn top sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * CF, 5 unit cells
 XCF1 inn out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -64,7 +68,7 @@ XCF5 inn out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * Estimated wire loads
 * The MIM model has no bottom-plate term, so the met3 plates and straps are estimated here.
 * About 10000 um2 of met3 at 0.03 fF/um2 to substrate, rounded up for the straps.
-Cwire_top top 0 0.5p
-Cwire_out out 0 0.12p
-Cwire_inn inn 0 0.15p
+Cwire_top top vss 0.5p
+Cwire_out out vss 0.12p
+Cwire_inn inn vss 0.15p
 .ends cicf

@@ -40,8 +40,9 @@ XMsw2 src2_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11
 XMdrv out stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=122.8 ps=132.8
 
 * Miller compensation
-* About 2.6 pF, GBW 190 MHz with gm 3.8 mS
-XCc comp out sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* About 0.85 pF, for a phase margin of 67 deg at its worst corner (ff -40 C) and the loop gain
+* that puts the gain at 4 MHz within 0.1 dB of CI/CF
+XCc comp out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Triode nulling resistor, 300 Ohm at tt and 200 to 1150 Ohm over the corners, zero in the left half-plane
 * Its gate sits at vss and its own well at stage1, because an NMOS gated by vdd turns off at ss 1.62 V.
 XMzero comp vss stage1 stage1 sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=105.8 ps=125.8
