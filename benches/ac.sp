@@ -10,6 +10,8 @@ Vjoin ota_out out 0
 
 .control
 .include benches/meas/trim.ctl
+let vp_op_v = v(xdut.vp)
+echo "vp_op_v = $&vp_op_v"
 
 * Gain from Vs at 4 MHz and the -3 dB corner above it
 ac dec 100 10k 200meg

@@ -13,6 +13,8 @@ Iprobe 0 out dc 0 ac 0
 
 .control
 .include benches/meas/trim.ctl
+let vp_op_v = v(xdut.vp)
+echo "vp_op_v = $&vp_op_v"
 .include benches/meas/tian.ctl
 
 if $trim_ok = 1

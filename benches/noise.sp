@@ -16,6 +16,8 @@ Btemp temp_k 0 v=temper+273.15
 
 .control
 .include benches/meas/trim.ctl
+let vp_op_v = v(xdut.vp)
+echo "vp_op_v = $&vp_op_v"
 
 * On-resistance and temperature at this operating point
 let ron = 1m/i(vron_top)

@@ -19,10 +19,8 @@ op
 let out_op_v = v(out)
 let vref_op_v = v(vref)
 let out_op_err_mv = (v(out) - v(vref))*1e3
-let vp_op_v = v(xdut.vp)
 echo "out_op_v = $&out_op_v"
 echo "vref_op_v = $&vref_op_v"
-echo "vp_op_v = $&vp_op_v"
 echo "trim_v = $trim_now"
 echo "out_op_err_mv = $&out_op_err_mv"
 set trim_ok = 0
