@@ -12,7 +12,7 @@ Vs src 0 0
 
 .control
 save v(vdd) v(out) v(vref) v(cal) v(pin)
-tran 1n 104.5u
+tran 5n 104.5u 0 20n
 
 * Start of the window
 meas tran vsupply max v(vdd)

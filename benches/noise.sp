@@ -10,7 +10,7 @@ Vjoin ota_out out 0
 
 * Switch replica for its on-resistance, at the same gate drive and temperature
 Vron_pin ron_pin 0 1m
-Xron ron_pin ron_top ctl_high ctl_high 0 isolation
+Xron ron_pin ron_top ctl_high ctl_high ctl_high 0 isolation
 Vron_top ron_top 0 0
 Btemp temp_k 0 v=temper+273.15
 

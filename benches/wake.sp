@@ -12,8 +12,8 @@ Vs src 0 0
 
 .control
 save v(vdd) v(out) v(vref) v(pin) v(xdut.xcore.vp) v(hold) v(cal) v(start) v(clk) i(vdd)
-tran 0.5n 8.5u
-let tend = 8.5u
+tran 0.5n 7.5u 0 5n
+let tend = 7.5u
 let twin = tend - 1u
 
 * Find the phase edges
@@ -39,7 +39,8 @@ set settle_band = 0.01
 set settle_t0 = "$&tstart"
 .include benches/meas/settle.ctl
 
-* Offset before the first decision, on the first gated clock edge after cal rises
+* Output error that the first decision sees, on the first gated clock edge after cal rises
+* It holds the OTA's wake transient as well as its offset, so it is printed as the wake step.
 let tfirst = 10.25n + ceil((tcalr - 10.25n)/20n)*20n
 if tfirst - tcalr < 10n
   let tfirst = tfirst + 20n
@@ -63,7 +64,7 @@ meas tran pin_cal find v(pin) at=$&tcalf
 
 * Report
 let offset_mv = abs(out_final - vref_final)*1e3
-let offset_pre_mv = abs(out_pre - vref_pre)*1e3
+let wake_step_mv = (out_pre - vref_pre)*1e3
 let supply_ma = -idd_active*1e3
 let off_ua = -idd_off*1e6
 let vp_err_hold_mv = (vp_hold - vp_final)*1e3
@@ -73,7 +74,7 @@ let pin_active_mv = pin_final*1e3
 let last_step_mv = (out_after - out_before)*1e3
 echo "settle_us = $&settle_us"
 echo "offset_mv = $&offset_mv"
-echo "offset_pre_mv = $&offset_pre_mv"
+echo "wake_step_mv = $&wake_step_mv"
 echo "supply_ma = $&supply_ma"
 echo "off_ua = $&off_ua"
 echo "vp_err_hold_mv = $&vp_err_hold_mv"

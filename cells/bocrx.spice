@@ -5,7 +5,7 @@
 * benches reach inn for their DC path.
 .subckt bocrx_core pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd vss
 * Input path
-Xiso pin top conn vdd vss isolation
+Xiso pin top conn bias_en vdd vss isolation
 Xcap top inn out vss cicf
 
 * Amplifier

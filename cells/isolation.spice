@@ -1,6 +1,6 @@
 * Input isolation switch
 
-.subckt isolation pin top conn vdd vss
+.subckt isolation pin top conn bias_en vdd vss
 * Pass switch
 * 120 um in 8 fingers gives 32 Ohm at tt and 49 Ohm at ss 85 C with the gate at 1.62 V.
 * The gate never exceeds vdd, so top stays below vdd - Vth when the transmitter drives pin to 5 V.
@@ -15,6 +15,22 @@ XMclamp top connb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.
 XMinvp connb conn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMinvn connb conn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Pin discharge while biasing
+* Closed in Bias only (bias_en high, conn low), so charge that a transmitter left on the disc is gone
+* before the pin is connected; open in Off, where the transmitter may drive the pin to 5 V.
+* 60 um in 4 fingers gives about 60 Ohm at tt with the gate at vdd, so the disc's 1.67 nF empties in
+* well under the 1 us of Bias.
+XMdis pin dis vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=17.4 as=21.75 pd=69 ps=80
+
+* Discharge gate, bias_en and not conn
+* Minimum devices; the switch gate is about 0.15 pF
+XMdn1p disb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdn2p disb connb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdn1n disb bias_en dis_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdn2n dis_mid connb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdip dis disb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdin dis disb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Pin rest resistor
 * 1.0 kOhm so charge left on the disc decays with R_pin (C0 + Cm) = 1.7 us.
 XRpin pin vss vss sky130_fd_pr__res_high_po w=2.85 l=7.6
@@ -22,4 +38,6 @@ XRpin pin vss vss sky130_fd_pr__res_high_po w=2.85 l=7.6
 * Estimated wire loads
 Cwire_top top vss 0.1p
 Cwire_connb connb vss 2f
+Cwire_dis dis vss 5f
+Cwire_disb disb vss 2f
 .ends isolation

@@ -13,14 +13,15 @@ XMdiode ibias ibias diode_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 a
 * Always-on copy of the enable switches at the same current density, so the mirror ratios hold
 XMswd diode_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Tail source, 560 uA
-* 56 fingers, Vsd,sat 0.13 V at ss -40 C leaves headroom with vp at 0.57 V and vdd at 1.62 V
-XMtail tail ibias tail_s vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 nf=56 ad=64.96 as=64.96 pd=256.5 ps=264.5
-* Cuts the tail while disabled, 33 mV drop at 560 uA
-XMswt tail_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=16.24 as=16.24 pd=64.12 ps=72.12
+* Tail source, 780 uA
+* 78 fingers, Vsd,sat 0.13 V at ss -40 C leaves headroom with vp at 0.57 V and vdd at 1.62 V.
+* The current is set by the input noise: 560 uA left the pair and mirror at 22.5 uV at ss 85 C.
+XMtail tail ibias tail_s vdd sky130_fd_pr__pfet_01v8 w=312 l=0.5 nf=78 ad=90.48 as=90.48 pd=357.2 ps=368.4
+* Cuts the tail while disabled, 32 mV drop at 780 uA
+XMswt tail_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=23.2 as=23.2 pd=91.6 ps=102.2
 
 * Input pair
-* gm 3.8 mS at 280 uA each, so the OTA stays within its noise share at 85 C
+* gm 4.7 mS at 360 uA each at tt, so the OTA stays within its noise share at 85 C
 * The wells are tied to vdd on purpose. The body effect then raises Vsg when vdd is high and vp low,
 * which keeps the pair saturated at ff 85 C, and spares inn the tail's well capacitance at wake-up.
 XMinn mir inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=446.4 ps=456.4
@@ -31,16 +32,16 @@ XMinp stage1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 a
 XMmira mir mir vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=1 nf=14 ad=32.48 as=32.48 pd=120.1 ps=136.1
 XMmirb stage1 mir vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=1 nf=14 ad=32.48 as=32.48 pd=120.1 ps=136.1
 
-* Second stage, 400 uA
-* 40 fingers
-XMsrc2 out ibias src2_s vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=40 ad=46.4 as=46.4 pd=183.2 ps=191.2
-* Cuts the second stage while disabled, 33 mV drop at 400 uA
-XMsw2 src2_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=54.64
-* Vgs equal to the mirror's at 400 uA for no systematic offset, gm 6 mS keeps the second pole near 100 MHz
+* Second stage, 560 uA
+* 56 fingers, scaled with the tail so the driver keeps the mirror's Vgs
+XMsrc2 out ibias src2_s vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 nf=56 ad=64.96 as=64.96 pd=256.5 ps=264.5
+* Cuts the second stage while disabled, 33 mV drop at 560 uA
+XMsw2 src2_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=16.24 as=16.24 pd=64.12 ps=72.12
+* Vgs equal to the mirror's at 560 uA for no systematic offset; its gm sets the second pole
 XMdrv out stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=122.8 ps=132.8
 
 * Miller compensation
-* About 0.85 pF, for a phase margin of 67 deg at its worst corner (ff -40 C) and the loop gain
+* About 0.85 pF, for a phase margin of 68 deg at its worst corner (ff -40 C) and the loop gain
 * that puts the gain at 4 MHz within 0.1 dB of CI/CF
 XCc comp out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Triode nulling resistor, 300 Ohm at tt and 200 to 1150 Ohm over the corners, zero in the left half-plane

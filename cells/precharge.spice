@@ -16,7 +16,18 @@ XMoffp ibias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 
 * Main source
 * 5 uA (5.5 uA at tt with its larger Vds), because the diode's shot noise above its pole grows with the current.
-XMsrc vp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMsrc vp ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+
+* Quiet gate for the main source
+* The bias generator's noise reaches vp through this gate. 1 MOhm and 5 pF put the filter corner at
+* 30 kHz, far below the 0.5 to 10 MHz band. The resistor is high-po, 0.35 um wide and 175 um long.
+XRfilt ibias ibias_filt vss sky130_fd_pr__res_high_po w=0.35 l=175
+* Two low-threshold PMOS gate capacitors to vdd, inverted at the diode's own Vsg at every corner
+XMcf1 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
+XMcf2 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
+* Bypass the filter while bias_en and hold are high, so the gate settles within Bias.
+* L = 0.5 um against leakage; about 4 fC of channel charge moves vp by under 1 mV when hold falls.
+XMfbyp ibias boost_b ibias_filt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Main diode
 * 40 um / 1 um sets vp to 0.45 V at 5.5 uA; weak inversion gives gm 0.13 mS, so tau = Cdec/gm is 0.6 us.
@@ -116,6 +127,7 @@ XCdec44 vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Estimated wire loads
 Cwire_ibias ibias vss 20f
+Cwire_ibias_filt ibias_filt vss 5f
 Cwire_dbst dbst vss 10f
 Cwire_vbst vbst vss 20f
 Cwire_boost boost vss 5f
