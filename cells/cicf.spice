@@ -65,10 +65,4 @@ XCF3 inn out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCF4 inn out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCF5 inn out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* Estimated wire loads
-* The MIM model has no bottom-plate term, so the met3 plates and straps are estimated here.
-* About 10000 um2 of met3 at 0.03 fF/um2 to substrate, rounded up for the straps.
-Cwire_top top vss 0.5p
-Cwire_out out vss 0.12p
-Cwire_inn inn vss 0.15p
 .ends cicf
