@@ -2,13 +2,13 @@ CI/CF ratio bench
 
 .include cells/cicf.spice
 
-* Inn held at the precharge level, as the closed loop holds it
+* Hold inn at the precharge level, as the closed loop does, and tie the dummies
 Vhold inn 0 dc 0.45
 Xdut top inn out vss cicf
 Vss vss 0 0
 
-* Top from the isolation switch, out from the OTA, each through 100 Ohm
-* Both rest at their working levels and are driven in turn at 4 MHz.
+* Drive top and out through 100 Ohm each, from their working levels
+* The measurement drives them in turn at 4 MHz and divides by the voltage at each plate.
 Vtop top_src 0 dc 0 ac 0
 Rtop top_src top 100
 Vout out_src 0 dc 0.9 ac 0

@@ -15,9 +15,11 @@ set plan {
     {D C C C D C C C D}
 }
 
-# Unit pitch in um, core size, and where the ring puts core unit (0, 0)
-# The channel right of each column holds the out and top tracks. Its width keeps the m3 stubs 1.34 um
-# from the next unit's capm (capm.11) and the top track 1.7 um from the next inn plate.
+# Set the unit pitch in um and the array size
+# The channel right of each column holds its out and top tracks. Every inn plate faces the top track
+# of the channel on its left, and that coupling counts in CI even beside a CF unit, so the tracks hug
+# their own column and stay 2.9 um from the next plates. The width also keeps the m3 stubs 1.34 um
+# from the next unit's capm (capm.11).
 set pitch_x 20.0
 set pitch_y 16.0
 set columns [llength [lindex $plan 0]]
@@ -25,15 +27,13 @@ set rows [llength $plan]
 set ring_columns [expr {$columns + 2}]
 set ring_rows [expr {$rows + 2}]
 
-# Unit geometry as the kit's generator draws it, from the unit's lower left corner
+# Take the unit's outline, plate and strip edges from the kit's generator, from its lower left corner
 set unit_w 15.86
 set unit_h 14.4
-set plate_x0 0.395
 set plate_x1 14.005
-set strip_x0 15.36
 set strip_x1 15.84
 
-# Tracks in the channel: out next to the column's own bottom-plate strips, top beyond it
+# Place the tracks: out next to the column's own bottom-plate strips, top beyond it
 set out_x0 16.16
 set out_x1 16.66
 set top_x0 17.01
@@ -45,7 +45,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Return the kind of the unit in ring coordinates (ring units are dummies)
+# Return a unit's kind in ring coordinates, where the ring is all dummies
 proc kind {column row} {
     global plan columns rows
     if {$column == 0 || $row == 0 || $column == $columns + 1 || $row == $rows + 1} {
@@ -161,7 +161,7 @@ rect metal3 $top_left $top_bus_y0 $top_right $top_bus_y1
 rect metal4 $out_left $out_bus_y0 $out_right $out_bus_y1
 
 # Join the inn plates of each column with a metal5 strap, and the straps with a bus over the top ring
-# Metal5 keeps inn off the channels, so inn crosses only its own plates and vss dummies.
+# Metal5 keeps inn out of the channels, so it runs beside no track.
 set strap_x0 5.7
 set strap_x1 8.7
 set bus_y [expr {($ring_rows - 1) * $pitch_y}]
@@ -189,7 +189,7 @@ port make 2
 box ${out_left}um ${out_bus_y0}um ${out_right}um ${out_bus_y1}um
 label out c metal4
 port make 3
-box 16.5um 6.2um 19.5um 8.2um
+box [expr {$unit_w + 0.5}]um 6.2um [expr {$pitch_x - 0.5}]um 8.2um
 label vss c metal3
 port make 4
 
