@@ -39,6 +39,7 @@ doc/plots/layout_%.png: build/gds/%.gds scripts/plot_layout.py
 test: unit signoff
 
 unit:
+	$(PYTHON) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest matplotlib numpy
 	$(PYTHON) -m pytest -v tests
 
 signoff: seq gds
@@ -49,6 +50,7 @@ signoff: seq gds
 
 # Echo bench at the typical corner, and its plot
 demo: seq
+	$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
 	$(SIGNOFF) sim signoff/bocrx.toml echo --corner $(CORNER)
 	$(PYTHON) scripts/plot_echo.py build/signoff/bocrx.sim.echo/spec/echo/$(CORNER)/echo_wave.txt doc/plots/echo_$(CORNER).png
 

@@ -41,7 +41,13 @@ set settle_final = "$&ifinal"
 set settle_band = "$&band"
 set settle_t0 = "$&ten"
 .include benches/meas/settle.ctl
-let start_us = settle_us
+
+* No start if the final current is under half the design value
+set start_final = "$&ifinal"
+set start_least = 10e-6
+set start_t0 = "$&ten"
+set start_tend = 24e-6
+.include benches/meas/start.ctl
 echo "start_us = $&start_us"
 let ibias_ua = ifinal*1e6
 let off_ua = -ioff*1e6

@@ -31,6 +31,9 @@ set noise_fstart = 0.5e6
 set noise_fstop = 10e6
 .include benches/meas/noise_switch.ctl
 
+* Keep every device's term for the split by block
+print all > noise_terms.txt
+
 if $trim_ok = 1
   echo "in_noise_uv = $&in_noise_uv"
   echo "switch_model_uv2 = $&switch_model_uv2"

@@ -126,3 +126,19 @@ def test_burst_gain_exchanged_is_minus_20_db():
 def test_burst_gain_without_input_gives_no_gain():
     figures = run_deck("burst_gain_missing_input.sp")
     assert "gain_db" not in figures
+
+
+# Start-up
+def test_start_takes_the_settling_time():
+    figures = run_deck("start_known.sp")
+    assert figures["start_us"] == pytest.approx(0.36, abs=0.01)
+
+
+def test_start_of_a_current_that_never_came_up_is_the_window():
+    figures = run_deck("start_never.sp")
+    assert figures["start_us"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_start_without_settling_time_gives_no_time():
+    figures = run_deck("start_missing_settle.sp")
+    assert "start_us" not in figures
