@@ -11,8 +11,9 @@ bocrx transmit and echo bench
 .param trelease=2.0u
 .include benches/transmitter.spice
 
-* Echo: a 4 MHz burst of 5 mV in series with the disc from 7.5 us
-Vs src 0 sin(0 5m 4meg 7.5u)
+* Echo: a 4 MHz burst in series with the disc from 7.5 us, 5 mV unless the run sets burst_amp
+.param burst_amp=5m
+Vs src 0 sin(0 {burst_amp} 4meg 7.5u)
 
 .control
 save v(vdd) v(out) v(vref) v(pin) v(src) v(xdut.xcore.top) v(start) v(cal)
