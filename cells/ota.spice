@@ -51,15 +51,4 @@ XMzero comp vss stage1 stage1 sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=
 * Holds the driver off, so out is high impedance while disabled
 XMoff stage1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Estimated wire loads
-* stage1 carries the nulling resistor's well, out the bottom plate of Cc.
-Cwire_tail tail vss 30f
-Cwire_mir mir vss 15f
-Cwire_stage1 stage1 vss 40f
-Cwire_comp comp vss 5f
-Cwire_out out vss 40f
-Cwire_tail_s tail_s vss 10f
-Cwire_src2_s src2_s vss 10f
-Cwire_diode_s diode_s vss 2f
-Cwire_en_b en_b vss 10f
 .ends ota

@@ -1,0 +1,406 @@
+# Two-stage Miller OTA layout
+
+load ota -force
+snap internal
+
+# Paint and via helpers, in um
+proc um {value} { return [format %.3fum $value] }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {half 0.3}} { paint_box $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
+proc vwire {layer x y1 y2 {half 0.3}} { paint_box $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
+
+proc via1 {x y} {
+    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paint_box metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    paint_box metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    paint_box metal3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    paint_box metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    paint_box metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    paint_box via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Tap strip on metal1: nsd for the n-well, psd for the substrate
+proc tap {kind x1 y1 x2 y2 {cuts 1}} {
+    paint_box [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}] $x1 $y1 $x2 $y2
+    paint_box locali [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    paint_box metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    if {$cuts} { tap_cuts $kind $x1 $y1 $x2 $y2 }
+}
+proc tap_cuts {kind x1 y1 x2 y2} {
+    paint_box [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    paint_box mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+# Ring sides between the strips, with contacts only clear of the strips' own
+proc ring_side {kind x strips} {
+    tap $kind $x [lindex $strips end] [expr {$x + 0.6}] [lindex $strips 0] 0
+    foreach upper [lrange $strips 0 end-1] lower [lrange $strips 1 end] {
+        tap_cuts $kind $x [expr {$lower + 0.8}] [expr {$x + 0.6}] [expr {$upper - 0.8}]
+    }
+}
+
+# Place a generated device centred at (cx, cy), with no guard ring
+proc fet {name type w l nf cx cy} {
+    global dev
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
+    box 0 0 1um 1um
+    set scale [lindex [box values] 2]
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {round($cx * $scale) - ($x2 - $x1) / 2}] [expr {round($cy * $scale) - ($y2 - $y1) / 2}]
+    select clear
+    set pitch [expr {$l == 0.15 ? ($nf == 1 ? 0.44 : 0.48) : $l + 0.29}]
+    set dev($name) [list $cx $cy $w $l $nf $pitch]
+}
+
+# Source-drain strip k, poly centre of finger f, gate pad centre
+proc sd {name k} {
+    global dev
+    lassign $dev($name) cx cy w l nf pitch
+    return [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+}
+proc gate_x {name f} { return [expr {[sd $name $f] + [lindex $::dev($name) 5] / 2.0}] }
+proc pad_y {name side} {
+    lassign $::dev($name) cx cy w
+    return [expr {$side eq "top" ? $cy + $w / 2.0 + 0.32 : $cy - $w / 2.0 - 0.32}]
+}
+
+# Via from strips k0, k0+step, ... up to k1 onto a track at y
+proc strap {name y k0 k1 {step 2}} {
+    for {set k $k0} {$k <= $k1} {incr k $step} { via1 [sd $name $k] $y }
+}
+
+# Metal1 bar over the gate pads on one side
+proc gate_bar {name side {x1 ""} {x2 ""}} {
+    lassign $::dev($name) cx cy w l nf
+    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    if {$x1 eq ""} { set x1 [expr {[gate_x $name 0] - $half}] }
+    if {$x2 eq ""} { set x2 [expr {[gate_x $name [expr {$nf - 1}]] + $half}] }
+    set y [pad_y $name $side]
+    paint_box metal1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+}
+
+# Short source, drain and gate of a dummy on one metal1 block
+proc dummy_block {name} {
+    lassign $::dev($name) cx cy w l nf
+    paint_box metal1 [expr {[sd $name 0] - 0.115}] [expr {$cy - $w / 2.0 - 0.435}] [expr {[sd $name $nf] + 0.115}] [expr {$cy + $w / 2.0 + 0.435}]
+}
+
+# Floorplan: rows A to D in one n-well, rows E and F on the substrate
+set ringl -1.2
+set ringr 70.2
+set tapn {0 -7.56 -14.12 -21.68 -29.24}
+set tapp {-30.84 -41.40 -48.96}
+set ya -3.78
+set yb -10.84
+set yc -17.9
+set yd -25.46
+set ye -36.12
+set yf -45.18
+
+# Columns on metal3: left, then right of the array
+set col_enb -2.0
+set col_amp -3.2
+set col_inn -4.4
+set col_inp -5.6
+set col_tail 71.0
+set col_mir 72.2
+set col_stage1 73.4
+set col_out 74.6
+set col_ibias 75.8
+set col_vss 77.0
+
+# Place row A: enable inverter PMOS, second-stage switch and source, bias diode and its switch
+fet Minvp pfet_01v8 4 0.15 1 0.865 $ya
+fet Msw2 pfet_01v8 5 0.15 8 4.065 $ya
+fet Msrc2 pfet_01v8 4 0.5 40 23.075 $ya
+fet Mdiode pfet_01v8 4 0.5 2 41.935 $ya
+fet Mswd pfet_01v8 2 0.15 1 44.385 [expr {$ya - 0.5}]
+
+# Place row B: tail switch and tail source
+fet Mswt pfet_01v8 4 0.15 14 4.005 $yb
+fet Mtail pfet_01v8 4 0.5 56 30.775 $yb
+
+# Place rows C and D: input pair, dummies at both ends
+foreach row {c d} y [list $yc $yd] {
+    fet Mpair$row pfet_01v8_lvt 5 0.5 80 34.815 $y
+    fet Mpdl$row pfet_01v8_lvt 5 0.5 2 1.435 $y
+    fet Mpdr$row pfet_01v8_lvt 5 0.5 2 68.195 $y
+}
+
+# Place row E: NMOS mirror, dummies at both ends
+fet Mmirror nfet_01v8_lvt 8 1 28 22.275 $ye
+fet Mmdl nfet_01v8_lvt 8 1 2 1.935 $ye
+fet Mmdr nfet_01v8_lvt 8 1 2 42.615 $ye
+
+# Place row F: enable inverter NMOS, driver, off clamp
+fet Minvn nfet_01v8 2 0.15 1 0.865 $yf
+fet Mdrv nfet_01v8_lvt 5 0.5 22 11.105 $yf
+fet Moff nfet_01v8 1 0.15 1 21.305 $yf
+
+# Place the Miller capacitor and the nulling device in its own well
+set ccx 89.93
+set ccy -10.7
+box [um [expr {$ccx - 10.93}]] [um [expr {$ccy - 10.2}]] [um [expr {$ccx - 10.93}]] [um [expr {$ccy - 10.2}]]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cc w 20 l 20
+set yz -29.5
+fet Mzero pfet_01v8_lvt 10 0.35 10 $ccx $yz
+
+# Draw wells and taps
+paint_box nwell -1.6 [expr {[lindex $tapn end] - 0.6}] 70.6 0.6
+foreach y $tapn { tap n $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
+ring_side n $ringl $tapn
+ring_side n [expr {$ringr - 0.6}] $tapn
+foreach y $tapp { tap p $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
+ring_side p $ringl $tapp
+ring_side p [expr {$ringr - 0.6}] $tapp
+paint_box nwell [expr {$ccx - 4.4}] [expr {$yz - 7.1}] [expr {$ccx + 4.4}] [expr {$yz + 5.9}]
+tap n [expr {$ccx - 3.6}] [expr {$yz - 6.7}] [expr {$ccx + 3.6}] [expr {$yz - 6.1}]
+
+# Wire row A
+set lo [expr {$ya - 1.15}]
+set hi [expr {$ya + 1.15}]
+hwire metal1 $ya [expr {$ringl + 0.3}] [sd Minvp 0] 0.15
+via1 [sd Minvp 1] $lo
+gate_bar Minvp bottom [expr {[sd Minvp 0] - 0.6}]
+gate_bar Minvp top
+set xg [expr {[sd Minvp 0] - 0.55}]
+via1 $xg [pad_y Minvp bottom]
+hwire metal2 [pad_y Minvp bottom] $col_amp $xg 0.16
+via2 $col_amp [pad_y Minvp bottom]
+set xj [expr {[sd Msw2 0] - 0.45}]
+gate_bar Msw2 top $xj
+gate_bar Msw2 bottom $xj
+vwire metal1 $xj [pad_y Msw2 bottom] [pad_y Msw2 top] 0.13
+via1 $xj $lo
+hwire metal2 $lo $col_enb $xj
+via2 $col_enb $lo
+hwire metal2 $hi [expr {$ringl + 0.3}] [sd Msw2 8]
+via1 [expr {$ringl + 0.3}] $hi
+strap Msw2 $hi 0 8
+hwire metal2 $ya [sd Msw2 1] [sd Msrc2 40]
+strap Msw2 $ya 1 7
+strap Msrc2 $ya 0 40
+hwire metal2 $hi [sd Msrc2 1] $col_out
+strap Msrc2 $hi 1 39
+via2 $col_out $hi
+gate_bar Msrc2 top "" [expr {[gate_x Mdiode 1] + 0.23}]
+set yg [pad_y Msrc2 top]
+via1 [gate_x Mdiode 1] $yg
+hwire metal2 $yg [expr {[sd Mdiode 1] - 0.2}] $col_ibias 0.16
+via2 $col_ibias $yg
+via1 [sd Mdiode 1] $ya
+via2 [sd Mdiode 1] [expr {$ya + 0.3}]
+vwire metal3 [sd Mdiode 1] [expr {$ya + 0.3}] $yg 0.185
+via2 [sd Mdiode 1] $yg
+hwire metal2 $lo [sd Mdiode 0] [sd Mswd 0]
+strap Mdiode $lo 0 2
+via1 [sd Mswd 0] $lo
+hwire metal1 $ya [sd Mswd 1] [expr {$ringr - 0.3}] 0.15
+set yv [pad_y Mswd bottom]
+gate_bar Mswd bottom "" [expr {[sd Mswd 1] + 0.8}]
+gate_bar Mswd top
+via1 [expr {[sd Mswd 1] + 0.7}] $yv
+hwire metal2 $yv [expr {[sd Mswd 1] + 0.7}] $col_vss 0.16
+via2 $col_vss $yv
+
+# Wire row B
+set lo [expr {$yb - 1.15}]
+set hi [expr {$yb + 1.15}]
+set xj [expr {[sd Mswt 0] - 0.45}]
+gate_bar Mswt top $xj
+gate_bar Mswt bottom $xj
+vwire metal1 $xj [pad_y Mswt bottom] [pad_y Mswt top] 0.13
+via1 $xj $lo
+hwire metal2 $lo $col_enb $xj
+via2 $col_enb $lo
+hwire metal2 $hi [expr {$ringl + 0.3}] [sd Mswt 14]
+via1 [expr {$ringl + 0.3}] $hi
+strap Mswt $hi 0 14
+hwire metal2 $yb [sd Mswt 1] [sd Mtail 56]
+strap Mswt $yb 1 13
+strap Mtail $yb 0 56
+hwire metal2 $lo [sd Mtail 1] $col_tail
+strap Mtail $lo 1 55
+via2 $col_tail $lo
+gate_bar Mtail top
+set yg [pad_y Mtail top]
+via1 [gate_x Mtail 55] $yg
+hwire metal2 $yg [gate_x Mtail 55] $col_ibias 0.16
+via2 $col_ibias $yg
+
+# Wire rows C and D: ABBA units of two fingers in row C, BAAB in row D
+foreach row {c d} y [list $yc $yd] first {0 1} {
+    set name Mpair$row
+    set hi [expr {$y + 1.65}]
+    set lo [expr {$y - 1.65}]
+    for {set unit 0} {$unit < 40} {incr unit} {
+        set a [expr {(($unit + $first) % 4) in {0 3}}]
+        via1 [sd $name [expr {2 * $unit + 1}]] [expr {$a ? $y : $lo}]
+        foreach f [list [expr {2 * $unit}] [expr {2 * $unit + 1}]] {
+            via1 [gate_x $name $f] [pad_y $name [expr {$a ? "top" : "bottom"}]]
+        }
+    }
+    strap $name $hi 0 80
+    hwire metal2 $hi [sd $name 0] $col_tail
+    via2 $col_tail $hi
+    hwire metal2 $y [sd $name 1] $col_mir
+    via2 $col_mir $y
+    hwire metal2 $lo [sd $name 1] $col_stage1
+    via2 $col_stage1 $lo
+    set yt [pad_y $name top]
+    hwire metal2 $yt $col_inn [gate_x $name 79] 0.16
+    via2 $col_inn $yt
+    set yt [pad_y $name bottom]
+    hwire metal2 $yt $col_inp [gate_x $name 79] 0.16
+    via2 $col_inp $yt
+    dummy_block Mpdl$row
+    dummy_block Mpdr$row
+    hwire metal1 $y [expr {$ringl + 0.3}] [sd Mpdl$row 0] 0.3
+    hwire metal1 $y [sd Mpdr$row 2] [expr {$ringr - 0.3}] 0.3
+}
+
+# Wire row E: ABBAABBAABBAAB units, A the diode side
+set hi [expr {$ye + 3.15}]
+set lo [expr {$ye - 3.15}]
+foreach unit {0 1 2 3 4 5 6 7 8 9 10 11 12 13} {
+    set a [expr {($unit % 4) in {0 3}}]
+    via1 [sd Mmirror [expr {2 * $unit + 1}]] [expr {$a ? $ye : $lo}]
+}
+strap Mmirror $hi 0 28
+dummy_block Mmdl
+dummy_block Mmdr
+hwire metal1 $ye [expr {$ringl + 0.3}] [sd Mmdl 0] 0.3
+hwire metal2 $hi [expr {$ringl + 0.3}] [sd Mmdr 2]
+via1 [expr {$ringl + 0.3}] $hi
+via1 [sd Mmdr 1] $hi
+hwire metal2 $ye [sd Mmirror 1] $col_mir
+via2 $col_mir $ye
+hwire metal2 $lo [sd Mmirror 1] $col_stage1
+via2 $col_stage1 $lo
+gate_bar Mmirror top
+set yg [pad_y Mmirror top]
+via1 [gate_x Mmirror 27] $yg
+hwire metal2 $yg [gate_x Mmirror 27] $col_mir 0.16
+via2 $col_mir $yg
+
+# Wire row F
+set hi [expr {$yf + 1.65}]
+set lo [expr {$yf - 1.65}]
+hwire metal1 $yf [expr {$ringl + 0.3}] [sd Minvn 0] 0.15
+set yen [expr {$yf - 0.82}]
+via1 [sd Minvn 1] [expr {$yf - 0.6}]
+gate_bar Minvn bottom [expr {[sd Minvn 0] - 0.6}]
+gate_bar Minvn top
+set xg [expr {[sd Minvn 0] - 0.55}]
+via1 $xg [pad_y Minvn bottom]
+hwire metal2 [pad_y Minvn bottom] $col_amp $xg 0.16
+via2 $col_amp [pad_y Minvn bottom]
+hwire metal2 $hi [expr {$ringl + 0.3}] [sd Mdrv 22]
+via1 [expr {$ringl + 0.3}] $hi
+strap Mdrv $hi 0 22
+hwire metal2 $lo [sd Mdrv 1] $col_out
+strap Mdrv $lo 1 21
+via2 $col_out $lo
+gate_bar Mdrv top
+set yg [pad_y Mdrv top]
+via1 [gate_x Mdrv 21] $yg
+hwire metal2 $yg [gate_x Mdrv 21] $col_stage1 0.16
+via2 $col_stage1 $yg
+hwire metal1 $yf [sd Mdrv 22] [sd Moff 0] 0.15
+via1 [sd Moff 1] $yf
+hwire metal2 $yf [sd Moff 1] $col_stage1 0.16
+via2 $col_stage1 $yf
+gate_bar Moff bottom "" [expr {[sd Moff 1] + 0.6}]
+gate_bar Moff top
+set yo [pad_y Moff bottom]
+via1 [expr {[sd Moff 1] + 0.5}] $yo
+hwire metal2 $yo $col_enb [expr {[sd Moff 1] + 0.5}] 0.16
+paint_box metal2 [expr {[sd Minvn 1] - 0.16}] $yo [expr {[sd Minvn 1] + 0.16}] [expr {$yf - 0.6}]
+via2 $col_enb $yo
+
+# Wire the Miller capacitor and the nulling device
+hwire metal2 $ccy $col_out [expr {$ccx + 10.1}]
+via2 $col_out $ccy
+via2 [expr {$ccx + 10.1}] $ccy
+set xc [expr {$ccx + 4.0}]
+paint_box metal4 [expr {$xc - 0.7}] [expr {$ccy - 9.5}] [expr {$xc + 0.7}] [expr {$ccy - 12.2}]
+via3 $xc [expr {$ccy - 11.8}]
+set hi [expr {$yz + 3.5}]
+set lo [expr {$yz - 3.5}]
+vwire metal3 $xc [expr {$ccy - 11.8}] $hi
+hwire metal2 $hi [sd Mzero 1] $xc
+via2 $xc $hi
+strap Mzero $hi 1 9
+hwire metal2 $lo $col_stage1 [sd Mzero 10]
+strap Mzero $lo 0 10
+via2 $col_stage1 $lo
+gate_bar Mzero top
+gate_bar Mzero bottom
+set yg [pad_y Mzero top]
+via1 [gate_x Mzero 0] $yg
+hwire metal2 $yg $col_vss [gate_x Mzero 0] 0.16
+via2 $col_vss $yg
+set yt [expr {$yz - 6.4}]
+via1 [expr {$ccx - 3.0}] $yt
+hwire metal2 $yt $col_stage1 [expr {$ccx - 3.0}]
+via2 $col_stage1 $yt
+
+# Join the substrate ring to the vss column
+set yp [lindex $tapp 1]
+hwire metal2 $yp [expr {$ringr - 0.3}] $col_vss
+via1 [expr {$ringr - 0.3}] $yp
+via2 $col_vss $yp
+
+# Draw the columns
+vwire metal3 $col_enb [expr {$yf - 0.82}] [expr {$ya - 1.15}]
+vwire metal3 $col_amp [pad_y Minvn bottom] [pad_y Minvp bottom]
+vwire metal3 $col_inn [pad_y Mpaird top] [pad_y Mpairc top]
+vwire metal3 $col_inp [pad_y Mpaird bottom] [pad_y Mpairc bottom]
+vwire metal3 $col_tail [expr {$yd + 1.65}] [expr {$yb - 1.15}]
+vwire metal3 $col_mir [expr {$ye + 0}] $yc
+vwire metal3 $col_stage1 $yf [expr {$yc - 1.65}]
+vwire metal3 $col_out [expr {$yf - 1.65}] [expr {$ya + 1.15}]
+vwire metal3 $col_ibias [pad_y Mtail top] [pad_y Msrc2 top]
+vwire metal3 $col_vss $yp [pad_y Mswd bottom]
+
+# Label the ports in the subcircuit's order
+set ports [list \
+    inp metal3 $col_inp [expr {$yc - 5}] \
+    inn metal3 $col_inn [expr {$yc - 2}] \
+    out metal3 $col_out [expr {$yc}] \
+    ibias metal3 $col_ibias [expr {$ya - 2}] \
+    amp_en metal3 $col_amp [expr {$yc}] \
+    vdd metal1 [expr {$ringl + 0.3}] [expr {$yb - 3}] \
+    vss metal1 [expr {$ringl + 0.3}] [expr {$ye}]]
+set index 1
+foreach {name layer x y} $ports {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make $index
+    incr index
+}
+
+# Write the GDS
+select top cell
+gds write build/gds/ota.gds
+quit -noprompt
