@@ -53,13 +53,14 @@ proc ring_side {kind x strips} {
 }
 
 # Place a generated device centred at (cx, cy), with no guard ring
-proc fet {name type w l nf cx cy} {
+proc fet {name type w l nf cx cy {options {}}} {
     global dev
     set p [sky130::sky130_fd_pr__${type}_defaults]
     dict set p w $w
     dict set p l $l
     dict set p nf $nf
     dict set p guard 0
+    foreach {key value} $options { dict set p $key $value }
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
     box 0 0 1um 1um
@@ -141,21 +142,24 @@ fet Mswt pfet_01v8 4 0.15 14 4.005 $yb
 fet Mtail pfet_01v8 4 0.5 56 30.775 $yb
 
 # Place rows C and D: input pair, dummies at both ends
+# The generator's source strips are the odd ones, the pair's drains. Their metal1 stops at the
+# drain vias, which takes a fifth of the wiring capacitance off stage1 and mir.
 foreach row {c d} y [list $yc $yd] {
-    fet Mpair$row pfet_01v8_lvt 5 0.5 80 34.815 $y
+    fet Mpair$row pfet_01v8_lvt 5 0.5 80 34.815 $y {viasrc +42}
     fet Mpdl$row pfet_01v8_lvt 5 0.5 2 1.435 $y
     fet Mpdr$row pfet_01v8_lvt 5 0.5 2 68.195 $y
 }
 
 # Place row E: NMOS mirror, dummies at both ends
-fet Mmirror nfet_01v8_lvt 8 1 28 22.275 $ye
-fet Mmdl nfet_01v8_lvt 8 1 2 1.935 $ye
-fet Mmdr nfet_01v8_lvt 8 1 2 42.615 $ye
+# Rows E and F sit at the right, next to the columns, to keep stage1 short.
+fet Mmirror nfet_01v8_lvt 8 1 28 47.275 $ye {viasrc +30}
+fet Mmdl nfet_01v8_lvt 8 1 2 26.935 $ye
+fet Mmdr nfet_01v8_lvt 8 1 2 67.615 $ye
 
 # Place row F: enable inverter NMOS, driver, off clamp
 fet Minvn nfet_01v8 2 0.15 1 0.865 $yf
-fet Mdrv nfet_01v8_lvt 5 0.5 22 11.105 $yf
-fet Moff nfet_01v8 1 0.15 1 21.305 $yf
+fet Mdrv nfet_01v8_lvt 5 0.5 22 58.465 $yf
+fet Moff nfet_01v8 1 0.15 1 68.665 $yf
 
 # Place the Miller capacitor and the nulling device in its own well
 set ccx 89.93
@@ -163,7 +167,8 @@ set ccy -10.7
 box [um [expr {$ccx - 10.93}]] [um [expr {$ccy - 10.2}]] [um [expr {$ccx - 10.93}]] [um [expr {$ccy - 10.2}]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cc w 20 l 20
 set yz -29.5
-fet Mzero pfet_01v8_lvt 10 0.35 10 $ccx $yz
+set zx 76.4
+fet Mzero pfet_01v8_lvt 10 0.35 10 $zx $yz
 
 # Draw wells and taps
 paint_box nwell -1.6 [expr {[lindex $tapn end] - 0.6}] 70.6 0.6
@@ -173,8 +178,8 @@ ring_side n [expr {$ringr - 0.6}] $tapn
 foreach y $tapp { tap p $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
 ring_side p $ringl $tapp
 ring_side p [expr {$ringr - 0.6}] $tapp
-paint_box nwell [expr {$ccx - 4.4}] [expr {$yz - 7.1}] [expr {$ccx + 4.4}] [expr {$yz + 5.9}]
-tap n [expr {$ccx - 3.6}] [expr {$yz - 6.7}] [expr {$ccx + 3.6}] [expr {$yz - 6.1}]
+paint_box nwell [expr {$zx - 4.0}] [expr {$yz - 7.1}] [expr {$zx + 4.0}] [expr {$yz + 5.9}]
+tap n [expr {$zx - 3.6}] [expr {$yz - 6.7}] [expr {$zx + 3.6}] [expr {$yz - 6.1}]
 
 # Wire row A
 set lo [expr {$ya - 1.15}]
@@ -252,10 +257,11 @@ via2 $col_ibias $yg
 foreach row {c d} y [list $yc $yd] first {0 1} {
     set name Mpair$row
     set hi [expr {$y + 1.65}]
+    set mid [expr {$y - 0.6}]
     set lo [expr {$y - 1.65}]
     for {set unit 0} {$unit < 40} {incr unit} {
         set a [expr {(($unit + $first) % 4) in {0 3}}]
-        via1 [sd $name [expr {2 * $unit + 1}]] [expr {$a ? $y : $lo}]
+        via1 [sd $name [expr {2 * $unit + 1}]] [expr {$a ? $mid : $lo}]
         foreach f [list [expr {2 * $unit}] [expr {2 * $unit + 1}]] {
             via1 [gate_x $name $f] [pad_y $name [expr {$a ? "top" : "bottom"}]]
         }
@@ -263,9 +269,9 @@ foreach row {c d} y [list $yc $yd] first {0 1} {
     strap $name $hi 0 80
     hwire metal2 $hi [sd $name 0] $col_tail
     via2 $col_tail $hi
-    hwire metal2 $y [sd $name 1] $col_mir
-    via2 $col_mir $y
-    hwire metal2 $lo [sd $name 1] $col_stage1
+    hwire metal2 $mid [sd $name 1] $col_mir 0.18
+    via2 $col_mir $mid
+    hwire metal2 $lo [sd $name 1] $col_stage1 0.18
     via2 $col_stage1 $lo
     set yt [pad_y $name top]
     hwire metal2 $yt $col_inn [gate_x $name 79] 0.16
@@ -281,21 +287,22 @@ foreach row {c d} y [list $yc $yd] first {0 1} {
 
 # Wire row E: ABBAABBAABBAAB units, A the diode side
 set hi [expr {$ye + 3.15}]
+set mid [expr {$ye - 2.1}]
 set lo [expr {$ye - 3.15}]
 foreach unit {0 1 2 3 4 5 6 7 8 9 10 11 12 13} {
     set a [expr {($unit % 4) in {0 3}}]
-    via1 [sd Mmirror [expr {2 * $unit + 1}]] [expr {$a ? $ye : $lo}]
+    via1 [sd Mmirror [expr {2 * $unit + 1}]] [expr {$a ? $mid : $lo}]
 }
 strap Mmirror $hi 0 28
 dummy_block Mmdl
 dummy_block Mmdr
-hwire metal1 $ye [expr {$ringl + 0.3}] [sd Mmdl 0] 0.3
+via1 [sd Mmdl 1] $hi
 hwire metal2 $hi [expr {$ringl + 0.3}] [sd Mmdr 2]
 via1 [expr {$ringl + 0.3}] $hi
 via1 [sd Mmdr 1] $hi
-hwire metal2 $ye [sd Mmirror 1] $col_mir
-via2 $col_mir $ye
-hwire metal2 $lo [sd Mmirror 1] $col_stage1
+hwire metal2 $mid [sd Mmirror 1] $col_mir 0.18
+via2 $col_mir $mid
+hwire metal2 $lo [sd Mmirror 1] $col_stage1 0.18
 via2 $col_stage1 $lo
 gate_bar Mmirror top
 set yg [pad_y Mmirror top]
@@ -330,11 +337,11 @@ hwire metal1 $yf [sd Mdrv 22] [sd Moff 0] 0.15
 via1 [sd Moff 1] $yf
 hwire metal2 $yf [sd Moff 1] $col_stage1 0.16
 via2 $col_stage1 $yf
-gate_bar Moff bottom "" [expr {[sd Moff 1] + 0.6}]
+gate_bar Moff bottom
 gate_bar Moff top
 set yo [pad_y Moff bottom]
-via1 [expr {[sd Moff 1] + 0.5}] $yo
-hwire metal2 $yo $col_enb [expr {[sd Moff 1] + 0.5}] 0.16
+via1 [gate_x Moff 0] $yo
+hwire metal2 $yo $col_enb [gate_x Moff 0] 0.16
 paint_box metal2 [expr {[sd Minvn 1] - 0.16}] $yo [expr {[sd Minvn 1] + 0.16}] [expr {$yf - 0.6}]
 via2 $col_enb $yo
 
@@ -342,7 +349,7 @@ via2 $col_enb $yo
 hwire metal2 $ccy $col_out [expr {$ccx + 10.1}]
 via2 $col_out $ccy
 via2 [expr {$ccx + 10.1}] $ccy
-set xc [expr {$ccx + 4.0}]
+set xc 80.5
 paint_box metal4 [expr {$xc - 0.7}] [expr {$ccy - 9.5}] [expr {$xc + 0.7}] [expr {$ccy - 12.2}]
 via3 $xc [expr {$ccy - 11.8}]
 set hi [expr {$yz + 3.5}]
@@ -351,7 +358,7 @@ vwire metal3 $xc [expr {$ccy - 11.8}] $hi
 hwire metal2 $hi [sd Mzero 1] $xc
 via2 $xc $hi
 strap Mzero $hi 1 9
-hwire metal2 $lo $col_stage1 [sd Mzero 10]
+hwire metal2 $lo $col_stage1 [sd Mzero 10] 0.18
 strap Mzero $lo 0 10
 via2 $col_stage1 $lo
 gate_bar Mzero top
@@ -361,8 +368,8 @@ via1 [gate_x Mzero 0] $yg
 hwire metal2 $yg $col_vss [gate_x Mzero 0] 0.16
 via2 $col_vss $yg
 set yt [expr {$yz - 6.4}]
-via1 [expr {$ccx - 3.0}] $yt
-hwire metal2 $yt $col_stage1 [expr {$ccx - 3.0}]
+via1 [expr {$col_stage1 + 0.6}] $yt
+hwire metal2 $yt $col_stage1 [expr {$col_stage1 + 0.6}] 0.18
 via2 $col_stage1 $yt
 
 # Join the substrate ring to the vss column
@@ -377,7 +384,7 @@ vwire metal3 $col_amp [pad_y Minvn bottom] [pad_y Minvp bottom]
 vwire metal3 $col_inn [pad_y Mpaird top] [pad_y Mpairc top]
 vwire metal3 $col_inp [pad_y Mpaird bottom] [pad_y Mpairc bottom]
 vwire metal3 $col_tail [expr {$yd + 1.65}] [expr {$yb - 1.15}]
-vwire metal3 $col_mir [expr {$ye + 0}] $yc
+vwire metal3 $col_mir [expr {$ye - 2.1}] [expr {$yc - 0.6}]
 vwire metal3 $col_stage1 $yf [expr {$yc - 1.65}]
 vwire metal3 $col_out [expr {$yf - 1.65}] [expr {$ya + 1.15}]
 vwire metal3 $col_ibias [pad_y Mtail top] [pad_y Msrc2 top]
