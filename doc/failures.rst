@@ -106,3 +106,17 @@ Stretch noise row missed
    The input noise at 85 C reaches 24.0 to 25.4 uV on the fast and slow corners, against the 22 uV
    stretch goal. The OTA's pair and mirror carry most of it. It is listed as unmet; the binding 30 uV
    row holds.
+
+OTA layout tap rings and gate pads
+   The first drawing of the OTA failed both DRC decks (22 places in KLayout's). Where a vertical tap strip crossed a
+   horizontal one, the two contact arrays came closer than 0.17 um (licon) and 0.19 um (mcon), and the
+   unused gate pads of the single-finger and nulling devices were under the 0.083 um2 metal1 area. The
+   ring sides now carry contacts only between the strips, and every gate pad row has its metal1 bar.
+
+OTA phase margin lost to the drawn stage1
+   After extraction the loop phase margin was 64.7 deg at ff_1v98_85C and -40 C, 0.6 deg below the
+   schematic. The cause was 174 fF of wiring on stage1, mostly the metal1 of the pair and mirror drain
+   strips beside their source strips and long stage1 tracks to the right-hand columns. The mirror and
+   driver rows now sit next to the columns, the nulling device sits under them, the drain strips carry
+   metal1 only up to their vias and the signal tracks are narrower. Stage1 carries 137 fF and the margin
+   is 65.1 deg at that corner.

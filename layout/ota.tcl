@@ -1,6 +1,7 @@
 # Two-stage Miller OTA layout
 
 load ota -force
+units internal
 snap internal
 
 # Paint and via helpers, in um
@@ -44,7 +45,7 @@ proc tap_cuts {kind x1 y1 x2 y2} {
     paint_box mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
 
-# Ring sides between the strips, with contacts only clear of the strips' own
+# Ring side, with contacts only between the strips, clear of the strips' own
 proc ring_side {kind x strips} {
     tap $kind $x [lindex $strips end] [expr {$x + 0.6}] [lindex $strips 0] 0
     foreach upper [lrange $strips 0 end-1] lower [lrange $strips 1 end] {
@@ -143,7 +144,7 @@ fet Mtail pfet_01v8 4 0.5 56 30.775 $yb
 
 # Place rows C and D: input pair, dummies at both ends
 # The generator's source strips are the odd ones, the pair's drains. Their metal1 stops at the
-# drain vias, which takes a fifth of the wiring capacitance off stage1 and mir.
+# drain vias, which takes about 20 fF of wiring off stage1 and off mir.
 foreach row {c d} y [list $yc $yd] {
     fet Mpair$row pfet_01v8_lvt 5 0.5 80 34.815 $y {viasrc +42}
     fet Mpdl$row pfet_01v8_lvt 5 0.5 2 1.435 $y
