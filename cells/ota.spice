@@ -13,12 +13,12 @@ XMdiode ibias ibias diode_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 a
 * Always-on copy of the enable switches at the same current density, so the mirror ratios hold
 XMswd diode_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Tail source, 780 uA
-* 78 fingers, Vsd,sat 0.13 V at ss -40 C leaves headroom with vp at 0.57 V and vdd at 1.62 V.
+* Tail source, 760 uA
+* 76 fingers, Vsd,sat 0.13 V at ss -40 C leaves headroom with vp at 0.57 V and vdd at 1.62 V.
 * The current is set by the input noise: 560 uA left the pair and mirror at 22.5 uV at ss 85 C.
-XMtail tail ibias tail_s vdd sky130_fd_pr__pfet_01v8 w=312 l=0.5 nf=78 ad=90.48 as=90.48 pd=357.2 ps=368.4
-* Cuts the tail while disabled, 32 mV drop at 780 uA
-XMswt tail_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=23.2 as=23.2 pd=91.6 ps=102.2
+XMtail tail ibias tail_s vdd sky130_fd_pr__pfet_01v8 w=304 l=0.5 nf=76 ad=88.16 as=88.16 pd=348.1 ps=359.2
+* Cuts the tail while disabled, 31 mV drop at 760 uA; 5 um fingers to fit the tail's row
+XMswt tail_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.3 ps=98.6
 
 * Input pair
 * gm 4.7 mS at 360 uA each at tt, so the OTA stays within its noise share at 85 C
@@ -35,8 +35,8 @@ XMmirb stage1 mir vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=1 nf=14 ad=32.48 a
 * Second stage, 560 uA
 * 56 fingers, scaled with the tail so the driver keeps the mirror's Vgs
 XMsrc2 out ibias src2_s vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 nf=56 ad=64.96 as=64.96 pd=256.5 ps=264.5
-* Cuts the second stage while disabled, 33 mV drop at 560 uA
-XMsw2 src2_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=16.24 as=16.24 pd=64.12 ps=72.12
+* Cuts the second stage while disabled, 31 mV drop at 560 uA
+XMsw2 src2_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=67.0 ps=75.7
 * Vgs equal to the mirror's at 560 uA for no systematic offset; its gm sets the second pole
 XMdrv out stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=122.8 ps=132.8
 
