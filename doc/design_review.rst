@@ -96,3 +96,75 @@ fails if the fault comes back.
      - The echo bench drives the pin through 2 Ohm with 2 ns edges and a 5 V transmission gate. Its
        own row fails unless the pin reaches 4.9 V.
      - The rows transmit_pin_peak and the goal on core_peak_v.
+
+Review of the first whole circuit
+---------------------------------
+
+The landed schematic was read netlist by netlist, and its benches, sign-off configuration and
+noise terms were rerun. These cases came out of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - A clean CI run took 2,073 s of wall time on 8 cores. One wake run took 194 CPU seconds and
+       one drift run 17 minutes, because every transient stepped at its print step and the clock
+       ran through Active.
+     - serious
+     - Each transient has a maximum step, the bench clock stops low 0.1 us after Calibrate ends,
+       reltol is 1e-3, and each run ends once its figures are read. At tt the rows' figures moved
+       by at most 0.13 mV, 0.04 us and 0 dB against the old settings on the same circuit.
+     - The wall time that CI prints, and the CPU seconds per bench in the README.
+   * - R3-2
+     - At 85 C the bias generator's diode reached the input through the precharge source (a quarter
+       of the noise power), and the OTA's mirror carried twice the pair's share.
+     - serious
+     - The precharge source's gate is filtered (1 MOhm, 5 pF) and bypassed while hold is high. The
+       OTA's tail and second stage run 760 and 560 uA in place of 560 and 400 uA, so the pair's gm
+       rises for the same mirror density. Supply current rises by 0.35 mA.
+     - The noise rows at 85 C; the noise bench prints the shares of the OTA, bias, precharge and
+       switch (noise_ota_pct and the like).
+   * - R3-3
+     - Phase margin of 83 to 94 deg left the gain at 4 MHz 0.4 to 0.8 dB under 20 dB.
+     - serious
+     - The Miller capacitor is 0.85 pF in place of 2.6 pF, and CI is 52 units against CF's 5, which
+       makes up the disc's source loss.
+     - The gain_4mhz and phase_margin rows, the goal on gain_4mhz (19.5 to 20.5 dB), and the
+       OTA's own phase-margin row.
+   * - R3-4
+     - Out dithers by about two packets through Calibrate, so the settling time of some mismatch
+       samples is the end of Calibrate.
+     - minor
+     - No fix, since the offset keeps its margin. The README gives the worst over the samples.
+     - The residual offset row's samples.
+   * - R3-5
+     - offset_pre_mv was read inside the OTA's wake transient.
+     - minor
+     - The figure is printed as the wake step (wake_step_mv, signed), the error that the first
+       decision sees.
+     - The wake bench.
+   * - R3-6
+     - The block benches hard-coded the kit's path and the typical corner.
+     - minor
+     - Each drawn block has its bench under sign-off (ota_loop, comparator_step, cicf_ratio), with
+       models, corners and seeds from signoff.
+     - The configurations ota, comparator and cicf.
+   * - R3-7
+     - make demo stopped on a missing plotting package on a fresh machine.
+     - minor
+     - The demo and the tests install what they import; a test runs each plot script on a small
+       known input.
+     - tests/test_plots.py and make demo on a fresh clone.
+   * - R3-8
+     - A window started 1 us after the transmitter released a ringing disc kept 0.6 V on the pin,
+       and the offset ended at 263 to 352 mV.
+     - serious
+     - The isolation block discharges the pin through a g5v0d10v5 switch while bias_en is high and
+       conn is low, so the disc is empty when the pin is connected.
+     - The rewake_offset row (rewake bench) at every corner.

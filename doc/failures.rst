@@ -120,3 +120,32 @@ OTA phase margin lost to the drawn stage1
    driver rows now sit next to the columns, the nulling device sits under them, the drain strips carry
    metal1 only up to their vias and the signal tracks are narrower. Stage1 carries 137 fF and the margin
    is 65.1 deg at that corner.
+
+Loop overcompensated
+   With a 2.6 pF Miller capacitor the phase margin was 83 to 94 deg and the gain at 4 MHz sat 0.4 to
+   0.8 dB under 20 dB. A 0.85 pF capacitor and CI of 52 units in place of 50 put the gain at 20.0 to
+   20.1 dB with at least 68 deg of margin on the schematic.
+
+Bias noise through the precharge source
+   The bias generator's diode reached vp through the precharge source's gate and gave a quarter of
+   the input noise power at 85 C. A 1 MOhm, 5 pF filter on that gate, bypassed while hold is high,
+   removed most of it.
+
+OTA mirror pushed into triode by a longer channel
+   A 2 um mirror in place of 1 um, to lower its gm, raised its Vgs above the driver's, so the mirror
+   half on stage1 fell into triode at 85 C and the input noise rose to 39 to 93 uV. The mirror was
+   left as it was, and the tail and second stage currents were raised together instead.
+
+Pin still charged when a window starts
+   A window started 1 us after the transmitter released a ringing disc began Calibrate with 0.55 V
+   on the pin, which then relaxed through the calibration. A g5v0d10v5 switch now holds the pin at
+   vss while bias_en is high and conn is low; the pin is within 1.3 mV of vss when it is connected.
+
+Bias bench passed a dead generator
+   With the start-up load gated by the wrong polarity the reference never started, yet its current
+   settled at once on nothing and the bench printed a start time of -0.0005 us. The bench now counts
+   a final current under half the design value as no start within the window.
+
+Drift figure taken for a missing prefix
+   With the clock stopped in Active the drift fell to 0.13 mV, and signoff read a figure under one
+   percent of its 25 mV limit as printed without its prefix. The bench lists drift_mv as printed.
