@@ -73,9 +73,10 @@ XMt2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * Pair of 24 um2 each, 1.0 mV offset sigma; wide for a low Vgs at the 0.81 V input level
 XMpa pa_out out tail vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMpb pa_ref vref tail vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* Loads of 40 kOhm for a gain of about 10, outputs near vdd - 0.8 V; 0.5 um wide for 0.3 mV of offset
-XRla vdd pa_out vss sky130_fd_pr__res_high_po w=0.5 l=58
-XRlb vdd pa_ref vss sky130_fd_pr__res_high_po w=0.5 l=58
+* Loads of 39 kOhm for a gain of about 10, outputs near vdd - 0.8 V
+* Drawn at 0.35 um, the nearest width the kit draws to 0.5 um, and shortened for the same value; 0.4 mV of offset
+XRla vdd pa_out vss sky130_fd_pr__res_high_po_0p35 l=38.65
+XRlb vdd pa_ref vss sky130_fd_pr__res_high_po_0p35 l=38.65
 
 * Non-overlapping phases
 * ph1 parks the injector, ph2 connects it to inn and clocks the latch
@@ -128,9 +129,10 @@ XMdn2n dnbot sa_o1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XMdn2p dnbot sa_o1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Packet capacitors
-* 8.8 fF each, so a full vdd step on one bottom plate moves 16 fC at 1.8 V
-XCup injtop upbot sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-XCdn injtop dnbot sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+* 9.5 fF each, so a full vdd step on one bottom plate moves about 17 fC at 1.8 V
+* 2 um is the smallest MIM the kit draws, 0.05 um above the 1.95 um that gives 16 fC
+XCup injtop upbot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCdn injtop dnbot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Injector switches
 * Minimum size: the plate settles in tens of ps and little channel charge reaches inn
@@ -144,20 +146,4 @@ XMpin inn holdbuf vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 XMpon out holdbuf vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpop out holdb vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Estimated wire loads
-* About 2 fF for a short local net, 5 fF for the nets that cross the cell
-Cwire_pa_out pa_out vss 2f
-Cwire_pa_ref pa_ref vss 2f
-Cwire_tail tail vss 2f
-Cwire_injtop injtop vss 2f
-Cwire_ck ck vss 5f
-Cwire_ph1 ph1 vss 3f
-Cwire_ph2 ph2 vss 3f
-Cwire_gclk gclk vss 3f
-Cwire_q q vss 2f
-Cwire_latchen latchen vss 2f
-Cwire_pbias pbias vss 3f
-Cwire_nbias nbias vss 3f
-Cwire_sa_o1 sa_o1 vss 1f
-Cwire_sa_o2 sa_o2 vss 1f
 .ends comparator

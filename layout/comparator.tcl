@@ -1,0 +1,340 @@
+# Comparator layout
+
+# One row of devices with their diffusion tops on y = 0, a channel of metal3 tracks above it (one track
+# a net, in the order of the list at the end), and metal2 columns from every pin straight to its track.
+# The two load resistors stand at the right end and reach up through the channel.
+
+drc off
+load comparator
+set cursor 0.0
+set pins [dict create]
+
+# Paint in microns on the 5 nm grid
+proc um {v} { return "[expr {round($v * 200.0) / 200.0}]um" }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y {wide 0}} {
+    if {$wide} { set hx 0.16; set hy 0.13 } else { set hx 0.13; set hy 0.16 }
+    rect m1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    rect m2 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Record a pin whose column starts on metal2 at x, y
+proc pin {net x y} {
+    global pins
+    dict lappend pins $net [list $x $y]
+}
+
+# Start a group of one device type, with its body column on the left
+proc group {type} {
+    global cursor grp
+    set cursor [expr {$cursor + 2.2}]
+    array set grp [list type $type x0 $cursor ybot 0.0 xr $cursor]
+}
+
+# Close the group with a tap strip below its deepest diffusion
+proc endgroup {} {
+    global grp
+    set yc [expr {$grp(ybot) - 0.6}]
+    set xb [expr {$grp(x0) - 0.6}]
+    set xl [expr {$xb - 0.6}]
+    set xr $grp(xr)
+    if {$grp(type) eq "n"} {
+        set tap psd; set contact psc; set net vss
+    } else {
+        set tap nsd; set contact nsc; set net vdd
+        rect nwell [expr {$xl - 0.4}] [expr {$yc - 0.6}] [expr {$xr + 0.9}] 1.0
+    }
+    rect $tap $grp(x0) [expr {$yc - 0.25}] $xr [expr {$yc + 0.25}]
+    rect li $xl [expr {$yc - 0.17}] $xr [expr {$yc + 0.17}]
+    rect $contact [expr {$grp(x0) + 0.165}] [expr {$yc - 0.085}] [expr {$xr - 0.165}] [expr {$yc + 0.085}]
+    rect m1 [expr {$xl + 0.04}] [expr {$yc - 0.145}] [expr {$xb + 0.16}] [expr {$yc + 0.145}]
+    rect mcon [expr {$xl + 0.1}] [expr {$yc - 0.085}] [expr {$xl + 0.27}] [expr {$yc + 0.085}]
+    via1 $xb $yc
+    pin $net $xb $yc
+}
+
+# Place one transistor: gate pads on top joined by a metal1 bar, a column on each diffusion strip
+proc mos {name type w l nf gate strips} {
+    global cursor grp
+    set model [dict get {n nfet_01v8 p pfet_01v8 nl nfet_01v8_lvt pl pfet_01v8_lvt} $type]
+    set p [sky130::sky130_fd_pr__${model}_defaults]
+    foreach {key value} [list w $w l $l nf $nf guard 0 topc 1 botc 0] { dict set p $key $value }
+    set pitch [expr {$l + 0.29}]
+    set dw [expr {$nf * $pitch + 0.29}]
+    set ext [expr {[string match p* $type] ? 0.31 : 0.13}]
+    set xw [expr {[string match p* $type] ? 0.18 : 0.0}]
+
+    # Generate with the diffusion top on y = 0
+    box [um [expr {$cursor - $xw}]] [um [expr {-$w - $ext}]] [um [expr {$cursor - $xw}]] [um [expr {-$w - $ext}]]
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$p
+    select clear
+
+    # Take each strip up to its track
+    set x0 [expr {$cursor + 0.145}]
+    set i 0
+    foreach net $strips {
+        set x [expr {$x0 + $i * $pitch}]
+        via1 $x -0.16
+        pin $net $x -0.16
+        incr i
+    }
+
+    # Join the gate pads and take them up beside the last strip
+    set xlast [expr {$x0 + $nf * $pitch}]
+    set xg [expr {$xlast + 0.5}]
+    rect m1 [expr {$x0 + $pitch / 2 - 0.145}] 0.16 [expr {$xg + 0.16}] 0.435
+    via1 $xg 0.2975 1
+    pin $gate $xg 0.2975
+
+    if {-$w < $grp(ybot)} { set grp(ybot) [expr {-$w}] }
+    set grp(xr) [expr {$cursor + $dw}]
+    set cursor [expr {$cursor + $dw + 0.8}]
+}
+
+# Place a MIM unit with both plates brought up on metal4 to a via stack
+proc mim {name top bottom} {
+    global cursor
+    set x $cursor
+    set y -5.2
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 2 l 2
+    select clear
+
+    # Keep the via stacks 1.2 um clear of the bottom plate
+    foreach {net xs y1} [list $top [expr {$x + 1.2}] [expr {$y + 1.8}] $bottom [expr {$x + 3.6}] [expr {$y + 2.2}]] {
+        rect m4 [expr {$xs - 0.2}] $y1 [expr {$xs + 0.2}] [expr {$y + 4.2}]
+        via3 $xs [expr {$y + 4.0}]
+        rect m3 [expr {$xs - 0.19}] [expr {$y + 4.0}] [expr {$xs + 0.19}] [expr {$y + 4.6}]
+        via2 $xs [expr {$y + 4.6}]
+        pin $net $xs [expr {$y + 4.6}]
+    }
+    set cursor [expr {$x + 5.0}]
+}
+
+# Place a high-resistance poly resistor standing up through the channel
+proc res {name l top bottom side} {
+    global cursor
+    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    foreach {key value} [list l $l guard 0] { dict set p $key $value }
+    set x [expr {$cursor + 0.175}]
+    set y -3.0
+    box [um $cursor] [um $y] [um $cursor] [um $y]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$p
+    select clear
+    set ytop [expr {$y + $l + 4.16 - 1.08}]
+    set ybot [expr {$y + 1.08}]
+    via1 $x $ytop
+    pin $top $x $ytop
+    via1 $x $ybot
+    set xj [expr {$x + $side * 0.8}]
+    rect m2 [expr {min($x, $xj) - 0.1}] [expr {$ybot - 0.1}] [expr {max($x, $xj) + 0.1}] [expr {$ybot + 0.1}]
+    pin $bottom $xj $ybot
+    set cursor [expr {$cursor + 2.0}]
+}
+
+# Packet capacitors, side by side
+set cursor 0.0
+mim XCup injtop upbot
+mim XCdn injtop dnbot
+
+# Injector, preset switches and packet drivers
+group n
+mos XMpark n 0.42 0.15 1 ph1 {vp injtop}
+mos XMinj n 0.42 0.15 1 ph2 {injtop inn}
+mos XMpin nl 1 0.15 1 holdbuf {inn vp}
+mos XMpon nl 2 0.15 1 holdbuf {vref out}
+mos XMup1n n 0.42 0.15 1 sa_o2 {vss upbot}
+mos XMdn1n n 0.42 0.15 1 sa_o1 {vss sa_o1b}
+mos XMdn2n n 0.42 0.15 1 sa_o1b {vss dnbot}
+endgroup
+
+group p
+mos XMpop pl 2 0.35 1 holdb {vref out}
+mos XMup1p p 1 0.25 1 sa_o2 {vdd upbot}
+mos XMdn1p p 1 0.25 1 sa_o1 {vdd sa_o1b}
+mos XMdn2p p 1 0.25 1 sa_o1b {vdd dnbot}
+
+# Latch, mirrored about its tail
+mos XMsr3 p 0.5 0.15 1 ck {sa_d1 vdd}
+mos XMsr1 p 0.5 0.15 1 ck {sa_o1 vdd}
+mos XMsp1 p 2 0.3 1 sa_o2 {sa_o1 vdd}
+mos XMsp2 p 2 0.3 1 sa_o1 {vdd sa_o2}
+mos XMsr2 p 0.5 0.15 1 ck {vdd sa_o2}
+mos XMsr4 p 0.5 0.15 1 ck {vdd sa_d2}
+endgroup
+
+group n
+mos XMsa1 n 4 0.5 1 pa_out {sa_d1 sa_tail}
+mos XMsn1 n 2 0.3 1 sa_o2 {sa_o1 sa_d1}
+mos XMst n 4 0.15 1 ck {sa_tail vss}
+mos XMsn2 n 2 0.3 1 sa_o1 {sa_d2 sa_o2}
+mos XMsa2 n 4 0.5 1 pa_ref {sa_tail sa_d2}
+endgroup
+
+# Preamplifier pair in ABBA order between dummies, with its tail and bias mirror
+group n
+mos XMt1 n 4 0.5 1 nbias {vss tail}
+mos XMdum1 n 6 1 1 vss {vss vss}
+mos XMpa1 n 6 1 2 out {tail pa_out tail}
+mos XMpb1 n 6 1 2 vref {tail pa_ref tail}
+mos XMpb2 n 6 1 2 vref {tail pa_ref tail}
+mos XMpa2 n 6 1 2 out {tail pa_out tail}
+mos XMdum2 n 6 1 1 vss {vss vss}
+mos XMt2 n 4 0.5 1 nbias {tail vss}
+mos XMbn n 4 0.5 1 nbias {vss nbias}
+mos XMbnoff n 0.42 0.15 1 enb {vss nbias}
+mos XMbsw n 2 0.15 1 en {ibias pbias}
+endgroup
+
+group p
+mos XMbdio pl 2 1 1 pbias {vdd pbias}
+mos XMbp pl 2 1 1 pbias {vdd nbias}
+mos XMboff p 0.42 0.25 1 en {vdd pbias}
+endgroup
+
+# Buffers, clock gate latch and phases
+group n
+mos XMcal1n n 0.42 0.15 1 cal {vss calb}
+mos XMcal2n n 0.42 0.15 1 calb {vss calbuf}
+mos XMhold1n n 0.42 0.15 1 hold {vss holdb}
+mos XMhold2n n 0.42 0.15 1 holdb {vss holdbuf}
+mos XMe1n n 0.42 0.15 1 calbuf {vss enb}
+mos XMe2n n 0.42 0.15 1 q {vss enb}
+mos XMe3n n 0.42 0.15 1 enb {vss en}
+mos XMlo1n n 0.42 0.15 1 clk {vss latchen}
+mos XMlo2n n 0.42 0.15 1 enb {vss latchen}
+mos XMlo3n n 0.42 0.15 1 latchen {vss latchenb}
+mos XMcal3n n 0.42 0.15 1 calbuf {vss cald}
+mos XMlin n 0.42 0.15 1 latchen {cald x}
+mos XMlq1n n 0.42 0.15 1 x {vss q}
+mos XMlq2n n 0.42 0.15 1 q {vss xfb}
+mos XMlfn n 0.42 0.15 1 latchenb {xfb x}
+mos XMg2n n 0.84 0.15 1 clk {vss gmid}
+mos XMg1n n 0.84 0.15 1 q {gmid gclkb}
+mos XMg3n n 0.84 0.15 1 gclkb {vss gclk}
+mos XMno1an n 0.42 0.15 1 gclk {vss ph1x}
+mos XMno1bn n 0.42 0.15 1 ph2 {vss ph1x}
+mos XMno2an n 0.42 0.15 1 gclkb {vss ph2x}
+mos XMno2bn n 0.42 0.15 1 ph1 {vss ph2x}
+mos XMd1an n 0.42 0.15 1 ph1x {vss ph1y}
+mos XMd1bn n 0.42 0.15 1 ph1y {vss ph1}
+mos XMd2an n 0.42 0.15 1 ph2x {vss ph2y}
+mos XMd2bn n 0.42 0.15 1 ph2y {vss ph2}
+mos XMck1n n 0.42 0.15 1 ph2 {vss ckb}
+mos XMck2n n 0.84 0.15 1 ckb {vss ck}
+endgroup
+
+group p
+mos XMcal1p p 1 0.25 1 cal {vdd calb}
+mos XMcal2p p 1 0.25 1 calb {vdd calbuf}
+mos XMhold1p p 1 0.25 1 hold {vdd holdb}
+mos XMhold2p p 1 0.25 1 holdb {vdd holdbuf}
+mos XMe1p p 2 0.25 1 calbuf {vdd emid}
+mos XMe2p p 2 0.25 1 q {emid enb}
+mos XMe3p p 1 0.25 1 enb {vdd en}
+mos XMlo1p p 2 0.25 1 enb {vdd lomid}
+mos XMlo2p p 2 0.25 1 clk {lomid latchen}
+mos XMlo3p p 1 0.25 1 latchen {vdd latchenb}
+mos XMcal3p p 1 0.25 1 calbuf {vdd cald}
+mos XMlip p 1 0.25 1 latchenb {cald x}
+mos XMlq1p p 1 0.25 1 x {vdd q}
+mos XMlq2p p 1 0.25 1 q {vdd xfb}
+mos XMlfp p 1 0.25 1 latchen {xfb x}
+mos XMlclr p 0.42 0.25 1 holdb {vdd x}
+mos XMg1p p 1 0.25 1 clk {vdd gclkb}
+mos XMg2p p 1 0.25 1 q {vdd gclkb}
+mos XMg3p p 2 0.25 1 gclkb {vdd gclk}
+mos XMno1ap p 2 0.25 1 gclk {vdd no1mid}
+mos XMno1bp p 2 0.25 1 ph2 {no1mid ph1x}
+mos XMno2ap p 2 0.25 1 gclkb {vdd no2mid}
+mos XMno2bp p 2 0.25 1 ph1 {no2mid ph2x}
+mos XMd1ap p 1 0.25 1 ph1x {vdd ph1y}
+mos XMd1bp p 1 0.25 1 ph1y {vdd ph1}
+mos XMd2ap p 1 0.25 1 ph2x {vdd ph2y}
+mos XMd2bp p 1 0.25 1 ph2y {vdd ph2}
+mos XMck1p p 1 0.25 1 ph2 {vdd ckb}
+mos XMck2p p 2 0.25 1 ckb {vdd ck}
+endgroup
+
+# Load resistors, side by side
+set cursor [expr {$cursor + 2.4}]
+res XRla 38.645 vdd pa_out -1
+res XRlb 38.645 vdd pa_ref 1
+
+# Channel tracks, bottom first
+set tracks {vss vdd inn injtop vp out vref pa_out pa_ref tail upbot dnbot sa_o1b
+    sa_o1 sa_o2 sa_d1 sa_d2 sa_tail ck nbias pbias ibias en enb holdb holdbuf
+    cal calb calbuf hold q x xfb cald latchen latchenb emid lomid clk gmid gclkb gclk
+    no1mid no2mid ph1x ph2x ph1y ph2y ph1 ph2 ckb}
+if {[lsort [dict keys $pins]] ne [lsort $tracks]} {
+    error "tracks and pins differ: [lsort [dict keys $pins]]"
+}
+
+# Check that no two columns of different nets come closer than 0.44 um while they overlap
+set columns {}
+set y 1.4
+foreach net $tracks {
+    foreach p [dict get $pins $net] {
+        lassign $p x y0
+        lappend columns [list $x [expr {min($y0, $y)}] [expr {max($y0, $y)}] $net]
+    }
+    set y [expr {$y + 0.7}]
+}
+set columns [lsort -real -index 0 $columns]
+for {set i 0} {$i < [llength $columns]} {incr i} {
+    lassign [lindex $columns $i] xa a1 a2 na
+    for {set j [expr {$i + 1}]} {$j < [llength $columns]} {incr j} {
+        lassign [lindex $columns $j] xb b1 b2 nb
+        if {$xb - $xa >= 0.435} break
+        if {$na ne $nb && $b1 < $a2 + 0.4 && $a1 < $b2 + 0.4} {
+            error "columns of $na and $nb at x = $xa and $xb collide"
+        }
+    }
+}
+
+# Draw each track and its columns
+set y 1.4
+set ports {out vref inn vp clk cal hold ibias vdd vss}
+foreach net $tracks {
+    set xs {}
+    foreach p [dict get $pins $net] {
+        lassign $p x y0
+        lappend xs $x
+        rect m2 [expr {$x - 0.1}] [expr {min($y0, $y)}] [expr {$x + 0.1}] [expr {max($y0, $y)}]
+        via2 $x $y
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+    rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    set index [lsearch $ports $net]
+    if {$index >= 0} {
+        box [um $x1] [um [expr {$y - 0.17}]] [um [expr {$x1 + 0.4}]] [um [expr {$y + 0.17}]]
+        label $net c metal3
+        port make [expr {$index + 1}]
+    }
+    set y [expr {$y + 0.7}]
+}
+
+# Write the GDS
+select top cell
+file mkdir build/gds
+gds write build/gds/comparator.gds
+quit -noprompt
