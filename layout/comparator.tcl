@@ -157,57 +157,13 @@ mim XCdn injtop dnbot
 
 # Injector, preset switches and packet drivers
 group n
-mos XMpark n 0.42 0.15 1 ph1 {vp injtop}
+mos XMpark n 0.42 0.15 1 ph1 {injtop vp}
 mos XMinj n 0.42 0.15 1 ph2 {injtop inn}
 mos XMpin nl 1 0.15 1 holdbuf {inn vp}
 mos XMpon nl 2 0.15 1 holdbuf {vref out}
 mos XMup1n n 0.42 0.15 1 sa_o2 {vss upbot}
 mos XMdn1n n 0.42 0.15 1 sa_o1 {vss sa_o1b}
 mos XMdn2n n 0.42 0.15 1 sa_o1b {vss dnbot}
-endgroup
-
-group p
-mos XMpop pl 2 0.35 1 holdb {vref out}
-mos XMup1p p 1 0.25 1 sa_o2 {vdd upbot}
-mos XMdn1p p 1 0.25 1 sa_o1 {vdd sa_o1b}
-mos XMdn2p p 1 0.25 1 sa_o1b {vdd dnbot}
-
-# Latch, mirrored about its tail
-mos XMsr3 p 0.5 0.15 1 ck {sa_d1 vdd}
-mos XMsr1 p 0.5 0.15 1 ck {sa_o1 vdd}
-mos XMsp1 p 2 0.3 1 sa_o2 {sa_o1 vdd}
-mos XMsp2 p 2 0.3 1 sa_o1 {vdd sa_o2}
-mos XMsr2 p 0.5 0.15 1 ck {vdd sa_o2}
-mos XMsr4 p 0.5 0.15 1 ck {vdd sa_d2}
-endgroup
-
-group n
-mos XMsa1 n 4 0.5 1 pa_out {sa_d1 sa_tail}
-mos XMsn1 n 2 0.3 1 sa_o2 {sa_o1 sa_d1}
-mos XMst n 4 0.15 1 ck {sa_tail vss}
-mos XMsn2 n 2 0.3 1 sa_o1 {sa_d2 sa_o2}
-mos XMsa2 n 4 0.5 1 pa_ref {sa_tail sa_d2}
-endgroup
-
-# Preamplifier pair in ABBA order between dummies, with its tail and bias mirror
-group n
-mos XMt1 n 4 0.5 1 nbias {vss tail}
-mos XMdum1 n 6 1 1 vss {vss vss}
-mos XMpa1 n 6 1 2 out {tail pa_out tail}
-mos XMpb1 n 6 1 2 vref {tail pa_ref tail}
-mos XMpb2 n 6 1 2 vref {tail pa_ref tail}
-mos XMpa2 n 6 1 2 out {tail pa_out tail}
-mos XMdum2 n 6 1 1 vss {vss vss}
-mos XMt2 n 4 0.5 1 nbias {tail vss}
-mos XMbn n 4 0.5 1 nbias {vss nbias}
-mos XMbnoff n 0.42 0.15 1 enb {vss nbias}
-mos XMbsw n 2 0.15 1 en {ibias pbias}
-endgroup
-
-group p
-mos XMbdio pl 2 1 1 pbias {vdd pbias}
-mos XMbp pl 2 1 1 pbias {vdd nbias}
-mos XMboff p 0.42 0.25 1 en {vdd pbias}
 endgroup
 
 # Buffers, clock gate latch and phases
@@ -272,7 +228,52 @@ mos XMd2ap p 1 0.25 1 ph2x {vdd ph2y}
 mos XMd2bp p 1 0.25 1 ph2y {vdd ph2}
 mos XMck1p p 1 0.25 1 ph2 {vdd ckb}
 mos XMck2p p 2 0.25 1 ckb {vdd ck}
+
+# Preset, driver and latch PMOS
+mos XMpop pl 2 0.35 1 holdb {vref out}
+mos XMup1p p 1 0.25 1 sa_o2 {vdd upbot}
+mos XMdn1p p 1 0.25 1 sa_o1 {vdd sa_o1b}
+mos XMdn2p p 1 0.25 1 sa_o1b {vdd dnbot}
+
+# Latch, mirrored about its tail
+mos XMsr3 p 0.5 0.15 1 ck {sa_d1 vdd}
+mos XMsr1 p 0.5 0.15 1 ck {sa_o1 vdd}
+mos XMsp1 p 2 0.3 1 sa_o2 {sa_o1 vdd}
+mos XMsp2 p 2 0.3 1 sa_o1 {vdd sa_o2}
+mos XMsr2 p 0.5 0.15 1 ck {vdd sa_o2}
+mos XMsr4 p 0.5 0.15 1 ck {vdd sa_d2}
 endgroup
+
+group n
+mos XMsa1 n 4 0.5 1 pa_out {sa_d1 sa_tail}
+mos XMsn1 n 2 0.3 1 sa_o2 {sa_o1 sa_d1}
+mos XMst n 4 0.15 1 ck {sa_tail vss}
+mos XMsn2 n 2 0.3 1 sa_o1 {sa_d2 sa_o2}
+mos XMsa2 n 4 0.5 1 pa_ref {sa_tail sa_d2}
+endgroup
+
+# Preamplifier pair in ABBA order between dummies, with its tail and bias mirror
+group n
+mos XMt1 n 4 0.5 1 nbias {vss tail}
+mos XMdum1 n 6 1 1 vss {vss vss}
+mos XMpa1 n 6 1 2 out {tail pa_out tail}
+mos XMpb1 n 6 1 2 vref {tail pa_ref tail}
+mos XMpb2 n 6 1 2 vref {tail pa_ref tail}
+mos XMpa2 n 6 1 2 out {tail pa_out tail}
+mos XMdum2 n 6 1 1 vss {vss vss}
+mos XMt2 n 4 0.5 1 nbias {tail vss}
+mos XMbn n 4 0.5 1 nbias {vss nbias}
+mos XMbnoff n 0.42 0.15 1 enb {vss nbias}
+mos XMbsw n 2 0.15 1 en {ibias pbias}
+endgroup
+
+group p
+mos XMbdio pl 2 1 1 pbias {vdd pbias}
+mos XMbp pl 2 1 1 pbias {vdd nbias}
+mos XMboff p 0.42 0.25 1 en {vdd pbias}
+endgroup
+
+
 
 # Load resistors, side by side
 set cursor [expr {$cursor + 2.4}]
@@ -280,10 +281,10 @@ res XRla 38.645 vdd pa_out -1
 res XRlb 38.645 vdd pa_ref 1
 
 # Channel tracks, bottom first
-set tracks {vss vdd inn injtop vp out vref pa_out pa_ref tail upbot dnbot sa_o1b
+set tracks {vss vdd inn injtop vp ph1 ph2 out vref pa_out pa_ref tail upbot dnbot sa_o1b
     sa_o1 sa_o2 sa_d1 sa_d2 sa_tail ck nbias pbias ibias en enb holdb holdbuf
     cal calb calbuf hold q x xfb cald latchen latchenb emid lomid clk gmid gclkb gclk
-    no1mid no2mid ph1x ph2x ph1y ph2y ph1 ph2 ckb}
+    no1mid no2mid ph1x ph2x ph1y ph2y ckb}
 if {[lsort [dict keys $pins]] ne [lsort $tracks]} {
     error "tracks and pins differ: [lsort [dict keys $pins]]"
 }

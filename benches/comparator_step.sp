@@ -1,0 +1,75 @@
+Comparator packet step bench
+
+* Supply and mid-supply reference
+Vdd vdd 0 {vdd}
+Vref_src vref_src 0 {vdd/2}
+Rref vref_src vref 1k
+Cref vref 0 100p
+
+* Precharged vp with its decoupling
+Vvp_src vp_src 0 {vpre}
+Rvp vp_src vp 3k
+Cvp vp 0 80p
+
+* Clock through 50 Ohm, rising edges at 10 ns + k 20 ns
+Vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)
+Rclk clk_src clk 50
+
+* Sequencer outputs through 1 kOhm: Calibrate from 2 ns after the edge at 50 ns
+Vcal cal_src 0 pwl(0 0 52n 0 52.5n {vdd})
+Rcal cal_src cal 1k
+Vhold hold_src 0 pwl(0 {vdd} 52n {vdd} 52.5n 0)
+Rhold hold_src hold 1k
+
+* Bias block stand-in, a 20 uA NMOS mirror fed apart from vdd
+Vbias_sup bias_sup 0 {vdd}
+Ibias_ref bias_sup bias_ref 20u
+XMbias_dio bias_ref bias_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbias_out ibias bias_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Amplifier output through 100 Ohm with its 5 pF load: 20 mV above vref, then 20 mV below from 247 ns
+Vout out_src 0 pwl(0 {vdd/2+0.02} 247n {vdd/2+0.02} 248n {vdd/2-0.02})
+Rout out_src out 100
+Cout out 0 5p
+
+Xdut out vref inn vp clk cal hold ibias vdd 0 comparator
+
+* Count the charge that the comparator moves onto inn
+Vqinn inn inn_net 0
+
+* CF, five 0.4 pF units from inn to out
+XCF1 inn_net out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCF2 inn_net out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCF3 inn_net out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCF4 inn_net out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCF5 inn_net out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* CI, 52 units drawn as four strips of 13, to top held at vss by the isolation clamp
+XCI1 inn_net 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=182
+XCI2 inn_net 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=182
+XCI3 inn_net 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=182
+XCI4 inn_net 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=182
+
+* OTA input device on inn, its channel held on
+XMota_in vdd inn_net vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=446.4 ps=456.4
+
+* Spare CF, stepped by 1 V to weigh CF at this corner
+Vcfw_in cfw_in 0 0
+Vcfw_out cfw_out 0 pwl(0 0 10n 0 11n 1)
+XCW1 cfw_in cfw_out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCW2 cfw_in cfw_out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCW3 cfw_in cfw_out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCW4 cfw_in cfw_out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCW5 cfw_in cfw_out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+.save i(vqinn) i(vcfw_in)
+.tran 20p 350n 0 0.1n
+
+* Weigh CF, then four packets with out above vref and four with out below, each over whole clock cycles
+.meas tran cf integ i(vcfw_in) from=5n to=40n
+.meas tran q_down integ i(vqinn) from=165n to=245n
+.meas tran q_up integ i(vqinn) from=265n to=345n
+.meas tran step_down_mv param='1000*q_down/(4*cf)'
+.meas tran step_up_mv param='-1000*q_up/(4*cf)'
+
+.end
