@@ -106,3 +106,15 @@ Stretch noise row missed
    The input noise at 85 C reaches 24.0 to 25.4 uV on the fast and slow corners, against the 22 uV
    stretch goal. The OTA's pair and mirror carry most of it. It is listed as unmet; the binding 30 uV
    row holds.
+
+Comparator packets unequal once drawn
+   In the first drawn comparator the gate column of the park switch ran beside the column of the
+   injector's top plate (0.67 fF from ph1), and ph1 and ph2 crossed the whole cell (54 and 66 fF).
+   Each cycle ph1 pulled about 1 fC out of inn, so the extracted down step fell to 5.85 mV and the up
+   step rose to 7.62 mV at ss_1v62_m40C. The park switch now has its gate column beside vp, the phase
+   logic sits next to the injector, and the phase tracks lie low in the channel, for 8.02 and 7.77 mV.
+
+Comparator MIM via stacks too close
+   The first via stacks on the packet capacitors' plates sat 0.7 um above the metal3 bottom plate,
+   against the 1.2 um that metal3 must keep from a MIM bottom plate (capm.2b) and the 1.34 um from
+   the capacitor (capm.11). They now sit 1.5 um above it.

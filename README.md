@@ -91,6 +91,29 @@ cal_cycles[7:0] and active_cycles[15:0], and drives phase[1:0] and the five cont
 On the way back to Off, conn opens one cycle before hold rises and the enables fall. After a window
 ends, the sequencer waits in Off until start has been sampled low, so one request gives one window.
 
+## Comparator layout
+
+The comparator is drawn by `layout/comparator.tcl` from the kit's device generators, 189 x 47 um
+(8,880 um2). Its devices stand in one row under a channel of metal3 tracks, one track a net, and each
+pin rises on metal2 to its track. The preamplifier pair is interdigitated ABBA between shorted dummies,
+the latch is mirrored about its tail, and the load resistors and the packet capacitors stand side by
+side. The poly loads are drawn 0.35 um wide (the kit draws no 0.5 um high-resistance poly) and 38.65
+um long for the same 39 kOhm, and the packet capacitors are 2 x 2 um, the kit's smallest MIM.
+
+![Comparator layout](doc/plots/layout_comparator.png)
+
+`signoff/comparator.toml` checks DRC, LVS and extraction, and runs the packet step bench on the
+extracted netlist. One packet moves out by these amounts (charge onto inn over CF):
+
+| Corner | Step down (out above vref) | Step up (out below vref) |
+|---|---|---|
+| tt_1v80_27C | 9.09 mV | 9.32 mV |
+| ss_1v62_m40C | 8.02 mV | 7.77 mV |
+| ff_1v98_85C | 9.52 mV | 9.73 mV |
+
+The limit is 5.6 to 10.4 mV. The extracted steps are about 11 % above the schematic's (8.18 and 8.29
+mV at tt), because the wiring adds about 1 fF between the injector's top plate and each bottom plate.
+
 ## Using it
 
 You need the `signoff` command installed on this machine; it is the project's sign-off, and only a
@@ -100,6 +123,8 @@ Icarus Verilog, Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`.
 | Command | What it does |
 |---|---|
 | `make test` | builds the sequencer for co-simulation, runs the measurement tests in `tests/`, and runs `signoff run` on each configuration in `signoff/` |
+| `make gds` | draws each script in `layout/` into `build/gds/` with Magic |
+| `make plots` | draws each layout into `doc/plots/layout_NAME.png` |
 | `make demo` | runs the echo bench at tt_1v80_27C and draws `doc/plots/echo_tt_1v80_27C.png` (needs matplotlib) |
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
@@ -115,6 +140,7 @@ sign-off, took 302 s of wall time on 8 cores.
 |---|---|
 | `cells/` | one subcircuit a block, and the top `bocrx.spice` |
 | `benches/` | ngspice benches of the sign-off, the disc model, the co-simulated sequencer, and `meas/` with the measurement steps they share; `blocks/` holds the block benches used in design |
+| `layout/` | Magic scripts of the drawn blocks |
 | `rtl/` | the sequencer |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `tests/` | tests of the measurement steps on signals of known answer (`cases/`) |
