@@ -1,9 +1,5 @@
 # Comparator layout
 
-# One row of devices with their diffusion tops on y = 0, a channel of metal3 tracks above it (one track
-# a net, in the order of the list at the end), and metal2 columns from every pin straight to its track.
-# The two load resistors stand at the right end and reach up through the channel.
-
 drc off
 load comparator
 set cursor 0.0
@@ -281,6 +277,7 @@ res XRla 38.645 vdd pa_out -1
 res XRlb 38.645 vdd pa_ref 1
 
 # Channel tracks, bottom first
+# Every net has one metal3 track above the row, and every pin rises to it on metal2.
 set tracks {vss vdd inn injtop vp ph1 ph2 out vref pa_out pa_ref tail upbot dnbot sa_o1b
     sa_o1 sa_o2 sa_d1 sa_d2 sa_tail ck nbias pbias ibias en enb holdb holdbuf
     cal calb calbuf hold q x xfb cald latchen latchenb emid lomid clk gmid gclkb gclk
