@@ -104,8 +104,8 @@ Noise bench read a plot that did not exist
 
 Stretch noise row missed
    The input noise at 85 C reaches 24.0 to 25.4 uV on the fast and slow corners, against the 22 uV
-   stretch goal. The OTA's pair and mirror carry most of it. It is listed as unmet; the binding 30 uV
-   row holds.
+   stretch goal. The OTA's pair and mirror carry most of it. The precharge filter and the higher OTA
+   currents described below later met it.
 
 OTA layout tap rings and gate pads
    The first drawing of the OTA failed both DRC decks (22 places in KLayout's). Where a vertical tap strip crossed a
