@@ -74,7 +74,8 @@ proc fet {name type w l nf cx cy {options {}}} {
     set dev($name) [list $cx $cy $w $l $nf $pitch]
 }
 
-# Source-drain strip k, poly centre of finger f, gate pad centre
+# Finger count, source-drain strip k, poly centre of finger f, gate pad centre
+proc nf {name} { return [lindex $::dev($name) 4] }
 proc sd {name k} {
     global dev
     lassign $dev($name) cx cy w l nf pitch
@@ -85,6 +86,9 @@ proc pad_y {name side} {
     lassign $::dev($name) cx cy w
     return [expr {$side eq "top" ? $cy + $w / 2.0 + 0.32 : $cy - $w / 2.0 - 0.32}]
 }
+
+# Centre of an nf-finger device whose first strip lies gap right of the last strip of name
+proc right_of {name gap nf pitch} { return [expr {[sd $name [nf $name]] + $gap + $nf * $pitch / 2.0}] }
 
 # Via from strips k0, k0+step, ... up to k1 onto a track at y
 proc strap {name y k0 k1 {step 2}} {
@@ -109,11 +113,11 @@ proc dummy_block {name} {
 
 # Floorplan: rows A to D in one n-well, rows E and F on the substrate
 set ringl -1.2
-set ringr 70.2
-set tapn {0 -7.56 -14.12 -21.68 -29.24}
+set ringr 71.2
+set tapn {0 -7.16 -14.12 -21.68 -29.24}
 set tapp {-30.84 -41.40 -48.96}
-set ya -3.78
-set yb -10.84
+set ya -3.58
+set yb -10.64
 set yc -17.9
 set yd -25.46
 set ye -36.12
@@ -124,23 +128,23 @@ set col_enb -2.0
 set col_amp -3.2
 set col_inn -4.4
 set col_inp -5.6
-set col_tail 71.0
-set col_mir 72.2
-set col_stage1 73.4
-set col_out 74.6
-set col_ibias 75.8
-set col_vss 77.0
+set col_tail 72.0
+set col_mir 73.2
+set col_stage1 74.4
+set col_out 75.6
+set col_ibias 76.8
+set col_vss 78.0
 
 # Place row A: enable inverter PMOS, second-stage switch and source, bias diode and its switch
 fet Minvp pfet_01v8 4 0.15 1 0.865 $ya
-fet Msw2 pfet_01v8 5 0.15 8 4.065 $ya
-fet Msrc2 pfet_01v8 4 0.5 40 23.075 $ya
-fet Mdiode pfet_01v8 4 0.5 2 41.935 $ya
-fet Mswd pfet_01v8 2 0.15 1 44.385 [expr {$ya - 0.5}]
+fet Msw2 pfet_01v8 5 0.15 12 [expr {2.145 + 6 * 0.48}] $ya
+fet Msrc2 pfet_01v8 4 0.5 56 [right_of Msw2 1.29 56 0.79] $ya
+fet Mdiode pfet_01v8 4 0.5 2 [right_of Msrc2 2.27 2 0.79] $ya
+fet Mswd pfet_01v8 2 0.15 1 [expr {[lindex $dev(Mdiode) 0] + 2.45}] [expr {$ya - 0.5}]
 
 # Place row B: tail switch and tail source
-fet Mswt pfet_01v8 4 0.15 14 4.005 $yb
-fet Mtail pfet_01v8 4 0.5 56 30.775 $yb
+fet Mswt pfet_01v8 5 0.15 16 [expr {0.645 + 8 * 0.48}] $yb
+fet Mtail pfet_01v8 4 0.5 76 [right_of Mswt 1.29 76 0.79] $yb
 
 # Place rows C and D: input pair, dummies at both ends
 # The generator's source strips are the odd ones, the pair's drains. Their metal1 stops at the
@@ -163,16 +167,16 @@ fet Mdrv nfet_01v8_lvt 5 0.5 22 58.465 $yf
 fet Moff nfet_01v8 1 0.15 1 68.665 $yf
 
 # Place the Miller capacitor and the nulling device in its own well
-set ccx 89.93
+set ccx 90.93
 set ccy -10.7
 box [um [expr {$ccx - 10.93}]] [um [expr {$ccy - 10.2}]] [um [expr {$ccx - 10.93}]] [um [expr {$ccy - 10.2}]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cc w 20 l 20
 set yz -29.5
-set zx 76.4
+set zx 77.4
 fet Mzero pfet_01v8_lvt 10 0.35 10 $zx $yz
 
 # Draw wells and taps
-paint_box nwell -1.6 [expr {[lindex $tapn end] - 0.6}] 70.6 0.6
+paint_box nwell -1.6 [expr {[lindex $tapn end] - 0.6}] [expr {$ringr + 0.4}] 0.6
 foreach y $tapn { tap n $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
 ring_side n $ringl $tapn
 ring_side n [expr {$ringr - 0.6}] $tapn
@@ -200,14 +204,14 @@ vwire metal1 $xj [pad_y Msw2 bottom] [pad_y Msw2 top] 0.13
 via1 $xj $lo
 hwire metal2 $lo $col_enb $xj
 via2 $col_enb $lo
-hwire metal2 $hi [expr {$ringl + 0.3}] [sd Msw2 8]
+hwire metal2 $hi [expr {$ringl + 0.3}] [sd Msw2 [nf Msw2]]
 via1 [expr {$ringl + 0.3}] $hi
-strap Msw2 $hi 0 8
-hwire metal2 $ya [sd Msw2 1] [sd Msrc2 40]
-strap Msw2 $ya 1 7
-strap Msrc2 $ya 0 40
+strap Msw2 $hi 0 [nf Msw2]
+hwire metal2 $ya [sd Msw2 1] [sd Msrc2 [nf Msrc2]]
+strap Msw2 $ya 1 [nf Msw2]
+strap Msrc2 $ya 0 [nf Msrc2]
 hwire metal2 $hi [sd Msrc2 1] $col_out
-strap Msrc2 $hi 1 39
+strap Msrc2 $hi 1 [nf Msrc2]
 via2 $col_out $hi
 gate_bar Msrc2 top "" [expr {[gate_x Mdiode 1] + 0.23}]
 set yg [pad_y Msrc2 top]
@@ -239,19 +243,20 @@ vwire metal1 $xj [pad_y Mswt bottom] [pad_y Mswt top] 0.13
 via1 $xj $lo
 hwire metal2 $lo $col_enb $xj
 via2 $col_enb $lo
-hwire metal2 $hi [expr {$ringl + 0.3}] [sd Mswt 14]
+hwire metal2 $hi [expr {$ringl + 0.3}] [sd Mswt [nf Mswt]]
 via1 [expr {$ringl + 0.3}] $hi
-strap Mswt $hi 0 14
-hwire metal2 $yb [sd Mswt 1] [sd Mtail 56]
-strap Mswt $yb 1 13
-strap Mtail $yb 0 56
+strap Mswt $hi 0 [nf Mswt]
+hwire metal2 $yb [sd Mswt 1] [sd Mtail [nf Mtail]]
+strap Mswt $yb 1 [nf Mswt]
+strap Mtail $yb 0 [nf Mtail]
 hwire metal2 $lo [sd Mtail 1] $col_tail
-strap Mtail $lo 1 55
+strap Mtail $lo 1 [nf Mtail]
 via2 $col_tail $lo
 gate_bar Mtail top
 set yg [pad_y Mtail top]
-via1 [gate_x Mtail 55] $yg
-hwire metal2 $yg [gate_x Mtail 55] $col_ibias 0.16
+set xg [gate_x Mtail [expr {[nf Mtail] - 1}]]
+via1 $xg $yg
+hwire metal2 $yg $xg $col_ibias 0.16
 via2 $col_ibias $yg
 
 # Wire rows C and D: ABBA units of two fingers in row C, BAAB in row D
@@ -350,7 +355,7 @@ via2 $col_enb $yo
 hwire metal2 $ccy $col_out [expr {$ccx + 10.1}]
 via2 $col_out $ccy
 via2 [expr {$ccx + 10.1}] $ccy
-set xc 80.5
+set xc 81.5
 paint_box metal4 [expr {$xc - 0.7}] [expr {$ccy - 9.5}] [expr {$xc + 0.7}] [expr {$ccy - 12.2}]
 via3 $xc [expr {$ccy - 11.8}]
 set hi [expr {$yz + 3.5}]
