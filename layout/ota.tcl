@@ -112,6 +112,7 @@ proc dummy_block {name} {
 }
 
 # Floorplan: rows A to D in one n-well, rows E and F on the substrate
+# The tail's row sets the ring's width, and its 5 um switch fingers the row's height.
 set ringl -1.2
 set ringr 71.2
 set tapn {0 -7.16 -14.12 -21.68 -29.24}
