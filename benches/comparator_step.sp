@@ -62,14 +62,23 @@ XCW3 cfw_in cfw_out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCW4 cfw_in cfw_out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCW5 cfw_in cfw_out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-.save i(vqinn) i(vcfw_in)
-.tran 20p 350n 0 0.1n
+.control
+save i(vqinn) i(vcfw_in)
+tran 20p 350n 0 0.1n
 
 * Weigh CF, then four packets with out above vref and four with out below, each over whole clock cycles
-.meas tran cf integ i(vcfw_in) from=5n to=40n
-.meas tran q_down integ i(vqinn) from=165n to=245n
-.meas tran q_up integ i(vqinn) from=265n to=345n
-.meas tran step_down_mv param='1000*q_down/(4*cf)'
-.meas tran step_up_mv param='-1000*q_up/(4*cf)'
+let q_sig = i(vqinn)
+let w_sig = i(vcfw_in)
+set step_w_from = 5e-9
+set step_w_to = 40e-9
+set step_down_from = 165e-9
+set step_down_to = 245e-9
+set step_up_from = 265e-9
+set step_up_to = 345e-9
+set step_packets = 4
+.include benches/meas/packet_step.ctl
+echo "step_down_mv = $&step_down_mv"
+echo "step_up_mv = $&step_up_mv"
+.endc
 
 .end

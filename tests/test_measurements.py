@@ -142,3 +142,22 @@ def test_start_of_a_current_that_never_came_up_is_the_window():
 def test_start_without_settling_time_gives_no_time():
     figures = run_deck("start_missing_settle.sp")
     assert "start_us" not in figures
+
+
+# Packet step
+def test_packet_steps_of_known_charges():
+    figures = run_deck("packet_step_known.sp")
+    assert figures["step_down_mv"] == pytest.approx(8.0, rel=0.01)
+    assert figures["step_up_mv"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_packet_steps_exchanged_come_out_negative():
+    figures = run_deck("packet_step_swapped.sp")
+    assert figures["step_down_mv"] == pytest.approx(-10.0, rel=0.01)
+    assert figures["step_up_mv"] == pytest.approx(-8.0, rel=0.01)
+
+
+def test_packet_steps_without_weighing_give_no_step():
+    figures = run_deck("packet_step_missing_weight.sp")
+    assert "step_down_mv" not in figures
+    assert "step_up_mv" not in figures
