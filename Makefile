@@ -9,10 +9,11 @@ CORNER  ?= tt_1v80_27C
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
+MERGED  := $(LAYOUTS:%=build/merged/%.spice)
 
-.PHONY: all seq gds plots test unit signoff demo crossings linear-range clean
+.PHONY: all seq gds extract plots test unit signoff demo crossings linear-range clean
 
-all: seq gds
+all: seq gds extract
 
 # Compile the sequencer for co-simulation
 seq: $(SEQ_VVP)
@@ -29,6 +30,15 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null || { tail -20 build/gds/$*.log; exit 1; }
 	test -s $@ || { tail -20 build/gds/$*.log; echo "$@ was not written"; exit 1; }
 
+# Extract each drawn block, and merge its parallel fingers for the whole-circuit benches
+# Magic gives every finger its own device; merged, the extracted OTA simulates as fast as its schematic.
+extract: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.py
+	mkdir -p build/merged
+	$(SIGNOFF) extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
 # Layout pictures for the documents
 plots: $(LAYOUTS:%=doc/plots/layout_%.png)
 
@@ -42,20 +52,20 @@ unit:
 	$(PYTHON) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest matplotlib numpy
 	$(PYTHON) -m pytest -v tests
 
-signoff: seq gds
+signoff: seq gds extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # Echo bench at the typical corner, and its plot
-demo: seq
+demo: seq gds extract
 	$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
 	$(SIGNOFF) sim signoff/bocrx.toml echo --corner $(CORNER)
 	$(PYTHON) scripts/plot_echo.py build/signoff/bocrx.sim.echo/spec/echo/$(CORNER)/echo_wave.txt doc/plots/echo_$(CORNER).png
 
 # Each block's shortest bench at the crossings, outside CI; the table is kept with the run's log line
-crossings: seq gds
+crossings: seq gds extract
 	mkdir -p build
 	$(SIGNOFF) run signoff/crossings/crossings.toml > build/crossings.log 2>&1; \
 	  { echo "# Crossings"; echo; \
@@ -64,7 +74,7 @@ crossings: seq gds
 	    cat build/signoff/crossings/spec/table.md; } > doc/crossings.md
 
 # Echo bench at the slow corner with bursts up to the quoted linear range, outside CI
-linear-range: seq gds
+linear-range: seq gds extract
 	mkdir -p build
 	$(SIGNOFF) sim signoff/bocrx.toml echo --corner ss_1v62_m40C --at burst_amp=5m,20m,40m,50m > build/linear_range.log 2>&1
 	{ echo "# Linear input range"; echo; \

@@ -32,5 +32,8 @@ let drift_mv = abs(out_last - out_first)*1e3
 let pin_end_mv = pin_last*1e3
 echo "drift_mv = $&drift_mv"
 echo "pin_end_mv = $&pin_end_mv"
+
+* Log the analysis time for the run-time table
+rusage time
 .endc
 .end

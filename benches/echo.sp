@@ -49,5 +49,8 @@ echo "out_mean_v = $&out_mean_v"
 
 * Waveforms for the datasheet plot
 wrdata echo_wave.txt v(pin) v(out) v(vref)
+
+* Log the analysis time for the run-time table
+rusage time
 .endc
 .end

@@ -39,5 +39,8 @@ let pin_conn_mv = pin_conn*1e3
 echo "offset_mv = $&offset_mv"
 echo "pin_start_mv = $&pin_start_mv"
 echo "pin_conn_mv = $&pin_conn_mv"
+
+* Log the analysis time for the run-time table
+rusage time
 .endc
 .end

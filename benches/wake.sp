@@ -82,5 +82,8 @@ echo "vp_err_cal_mv = $&vp_err_cal_mv"
 echo "pin_cal_mv = $&pin_cal_mv"
 echo "pin_active_mv = $&pin_active_mv"
 echo "last_step_mv = $&last_step_mv"
+
+* Log the analysis time for the run-time table
+rusage time
 .endc
 .end

@@ -1,0 +1,5 @@
+* Two fingers on the same nets with different lengths stay two devices
+.subckt cell d g s b
+X0 d g s b sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.25 ps=2 w=2 l=0.5
+X1 d g s b sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.25 ps=2 w=2 l=1
+.ends cell
