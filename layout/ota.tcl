@@ -187,6 +187,31 @@ ring_side p [expr {$ringr - 0.6}] $tapp
 paint_box nwell [expr {$zx - 4.0}] [expr {$yz - 7.1}] [expr {$zx + 4.0}] [expr {$yz + 5.9}]
 tap n [expr {$zx - 3.6}] [expr {$yz - 6.7}] [expr {$zx + 3.6}] [expr {$yz - 6.1}]
 
+# Wire an enable switch from vdd into a current source, and the source's drain to its column
+# The switch's gates go to en_b on the low track, vdd comes in on the high track, and the middle track
+# joins the switch to the source.
+proc switched_source {switch source y drain_y column} {
+    global col_enb ringl
+    set lo [expr {$y - 1.15}]
+    set hi [expr {$y + 1.15}]
+    set xj [expr {[sd $switch 0] - 0.45}]
+    gate_bar $switch top $xj
+    gate_bar $switch bottom $xj
+    vwire metal1 $xj [pad_y $switch bottom] [pad_y $switch top] 0.13
+    via1 $xj $lo
+    hwire metal2 $lo $col_enb $xj
+    via2 $col_enb $lo
+    hwire metal2 $hi [expr {$ringl + 0.3}] [sd $switch [nf $switch]]
+    via1 [expr {$ringl + 0.3}] $hi
+    strap $switch $hi 0 [nf $switch]
+    hwire metal2 $y [sd $switch 1] [sd $source [nf $source]]
+    strap $switch $y 1 [nf $switch]
+    strap $source $y 0 [nf $source]
+    hwire metal2 $drain_y [sd $source 1] $column
+    strap $source $drain_y 1 [nf $source]
+    via2 $column $drain_y
+}
+
 # Wire row A
 set lo [expr {$ya - 1.15}]
 set hi [expr {$ya + 1.15}]
@@ -198,22 +223,7 @@ set xg [expr {[sd Minvp 0] - 0.55}]
 via1 $xg [pad_y Minvp bottom]
 hwire metal2 [pad_y Minvp bottom] $col_amp $xg 0.16
 via2 $col_amp [pad_y Minvp bottom]
-set xj [expr {[sd Msw2 0] - 0.45}]
-gate_bar Msw2 top $xj
-gate_bar Msw2 bottom $xj
-vwire metal1 $xj [pad_y Msw2 bottom] [pad_y Msw2 top] 0.13
-via1 $xj $lo
-hwire metal2 $lo $col_enb $xj
-via2 $col_enb $lo
-hwire metal2 $hi [expr {$ringl + 0.3}] [sd Msw2 [nf Msw2]]
-via1 [expr {$ringl + 0.3}] $hi
-strap Msw2 $hi 0 [nf Msw2]
-hwire metal2 $ya [sd Msw2 1] [sd Msrc2 [nf Msrc2]]
-strap Msw2 $ya 1 [nf Msw2]
-strap Msrc2 $ya 0 [nf Msrc2]
-hwire metal2 $hi [sd Msrc2 1] $col_out
-strap Msrc2 $hi 1 [nf Msrc2]
-via2 $col_out $hi
+switched_source Msw2 Msrc2 $ya $hi $col_out
 gate_bar Msrc2 top "" [expr {[gate_x Mdiode 1] + 0.23}]
 set yg [pad_y Msrc2 top]
 via1 [gate_x Mdiode 1] $yg
@@ -237,22 +247,7 @@ via2 $col_vss $yv
 # Wire row B
 set lo [expr {$yb - 1.15}]
 set hi [expr {$yb + 1.15}]
-set xj [expr {[sd Mswt 0] - 0.45}]
-gate_bar Mswt top $xj
-gate_bar Mswt bottom $xj
-vwire metal1 $xj [pad_y Mswt bottom] [pad_y Mswt top] 0.13
-via1 $xj $lo
-hwire metal2 $lo $col_enb $xj
-via2 $col_enb $lo
-hwire metal2 $hi [expr {$ringl + 0.3}] [sd Mswt [nf Mswt]]
-via1 [expr {$ringl + 0.3}] $hi
-strap Mswt $hi 0 [nf Mswt]
-hwire metal2 $yb [sd Mswt 1] [sd Mtail [nf Mtail]]
-strap Mswt $yb 1 [nf Mswt]
-strap Mtail $yb 0 [nf Mtail]
-hwire metal2 $lo [sd Mtail 1] $col_tail
-strap Mtail $lo 1 [nf Mtail]
-via2 $col_tail $lo
+switched_source Mswt Mtail $yb $lo $col_tail
 gate_bar Mtail top
 set yg [pad_y Mtail top]
 set xg [gate_x Mtail [expr {[nf Mtail] - 1}]]
