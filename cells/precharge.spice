@@ -19,12 +19,15 @@ XMoffp ibias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 XMsrc vp ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 
 * Quiet gate for the main source
-* The bias generator's noise reaches vp through this gate. 1 MOhm and 5 pF put the filter corner at
-* 30 kHz, far below the 0.5 to 10 MHz band. The resistor is high-po, 0.35 um wide and 175 um long.
-XRfilt ibias ibias_filt vss sky130_fd_pr__res_high_po w=0.35 l=175
-* Two low-threshold PMOS gate capacitors to vdd, inverted at the diode's own Vsg at every corner
+* The bias generator's noise reaches vp through this gate. About 0.5 MOhm and 10 pF put the filter
+* corner near 30 kHz, far below the 0.5 to 10 MHz band. The resistor is high-po, 0.35 um wide and
+* 525 um long (about 0.3 kOhm a square).
+XRfilt ibias ibias_filt vss sky130_fd_pr__res_high_po w=0.35 l=525
+* Four low-threshold PMOS gate capacitors to vdd, inverted at the diode's own Vsg at every corner
 XMcf1 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
 XMcf2 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
+XMcf3 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
+XMcf4 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
 * Bypass the filter while bias_en and hold are high, so the gate settles within Bias.
 * L = 0.5 um against leakage; about 4 fC of channel charge moves vp by under 1 mV when hold falls.
 XMfbyp ibias boost_b ibias_filt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
