@@ -161,3 +161,10 @@ Comparator MIM via stacks too close
    The first via stacks on the packet capacitors' plates sat 0.7 um above the metal3 bottom plate,
    against the 1.2 um that metal3 must keep from a MIM bottom plate (capm.2b) and the 1.34 um from
    the capacitor (capm.11). They now sit 1.5 um above it.
+
+Precharge filter too short, then too slow to settle
+   The first filter took a 175 um high-po resistor for 1 MOhm, but high-po is about 0.3 kOhm a square,
+   so the corner sat near 200 kHz and the bias kept 19 % of the noise at ff 85 C. With 525 um and
+   10 pF the corner is near 30 kHz, but a 1 um bypass switch left the filter short of its final value
+   at the end of Bias, and vp wandered with the filter's 4 us time constant into Active. That wander
+   read as 0.1 dB of extra burst gain at ss -40 C. A 2 um bypass settles it within Bias.
