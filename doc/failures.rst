@@ -128,7 +128,7 @@ Loop overcompensated
 
 Bias noise through the precharge source
    The bias generator's diode reached vp through the precharge source's gate and gave a quarter of
-   the input noise power at 85 C. A 1 MOhm, 5 pF filter on that gate, bypassed while hold is high,
+   the input noise power at 85 C. A low-pass filter on that gate, bypassed while hold is high,
    removed most of it.
 
 OTA mirror pushed into triode by a longer channel
