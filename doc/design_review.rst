@@ -125,9 +125,9 @@ noise terms were rerun. These cases came out of that reading.
      - At 85 C the bias generator's diode reached the input through the precharge source (a quarter
        of the noise power), and the OTA's mirror carried twice the pair's share.
      - serious
-     - The precharge source's gate is filtered (about 0.5 MOhm and 10 pF) and bypassed while hold is high. The
-       OTA's tail and second stage run 760 and 560 uA in place of 560 and 400 uA, so the pair's gm
-       rises for the same mirror density. Supply current rises by 0.35 mA.
+     - The precharge source's gate is filtered (about 0.5 MOhm and 10 pF) and bypassed while hold
+       is high. The OTA's tail and second stage run 760 and 560 uA in place of 560 and 400 uA, so
+       the pair's gm rises for the same mirror density. Supply current rises by 0.35 mA.
      - The noise rows at 85 C; the noise bench prints the shares of the OTA, bias, precharge and
        switch (noise_ota_pct and the like).
    * - R3-3
