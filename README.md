@@ -2,8 +2,8 @@
 
 bocrx is a receive front end for a single-element piezo transducer in battery-powered ultrasonic flow
 and density meters, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). A capacitively coupled
-amplifier with an inverting gain of CI/CF = 10 wakes for each echo window, cancels its own offset in
-its first microseconds by comparator feedback and charge packets, and keeps its input noise under
+amplifier with an inverting gain of CI/CF = 52/5 wakes for each echo window, cancels its own offset
+in its first microseconds by comparator feedback and charge packets, and keeps its input noise under
 30 uV rms.
 
 ```
@@ -11,8 +11,8 @@ its first microseconds by comparator feedback and charge packets, and keeps its 
                                       +-------||-------+
   disc      pin   +-----------+  top   CI     |  inn     |
   Vs + Z ----+----| isolation |---||---------+---|- \    |
-             |    +-----------+  20 pF           |  OTA >-+---- out (5 pF load)
-          R_pin        conn           vp -----+--|+ /    |
+             |    +-----------+ 20.8 pF          |  OTA >-+---- out (5 pF load)
+     R_pin, discharge    conn, bias_en  vp --+--|+ /    |
              |                               |    amp_en |
             vss                     +-----------+         |
                                     | precharge |    +----+-----------+
@@ -23,58 +23,95 @@ its first microseconds by comparator feedback and charge packets, and keeps its 
 ```
 
 When start rises, the sequencer steps from Off through Bias (50 cycles of the 50 MHz clock) and
-Calibrate (125 cycles) into Active. In Bias the bias and precharge come up with the OTA off, inn held
-at vp and out at vref, and the pin disconnected. In Calibrate the pin is connected and, on every
-clock edge, the comparator moves one packet of about 16 fC onto inn, which steps out by about 8 mV
-towards vref. In Active the amplifier runs open of any clock.
+Calibrate (125 cycles) into Active. In Bias the bias and precharge come up with the OTA off, inn is
+held at vp and out at vref, and the pin is disconnected and held at vss, so any charge that the
+transmitter left on the disc is gone. In Calibrate the pin is connected and, on every clock edge,
+the comparator moves one packet of about 17 fC onto inn, which steps out by about 9 mV towards
+vref. In Active the amplifier runs open of any clock.
 
 ## Results
 
-All figures come from one `signoff run signoff/bocrx.toml` of this revision, on the schematic with
-estimated wire loads (no block is drawn yet). Worst means the worst over the three corners and, where
-the row asks, the temperatures -40, 27 and 85 C or the ten fixed-seed mismatch samples per corner.
+Every row of the specification that is built is met at every corner, temperature and mismatch sample.
+The figures come from the runs named in the Source column: "extracted" is one `signoff run
+signoff/bocrx.toml` of this revision in the CI run below, with the OTA, the comparator and the CI/CF
+array simulated from their extracted layouts and the other blocks from their schematics; "schematic"
+is `signoff sim signoff/bocrx.toml BENCH --schematic` of the same revision, with every block from its
+schematic and estimated wire loads. Worst means the worst over the three corners and, where the row
+asks, the temperatures -40, 27 and 85 C or the ten fixed-seed mismatch samples per corner. Noise is an
+estimate from .noise, with the input switch's term replaced by 4kT times its on-resistance.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| Echo burst gain, typical | 18.5 to 21.5 dB | 19.53 dB | tt_1v80_27C | schematic, echo bench |
-| Echo burst gain, every corner | 18.5 to 21.5 dB | 19.29 dB | ss_1v62_m40C | schematic, echo bench |
-| Gain at 4 MHz | 18.5 to 21.5 dB | 19.23 dB | ss_1v62_m40C, -40 C | schematic, ac bench |
-| -3 dB bandwidth | at least 8 MHz (stretch 10) | 12.9 MHz | ss_1v62_m40C, -40 C | schematic, ac bench |
-| Input noise, 0.5 to 10 MHz | at most 30 uV (stretch 22) | 25.4 uV | ff_1v98_85C, 85 C | schematic, noise bench (estimate from .noise) |
-| Phase margin | at least 60 deg | 83.1 deg | ff_1v98_85C, -40 C | schematic, loop bench |
-| Bias start-up | at most 1.0 us | 0.033 us | ss_1v62_m40C, -40 C | schematic, bias bench |
-| Enable to settled output | at most 5 us | 1.59 us | ff_1v98_85C | schematic, wake bench |
-| Residual offset, mismatch | at most 40 mV | 11.5 mV | ss_1v62_m40C, sample 3 | schematic, wake bench |
-| Drift over 100 us at 85 C | at most 25 mV | 0.87 mV | ff_1v98_85C | schematic, drift bench |
-| Active supply current | at most 3.0 mA | 0.97 mA | tt_1v80_27C | schematic, wake bench |
-| Pin reached by the transmitter | at least 4.9 V | 4.92 V | ff_1v98_85C | schematic, echo bench |
-| Core node during transmit | at most 1.98 V | 37 uV | ss_1v62_m40C | schematic, echo bench |
-| Model against transistors | at most 0.3 dB | not built | | |
-| Sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | |
+| Row | Limit | Schematic | Extracted | Where (extracted) | Margin |
+|---|---|---|---|---|---|
+| Echo burst gain, typical | 18.5 to 21.5 dB | 20.07 dB | 20.07 dB | tt_1v80_27C | 1.43 dB |
+| Echo burst gain, every corner | 18.5 to 21.5 dB | 20.00 to 20.08 dB | 20.00 to 20.08 dB | ss_1v62_m40C (high) | 1.42 dB |
+| Gain at 4 MHz | 18.5 to 21.5 dB | 20.00 to 20.08 dB | 20.00 to 20.08 dB | tt_1v80_27C, -40 C (high) | 1.42 dB |
+| -3 dB bandwidth | at least 8 MHz (stretch 10) | 43.9 MHz | 41.8 MHz | ss_1v62_m40C, 85 C | 33.8 MHz |
+| Input noise, 0.5 to 10 MHz | at most 30 uV (stretch 22) | 19.8 uV | 19.9 uV | ss_1v62_m40C, 85 C | 10.1 uV (2.1 to stretch) |
+| Phase margin | at least 60 deg | 69.2 deg | 68.9 deg | ff_1v98_85C, -40 C | 8.9 deg |
+| Bias start-up | at most 1.0 us | 0.036 us | 0.035 us | ss_1v62_m40C, -40 C | 0.96 us |
+| Enable to settled output | at most 5 us | 3.51 us | 3.52 us | ss_1v62_m40C | 1.48 us |
+| Residual offset, mismatch | at most 40 mV | 10.3 mV | 14.3 mV | ss_1v62_m40C, sample 8 | 25.7 mV |
+| Drift over 100 us at 85 C | at most 25 mV | 1.43 mV | 0.83 mV | ff_1v98_85C | 24.2 mV |
+| Active supply current | at most 3.0 mA | 1.32 mA | 1.32 mA | tt_1v80_27C | 1.68 mA |
+| Pin reached by the transmitter | at least 4.9 V | 4.92 V | 4.92 V | ff_1v98_85C | 0.02 V |
+| Core node during transmit | at most 1.98 V | 38 uV | 37 uV | ss_1v62_m40C | 1.98 V |
+| Window 1 us after a transmit pulse | at most 40 mV | 7.0 mV | 7.8 mV | ff_1v98_85C | 32.2 mV |
+| Model against transistors | at most 0.3 dB | not built | | | |
+| Sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | | |
 
-The stretch noise row (22 uV) is missed at the fast and slow corners at 85 C. The same run reports,
-without a limit, the offset before calibration (107 to 298 mV at out), the off current (under
-0.03 uA), vp's error when hold falls (within 3.5 mV) and when cal falls (within 0.4 mV), and the pin
-at the end of Calibrate (under 0.06 mV). The last packet moves out by 5.3 to 11.2 mV over the
-corners and mismatch samples, read 39 ns after its clock edge. That is slightly wider than the
-plan's 8 mV within 30 %, because the loop is still settling the previous packet when the next
-decision is taken, so out dithers by about two packets during Calibrate.
+The last three built rows are the project's own: the transmitter must reach 4.9 V on the pin, the
+core side of the isolation switch must stay under 1.98 V while it does, and a window started 1 us
+after the transmitter releases a still ringing disc must calibrate within the residual offset limit.
+A goal holds the gain at 4 MHz within 19.5 to 20.5 dB.
+
+The extracted run also reports, without a limit:
+
+| Figure | Range over corners and samples |
+|---|---|
+| Wake step, out - vref when the first decision is taken | -4.7 to 172 mV |
+| Last packet, read 39 ns after its clock edge | -11.5 to 11.8 mV |
+| vp error when hold falls, and when cal falls | -4.0 to 2.8 mV, and -0.30 to 0.48 mV |
+| Off current from the supply | under 0.1 uA (wake bench), 0.025 uA (bias bench) |
+| Pin when a window starts 1 us after a transmit pulse, and when it is connected | 511 to 586 mV, and -1.1 to -1.3 mV |
+
+The wake step is the error that the first decision sees. It holds the OTA's offset and its wake
+transient, so it is not the offset before calibration. Out dithers by about one packet around vref
+through Calibrate, so the settling time of most runs is the end of Calibrate.
+
+The input noise splits as follows in the schematic run (shares of the noise power at 85 C):
+
+| Corner | OTA | Precharge | Bias | Input switch | Other |
+|---|---|---|---|---|---|
+| tt_1v80_27C | 82.4 % | 10.8 % | 4.6 % | 1.9 % | 0.3 % |
+| ss_1v62_m40C | 88.2 % | 6.7 % | 2.5 % | 2.3 % | 0.3 % |
+| ff_1v98_85C | 71.9 % | 16.4 % | 9.8 % | 1.6 % | 0.3 % |
+
+The echo bench at ss_1v62_m40C with larger bursts (`make linear-range`, table in
+`doc/linear_range.md`) gives the same gain within 0.01 dB up to 60 mV and 0.4 dB less at 80 mV, where
+out swings 1.54 V peak to peak on the 1.62 V supply. Echoes up to 60 mV are linear at the lowest
+supply.
+
+`make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond the
+three corners: ff at 1.62 V and 85 C, ss with low resistors and capacitors, and ff with high ones. Its
+table is `doc/crossings.md`. Every row holds there except the comparator's packet step at ff 1.98 V
+85 C with high capacitors: 10.6 mV down and 10.8 mV up against its 10.4 mV budget. The residual
+offset holds there (7.6 mV nominal), and the miss is listed in `signoff/pending`.
 
 ![Echo bench at tt_1v80_27C: transmit pulse on the pin, calibration of out onto vref and the
 amplified 4 MHz burst](doc/plots/echo_tt_1v80_27C.png)
 
-The plot is the echo bench at tt_1v80_27C on the schematic, from `make demo`. The transmitter drives
-the pin to 4.9 V at 0.3 us and is released at 2 us, start rises at 3 us, out is calibrated onto vref
-by 6.5 us, and the 5 mV burst from 7.5 us comes out at 19.5 dB.
+The plot is the echo bench at tt_1v80_27C with the drawn blocks extracted, from `make demo`. The
+transmitter drives the pin to 4.9 V at 0.3 us and is released at 2 us, start rises at 3 us, out is
+calibrated onto vref by 6.5 us, and the 5 mV burst from 7.5 us comes out at 20.07 dB.
 
 ## Ports
 
 | Port | Direction | Meaning |
 |---|---|---|
-| pin | analog in | transducer pin, rests at vss through 1 kOhm; takes the 0 to 5 V transmit edge |
+| pin | analog in | transducer pin, rests at vss through 1 kOhm, held at vss in Bias; takes the 0 to 5 V transmit edge in Off |
 | out | analog out | amplifier output, about vdd/2 at rest; up to 5 pF of load |
 | vref | analog in | mid-supply reference that calibration steers out onto |
-| clk | in | 50 MHz clock, used only during Calibrate |
+| clk | in | 50 MHz clock; the comparator uses it during Calibrate, and the sequencer on every edge |
 | bias_en, amp_en, conn, hold, cal | in | controls from the sequencer |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -90,58 +127,90 @@ cal_cycles[7:0] and active_cycles[15:0], and drives phase[1:0] and the five cont
 
 On the way back to Off, conn opens one cycle before hold rises and the enables fall. After a window
 ends, the sequencer waits in Off until start has been sampled low, so one request gives one window.
+The transmitter may fire only in Off. The pin discharge switch closes while bias_en is high and conn
+is low, so it is also closed for the one cycle between conn opening and the enables falling. Fire
+the transmitter at least three clock cycles after start falls.
 
-## Comparator layout
+## Drawn blocks
 
-The comparator is drawn by `layout/comparator.tcl` from the kit's device generators, 189 x 47 um
-(8,880 um2). Its devices stand in one row under a channel of metal3 tracks, one track a net, and each
-pin rises on metal2 to its track. The preamplifier pair is interdigitated ABBA between shorted dummies,
-the latch is mirrored about its tail, and the load resistors and the packet capacitors stand side by
-side. The poly loads are drawn 0.35 um wide (the kit draws no 0.5 um high-resistance poly) and 38.65
-um long for the same 39 kOhm, and the packet capacitors are 2 x 2 um, the kit's smallest MIM.
+The OTA, the comparator and the CI/CF array are drawn as Magic scripts in `layout/` that place the
+kit's device generators and wire them. `make gds` writes `build/gds/CELL.gds`. Each block has its own
+configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS against the
+block's schematic, extraction, and one row of its own on the extracted netlist at the three corners.
+The whole-circuit benches in `signoff/bocrx.toml` simulate these three blocks from their extracted
+layouts. Magic gives every finger of a multi-finger device its own transistor, so `make extract`
+merges the parallel fingers back into one device each (`scripts/merge_fingers.py`); signoff checks
+that the merged netlist matches the schematic and keeps Magic's capacitance. On the OTA's own bench
+the merged and unmerged netlists give the same phase margin within 0.07 deg. The isolation switch, the
+bias generator and the precharge are simulated from their schematics with estimated wire loads, and
+so are the wires between blocks.
+
+| Block | Size | Matching | Own row, worst after extraction |
+|---|---|---|---|
+| ota | 107.8 x 50.0 um (5,386 um2) | input pair in ABBA units over two rows, NMOS mirror interdigitated, dummies at every end | phase margin in the CI/CF network, at least 65 deg: 65.1 deg at ff_1v98_85C, -40 C |
+| comparator | 189.1 x 47.0 um (8,884 um2) | preamplifier pair ABBA between dummies, latch mirrored about its tail, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV: 7.77 mV up at ss_1v62_m40C, 9.73 mV up at ff_1v98_85C |
+| cicf | 215.9 x 147.0 um (31,731 um2) | 9 x 7 common-centroid core (CF a cross on the centre unit) inside a ring of dummy units tied to vss | ratio error against 52/5, at most 0.5 %, 10 mismatch samples a corner: 0.090 % at ff_1v98_85C |
+
+![OTA layout](doc/plots/layout_ota.png)
 
 ![Comparator layout](doc/plots/layout_comparator.png)
 
-`signoff/comparator.toml` checks DRC, LVS and extraction, and runs the packet step bench on the
-extracted netlist. One packet moves out by these amounts (charge onto inn over CF):
+![CI/CF array](doc/plots/layout_cicf.png)
 
-| Corner | Step down (out above vref) | Step up (out below vref) |
-|---|---|---|
-| tt_1v80_27C | 9.09 mV | 9.32 mV |
-| ss_1v62_m40C | 8.02 mV | 7.77 mV |
-| ff_1v98_85C | 9.52 mV | 9.73 mV |
-
-The limit is 5.6 to 10.4 mV. The extracted steps are about 11 % above the schematic's (8.18 and 8.29
-mV at tt), because the wiring adds about 1 fF between the injector's top plate and each bottom plate.
+The comparator's load resistors are drawn 0.35 um wide and 38.65 um long (the kit draws no 0.5 um
+high-resistance poly) and its packet capacitors are 2 x 2 um, the kit's smallest MIM. Extraction
+raises the packet step by about 11 % over the schematic, because the wiring adds about 1 fF between
+the injector's top plate and each bottom plate. Magic also counts the metal4 over metal3 under every
+MIM unit as wiring (about 18.5 fF a unit), so the extracted CI and CF both read about 4.7 % high;
+their ratio does not move.
 
 ## Using it
 
 You need the `signoff` command installed on this machine; it is the project's sign-off, and only a
-last line of SIGNOFF PASS is signed off. You also need ngspice with its Icarus co-simulation,
-Icarus Verilog, Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`.
+last line of SIGNOFF PASS is signed off. You also need ngspice with its Icarus co-simulation, Icarus
+Verilog, Magic, Python 3 and the SKY130 kit under `$PDK_ROOT`. The make targets install the Python
+packages they import (pytest, matplotlib, numpy).
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the sequencer for co-simulation, runs the measurement tests in `tests/`, and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | builds the sequencer, the layouts and their merged extractions, runs the tests in `tests/`, and runs `signoff run` on each configuration in `signoff/` |
 | `make gds` | draws each script in `layout/` into `build/gds/` with Magic |
-| `make plots` | draws each layout into `doc/plots/layout_NAME.png` |
-| `make demo` | runs the echo bench at tt_1v80_27C and draws `doc/plots/echo_tt_1v80_27C.png` (needs matplotlib) |
+| `make extract` | extracts each drawn block and merges its parallel fingers into `build/merged/` |
+| `make plots` | draws each layout into `doc/plots/layout_NAME.png` (needs the klayout module in `$PYTHON_EXE`) |
+| `make demo` | runs the echo bench at tt_1v80_27C and draws `doc/plots/echo_tt_1v80_27C.png` |
+| `make crossings` | runs the blocks' benches at the crossings and writes `doc/crossings.md` (outside CI) |
+| `make linear-range` | runs the echo bench at ss_1v62_m40C with bursts up to 80 mV and writes `doc/linear_range.md` (outside CI) |
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
-One wake run (8.5 us of whole circuit at tt) costs 33 CPU seconds, and one drift run (104.5 us) costs
-115 CPU seconds, so the drift bench keeps its clock running (the fallback of stopping the clock after Calibrate is not needed). All of `.ci/run`, tests and
-sign-off, took 302 s of wall time on 8 cores.
+On a clean clone with an empty HOME on 8 cores, `.ci/run` took 487 s of wall time, and all four
+configurations ended as expected (bocrx SIGNOFF OPEN on its pending rows, ota, comparator and cicf
+SIGNOFF PASS). The whole-circuit runs logged these analysis times (ngspice's `rusage time`, eight runs
+at a time):
+
+| Bench | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|
+| wake (3 nominal, 30 mismatch samples) | 33 | 57 to 84 | 2,078 |
+| echo | 3 | 79 to 86 | 245 |
+| rewake | 3 | 61 to 68 | 192 |
+| drift (104.5 us) | 2 | 59 to 65 | 124 |
+
+Each transient has a maximum step, and the bench clock stops low 0.1 us after Calibrate ends, because
+nothing in the front end is clocked in Active and Active holds while start is high. When these changes
+and reltol 1e-3 in place of 1e-4 were made, the wake, echo and rewake benches at tt were run both ways
+on the circuit of that time: the rows' figures moved by at most 0.13 mV, 0.04 us and 0 dB, and each
+run took 2.3 to 2.6 times less CPU time.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, and the top `bocrx.spice` |
-| `benches/` | ngspice benches of the sign-off, the disc model, the co-simulated sequencer, and `meas/` with the measurement steps they share; `blocks/` holds the block benches used in design |
 | `layout/` | Magic scripts of the drawn blocks |
+| `benches/` | ngspice benches of the sign-off, the disc model, the bench transmitter, the co-simulated sequencer, and `meas/` with the measurement steps they share |
 | `rtl/` | the sequencer |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `tests/` | tests of the measurement steps on signals of known answer (`cases/`) |
-| `doc/` | design review table, design failure notes and plots |
+| `scripts/` | the finger merge, the noise split by block, and the plot scripts |
+| `signoff/` | the sign-off configurations, the copy of the locked limits, the pending list, and `crossings/` |
+| `tests/` | tests of the measurement steps and scripts on inputs of known answer (`cases/`), and the planted faults (`faults/`) |
+| `doc/` | design review table, design failure notes, crossing and linear-range tables, and plots |
