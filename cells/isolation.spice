@@ -18,7 +18,7 @@ XMinvn connb conn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * Pin discharge while biasing
 * Closed in Bias only (bias_en high, conn low), so charge that a transmitter left on the disc is gone
 * before the pin is connected; open in Off, where the transmitter may drive the pin to 5 V.
-* 60 um in 4 fingers gives about 60 Ohm at tt with the gate at vdd, so the disc's 1.67 nF empties in
+* 60 um in 4 fingers gives 64 Ohm at tt with the gate at vdd, so the disc's 1.67 nF empties in
 * well under the 1 us of Bias.
 XMdis pin dis vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=17.4 as=21.75 pd=69 ps=80
 
