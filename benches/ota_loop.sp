@@ -178,9 +178,7 @@ Vtrim trim 0 {vpre}
 let vp_op_v = v(vp)
 echo "vp_op_v = $&vp_op_v"
 .include benches/meas/tian.ctl
-let m_loop_dc = -1e30
-meas ac m_loop_dc find loop_db at=1e3
-let loop_dc_db = m_loop_dc
+meas ac loop_dc_db find loop_db at=1e3
 
 if $trim_ok = 1
   echo "pm_deg = $&pm_deg"

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each note says what failed, why, and what fixed it. Runs are at tt, 1.8 V, 27 C unless a note says
-otherwise.
+Each note says what failed, why, and what fixed it. The figures come from schematic runs of the
+revision of the time (signoff sim at tt, 1.8 V, 27 C unless a note names a corner), except those a
+note gives as extracted.
 
 Bias generator did not start
    The first start-up branch had its weak PMOS load gated by bias_en, so the load was off whenever the

@@ -187,6 +187,17 @@ ring_side p [expr {$ringr - 0.6}] $tapp
 paint_box nwell [expr {$zx - 4.0}] [expr {$yz - 7.1}] [expr {$zx + 4.0}] [expr {$yz + 5.9}]
 tap n [expr {$zx - 3.6}] [expr {$yz - 6.7}] [expr {$zx + 3.6}] [expr {$yz - 6.1}]
 
+# Wire a half of the enable inverter: both gate bars, joined to the amp_en column from the left
+proc enable_gate {name} {
+    global col_amp
+    gate_bar $name bottom [expr {[sd $name 0] - 0.6}]
+    gate_bar $name top
+    set xg [expr {[sd $name 0] - 0.55}]
+    via1 $xg [pad_y $name bottom]
+    hwire metal2 [pad_y $name bottom] $col_amp $xg 0.16
+    via2 $col_amp [pad_y $name bottom]
+}
+
 # Wire an enable switch from vdd into a current source, and the source's drain to its column
 # The switch's gates go to en_b on the low track, vdd comes in on the high track, and the middle track
 # joins the switch to the source.
@@ -217,12 +228,7 @@ set lo [expr {$ya - 1.15}]
 set hi [expr {$ya + 1.15}]
 hwire metal1 $ya [expr {$ringl + 0.3}] [sd Minvp 0] 0.15
 via1 [sd Minvp 1] $lo
-gate_bar Minvp bottom [expr {[sd Minvp 0] - 0.6}]
-gate_bar Minvp top
-set xg [expr {[sd Minvp 0] - 0.55}]
-via1 $xg [pad_y Minvp bottom]
-hwire metal2 [pad_y Minvp bottom] $col_amp $xg 0.16
-via2 $col_amp [pad_y Minvp bottom]
+enable_gate Minvp
 switched_source Msw2 Msrc2 $ya $hi $col_out
 gate_bar Msrc2 top "" [expr {[gate_x Mdiode 1] + 0.23}]
 set yg [pad_y Msrc2 top]
@@ -245,9 +251,7 @@ hwire metal2 $yv [expr {[sd Mswd 1] + 0.7}] $col_vss 0.16
 via2 $col_vss $yv
 
 # Wire row B
-set lo [expr {$yb - 1.15}]
-set hi [expr {$yb + 1.15}]
-switched_source Mswt Mtail $yb $lo $col_tail
+switched_source Mswt Mtail $yb [expr {$yb - 1.15}] $col_tail
 gate_bar Mtail top
 set yg [pad_y Mtail top]
 set xg [gate_x Mtail [expr {[nf Mtail] - 1}]]
@@ -318,12 +322,7 @@ set lo [expr {$yf - 1.65}]
 hwire metal1 $yf [expr {$ringl + 0.3}] [sd Minvn 0] 0.15
 set yen [expr {$yf - 0.82}]
 via1 [sd Minvn 1] [expr {$yf - 0.6}]
-gate_bar Minvn bottom [expr {[sd Minvn 0] - 0.6}]
-gate_bar Minvn top
-set xg [expr {[sd Minvn 0] - 0.55}]
-via1 $xg [pad_y Minvn bottom]
-hwire metal2 [pad_y Minvn bottom] $col_amp $xg 0.16
-via2 $col_amp [pad_y Minvn bottom]
+enable_gate Minvn
 hwire metal2 $hi [expr {$ringl + 0.3}] [sd Mdrv 22]
 via1 [expr {$ringl + 0.3}] $hi
 strap Mdrv $hi 0 22
