@@ -8,9 +8,9 @@ Rref vref_src vref 1k
 Cref vref 0 100p
 
 * Bench clock, 50 MHz through 50 Ohm
-* The clock stops low 0.1 us after Calibrate ends. Active holds while start is high (active_cycles is 0)
+* The clock stops low 0.1 us after Calibrate ends (start passes two synchroniser flops first). Active holds while start is high (active_cycles is 0)
 * and nothing in the front end is clocked in Active, so the rest of the run takes long steps.
-.param clk_pulses={ceil((tstart + 3.62u - 10n)/20n)}
+.param clk_pulses={ceil((tstart + 3.66u - 10n)/20n)}
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n {clk_pulses})
 Rclk clk_src clk 50
 

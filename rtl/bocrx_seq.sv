@@ -33,6 +33,32 @@ module bocrx_seq (
 
   logic [15:0] bias_length, cal_length;
 
+  // Synchronise the reset release and the window request
+  // rst_n clears everything at once, with or without a clock, and is let go two clock edges later.
+  // start comes from the meter's controller with no relation to clk, so it passes two flops first.
+  logic rst_meta_n, rst_sync_n;
+  logic start_meta, start_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_meta_n <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      rst_meta_n <= 1'b1;
+      rst_sync_n <= rst_meta_n;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      start_meta <= 1'b0;
+      start_sync <= 1'b0;
+    end else begin
+      start_meta <= start;
+      start_sync <= start_meta;
+    end
+  end
+
   // Clamp phase lengths to their minimum
   assign bias_length = {8'd0, (bias_cycles < MIN_BIAS) ? MIN_BIAS : bias_cycles};
   assign cal_length  = {8'd0, (cal_cycles  < MIN_CAL)  ? MIN_CAL  : cal_cycles};
@@ -41,20 +67,20 @@ module bocrx_seq (
   always_comb begin
     state_next      = state;
     count_next      = count + 16'd1;
-    armed_next      = armed | ~start;
+    armed_next      = armed | ~start_sync;
     phase_left_next = phase_left;
 
     case (state)
       OFF: begin
         count_next = 16'd0;
-        if (start && armed) begin
+        if (start_sync && armed) begin
           state_next = BIAS;
           armed_next = 1'b0;
         end
       end
 
       BIAS: begin
-        if (!start) begin
+        if (!start_sync) begin
           state_next = OFF;
           count_next = 16'd0;
         end else if (count == bias_length - 16'd1) begin
@@ -64,7 +90,7 @@ module bocrx_seq (
       end
 
       CALIBRATE: begin
-        if (!start) begin
+        if (!start_sync) begin
           state_next      = RELEASE;
           phase_left_next = 2'd2;
         end else if (count == cal_length - 16'd1) begin
@@ -74,7 +100,7 @@ module bocrx_seq (
       end
 
       ACTIVE: begin
-        if (!start || (active_cycles != 16'd0 && count == active_cycles - 16'd1)) begin
+        if (!start_sync || (active_cycles != 16'd0 && count == active_cycles - 16'd1)) begin
           state_next      = RELEASE;
           phase_left_next = 2'd3;
         end
@@ -93,8 +119,8 @@ module bocrx_seq (
   end
 
   // State and counters
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       state      <= OFF;
       count      <= 16'd0;
       armed      <= 1'b0;
@@ -109,8 +135,8 @@ module bocrx_seq (
 
   // Registered controls
   // RELEASE opens conn one cycle before hold rises and the enables fall, and reports the phase it left.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       phase   <= 2'd0;
       bias_en <= 1'b0;
       amp_en  <= 1'b0;
