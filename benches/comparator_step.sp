@@ -79,6 +79,11 @@ set step_packets = 4
 .include benches/meas/packet_step.ctl
 echo "step_down_mv = $&step_down_mv"
 echo "step_up_mv = $&step_up_mv"
+* Charge of one packet, for the model
+let packet_down_fc = 1e15*step_q_down/$step_packets
+let packet_up_fc = -1e15*step_q_up/$step_packets
+echo "packet_down_fc = $&packet_down_fc"
+echo "packet_up_fc = $&packet_up_fc"
 .endc
 
 .end
