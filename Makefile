@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 MERGED  := $(LAYOUTS:%=build/merged/%.spice)
 
-.PHONY: all seq gds extract plots test unit signoff demo crossings linear-range clean
+.PHONY: all seq gds extract flow plots test unit signoff demo crossings linear-range clean
 
 all: seq gds extract
 
@@ -38,6 +38,10 @@ build/merged/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.py
 	mkdir -p build/merged
 	$(SIGNOFF) extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
+# Place and route the sequencer, and print its violations and slacks
+flow:
+	bash flow/run.sh
 
 # Layout pictures for the documents
 plots: $(LAYOUTS:%=doc/plots/layout_%.png)

@@ -76,7 +76,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # Read every input before printing, so a bad one prints nothing
-    print(f"reading {args.drc}, {args.antenna}, {args.slow}, {args.fast}", file=sys.stderr)
+    print(f"reading {args.drc}, {args.antenna}, {args.slow}, {args.fast}", flush=True)
     violations = count_drc(read(args.drc), args.drc) + count_antenna(read(args.antenna), args.antenna)
     setup_slow, hold_slow = worst_slacks(read(args.slow), args.slow)
     setup_fast, hold_fast = worst_slacks(read(args.fast), args.fast)

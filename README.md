@@ -57,7 +57,8 @@ estimate from .noise, with the input switch's term replaced by 4kT times its on-
 | Core node during transmit | at most 1.98 V | 38 uV | 37 uV | ss_1v62_m40C | 1.98 V |
 | Window 1 us after a transmit pulse | at most 40 mV | 7.0 mV | 7.8 mV | ff_1v98_85C | 32.2 mV |
 | Model against transistors | at most 0.3 dB | not built | | | |
-| Sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | | |
+| Sequencer bench, reset test | 0 failures | not built | | | |
+| Routed sequencer, violations and slack | 0, and no negative slack | | 0, and 0.128 ns | ff_n40C_1v95 hold | 0.128 ns |
 
 The last three built rows are the project's own: the transmitter must reach 4.9 V on the pin, the
 core side of the isolation switch must stay under 1.98 V while it does, and a window started 1 us
@@ -164,17 +165,56 @@ the injector's top plate and each bottom plate. Magic also counts the metal4 ove
 MIM unit as wiring (about 18.5 fF a unit), so the extracted CI and CF both read about 4.7 % high;
 their ratio does not move.
 
+## Sequencer flow
+
+`make flow` (`flow/run.sh`) takes the sequencer through the PDK's stock OpenROAD flow scripts for
+sky130hd at a 20 ns clock, in `build/flow`, on `NUM_CORES` cores (2 unless the environment sets it)
+with `OR_SEED = 7`. It then checks the final design for routing rule and antenna violations in
+OpenROAD, times it in OpenSTA with one corner loaded at a time (that corner's Liberty, the final
+netlist and SPEF, and `flow/constraint.sdc`), and prints the figures that the `flow` bench of
+`signoff/bocrx.toml` holds to the specification. The script fails when the flow fails or when a
+report is missing or unreadable.
+
+| Corner | Liberty | Used for |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | the low supply, 1.60 V against the 1.62 V minimum, at -40 C, which is slower than 100 C at this supply |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | the high supply at -40 C, where 1.95 V is the highest that the PDK characterises |
+
+The flow repairs both corners (`CORNERS = slow fast`) with a hold margin of 0.1 ns. The SDC derates
+every cell and net by 5 % early and late. The counts are timed as inputs from the controller with a
+6 ns input delay. start and rst_n are asynchronous, so each has a 5 ns bound to its synchroniser
+without clock latency and no hold check. The controls must settle within the high half of the clock,
+because the comparator takes cal while clk is low, so the outputs carry a 10 ns output delay into
+50 fF. A sky130_fd_sc_hd__buf_2 drives every input. The SPEF comes from OpenRCX with the platform's
+nominal rules and serves both corners.
+
+One `signoff sim signoff/bocrx.toml flow --corner tt_1v80_27C` of this revision gave these figures
+in 101 s of wall time on 2 cores, as its log gives:
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | 4.270 ns | 4.809 ns |
+| Worst hold slack | 0.334 ns | 0.128 ns |
+| Routing and antenna violations | 0 | |
+
+The worst setup slack at both corners is the 5 ns bound on start, and the worst hold slack is the
+removal check of the synchronised reset. The routed block is
+82.7 x 82.7 um with 32 flip-flops and 2,949 um2 of cells (47 % utilisation). Synthesis keeps one
+flip-flop for amp_en and phase[1], which are equal in every state.
+
 ## Using it
 
 You need the `signoff` command installed on this machine; it is the project's sign-off, and only a
 last line of SIGNOFF PASS is signed off. You also need ngspice with its Icarus co-simulation, Icarus
-Verilog, Magic, Python 3 and the SKY130 kit under `$PDK_ROOT`. The make targets install the Python
+Verilog, Magic, Python 3 and the SKY130 kit under `$PDK_ROOT`. The sequencer flow also needs Yosys,
+OpenROAD, OpenSTA, KLayout and the OpenROAD flow scripts under `$FLOW_HOME`. The make targets install the Python
 packages they import (pytest, matplotlib, numpy).
 
 | Command | What it does |
 |---|---|
 | `make test` | builds the sequencer, the layouts and their merged extractions, runs the tests in `tests/`, and runs `signoff run` on each configuration in `signoff/` |
 | `make gds` | draws each script in `layout/` into `build/gds/` with Magic |
+| `make flow` | places and routes the sequencer in `build/flow/` and prints its violations and slacks |
 | `make extract` | extracts each drawn block and merges its parallel fingers into `build/merged/` |
 | `make plots` | draws each layout into `doc/plots/layout_NAME.png` (needs the klayout module in `$PYTHON_EXE`) |
 | `make demo` | runs the echo bench at tt_1v80_27C and draws `doc/plots/echo_tt_1v80_27C.png` |
@@ -210,6 +250,7 @@ run took 2.3 to 2.6 times less CPU time.
 | `layout/` | Magic scripts of the drawn blocks |
 | `benches/` | ngspice benches of the sign-off, the disc model, the bench transmitter, the co-simulated sequencer, and `meas/` with the measurement steps they share |
 | `rtl/` | the sequencer |
+| `flow/` | the sequencer's flow configuration, SDC, final checks and timing script, and `run.sh` |
 | `scripts/` | the finger merge, the noise split by block, and the plot scripts |
 | `signoff/` | the sign-off configurations, the copy of the locked limits, the pending list, and `crossings/` |
 | `tests/` | tests of the measurement steps and scripts on inputs of known answer (`cases/`), and the planted faults (`faults/`) |
