@@ -17,7 +17,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Repair hold past zero, so that the slack survives the derate and the final extraction
+# Repair hold past zero, so that the slack survives the final extraction and one-corner timing
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
