@@ -189,7 +189,7 @@ because the comparator takes cal while clk is low, so the outputs carry a 10 ns 
 nominal rules and serves both corners.
 
 One `signoff sim signoff/bocrx.toml flow --corner tt_1v80_27C` of this revision gave these figures
-in 101 s of wall time on 2 cores, as its log gives:
+in 106 s of wall time on 2 cores, as its log gives:
 
 | Figure | Slow | Fast |
 |---|---|---|
