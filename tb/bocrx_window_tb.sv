@@ -26,7 +26,7 @@ module bocrx_window_tb;
 
   real active_us, gap_us, echo_delay [0:15], echo_amp [0:15], echo_cycles [0:15];
   integer pulses, echo_count, wave_every, fw, fd, got, k, w;
-  string path;
+  string path, line;
   real t_active, charge, charge_all, t_first, out_early, out_late;
 
   bocrx_seq sequencer (
@@ -97,13 +97,17 @@ module bocrx_window_tb;
     if ($value$plusargs("echoes=%s", path)) begin
       fd = $fopen(path, "r");
       if (fd == 0) $fatal(1, "cannot read %s", path);
-      while (!$feof(fd) && echo_count < 16) begin
-        got = $fscanf(fd, "%f %f %f\n", echo_delay[echo_count], echo_amp[echo_count], echo_cycles[echo_count]);
-        if (got == 3) echo_count = echo_count + 1;
-        else if (got > 0) $fatal(1, "%s: a line is not DELAY_US AMP_MV CYCLES", path);
-        else break;
+      while (!$feof(fd)) begin
+        got = $fgets(line, fd);
+        if (got > 0 && line.substr(0, 0) != "#" && line.len() > 1) begin
+          if (echo_count == 16) $fatal(1, "%s: more than 16 echoes", path);
+          if ($sscanf(line, "%f %f %f", echo_delay[echo_count], echo_amp[echo_count], echo_cycles[echo_count]) != 3)
+            $fatal(1, "%s: a line is not DELAY_US AMP_MV CYCLES: %s", path, line);
+          echo_count = echo_count + 1;
+        end
       end
       $fclose(fd);
+      $display("echoes = %0d", echo_count);
     end
     t_active = -1;
     charge_all = 0;
