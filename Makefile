@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 MERGED  := $(LAYOUTS:%=build/merged/%.spice)
 
-.PHONY: all seq gds extract plots test unit signoff demo crossings linear-range clean
+.PHONY: all seq seq-bench gds extract plots test unit signoff demo crossings linear-range clean
 
 all: seq gds extract
 
@@ -21,6 +21,10 @@ seq: $(SEQ_VVP)
 $(SEQ_VVP): rtl/bocrx_seq.sv benches/seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# Sequencer bench around the model, and the reset test
+seq-bench:
+	bash tb/run_seq.sh tests/cases/model/params_tt.txt
 
 # Draw each layout script into build/gds
 gds: $(GDS)

@@ -65,7 +65,8 @@ fails if the fault comes back.
        uncalibrated Active.
      - minor
      - rst_n is the asynchronous stop. Bias and Calibrate last at least 40 and 60 cycles.
-     - The sequencer bench (not built yet).
+     - The sequencer bench, with counts of 0 and 255 and rst_n pulled with the clock stopped in
+       every phase, and the reset test.
    * - DR-8
      - A 1 TOhm bench path on inn is as small as ngspice's gmin across the switch junctions, so the DC
        search failed at ss -40 C.
@@ -87,7 +88,7 @@ fails if the fault comes back.
      - serious
      - One window per request: after a window ends, the sequencer stays in Off until start has been
        sampled low.
-     - The sequencer bench with start held high (not built yet).
+     - The sequencer bench, with start held high after a timed Active.
    * - R2-2
      - The echo bench drove the pin through 50 Ohm, so the pin reached only 3.5 to 4.1 V with a slope
        of 0.08 V/ns, and a switch that let a real transmit edge through could still meet the core
@@ -168,3 +169,12 @@ noise terms were rerun. These cases came out of that reading.
      - The isolation block discharges the pin through a g5v0d10v5 switch while bias_en is high and
        conn is low, so the disc is empty when the pin is connected.
      - The rewake_offset row (rewake bench) at every corner.
+   * - R3-9
+     - start was sampled straight into the state register, and the step from Active to the
+       release flips all three state bits. A start edge inside the sampling window could leave an
+       invalid state or skip the cycle in which conn opens before hold rises.
+     - minor
+     - start passes a two-flop synchroniser, and rst_n clears the sequencer at once and is
+       released two clock edges later. Bias begins on the third rising edge after start rises.
+     - The sequencer bench, with start rising and falling at random phases of the clock over 200
+       windows.

@@ -177,6 +177,7 @@ packages they import (pytest, matplotlib, numpy).
 | `make gds` | draws each script in `layout/` into `build/gds/` with Magic |
 | `make extract` | extracts each drawn block and merges its parallel fingers into `build/merged/` |
 | `make plots` | draws each layout into `doc/plots/layout_NAME.png` (needs the klayout module in `$PYTHON_EXE`) |
+| `make seq-bench` | runs the sequencer's self-checking bench around the model and its reset test, and prints failures and unknown_outputs |
 | `make demo` | runs the echo bench at tt_1v80_27C and draws `doc/plots/echo_tt_1v80_27C.png` |
 | `make crossings` | runs the blocks' benches at the crossings and writes `doc/crossings.md` (outside CI) |
 | `make linear-range` | runs the echo bench at ss_1v62_m40C with bursts up to 80 mV and writes `doc/linear_range.md` (outside CI) |
