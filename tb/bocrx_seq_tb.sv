@@ -265,10 +265,13 @@ module bocrx_seq_tb;
   endtask
 
   function automatic string segment_list(input int which);
-    string text;
+    string text, item;
     text = "";
-    for (int i = 0; i < seg_count[which]; i++)
-      text = {text, $sformatf("%s%s %0d", i ? ", " : "", row_name(seg_row[which][i]), seg_len[which][i])};
+    for (int i = 0; i < seg_count[which]; i++) begin
+      item = $sformatf("%s %0d", row_name(seg_row[which][i]), seg_len[which][i]);
+      if (i == 0) text = item;
+      else text = {text, ", ", item};
+    end
     return text;
   endfunction
 
@@ -359,8 +362,8 @@ module bocrx_seq_tb;
     // Wait out the window and the gap
     repeat (4 + gap_cycles) @(negedge clk);
     last = cycle - 1;
-    expect_window(rise_edge + 1, last, bias_start, stop_edge, bias_len, cal_len, active);
-    judge_window(rise_edge + 1, last, stop_edge,
+    expect_window(rise_edge - 1, last, bias_start, stop_edge, bias_len, cal_len, active);
+    judge_window(rise_edge - 1, last, stop_edge,
                  $sformatf("%s, counts %0d %0d %0d, start up %0d ps and down %0d ps after a falling edge",
                            label, bias, cal_count, active, rise_ps, fall_ps));
 
@@ -463,8 +466,8 @@ module bocrx_seq_tb;
     window(50, 125, 0, 50 + 125 + 150, pick_offset(), pick_offset(), 10, "default window");
 
     // Clamped, full and middle counts, each timed with start held high
-    window(0, 0, 100, 40 + 60 + 100 + 60, pick_offset(), pick_offset(), 8, "counts 0");
-    window(255, 255, 255, 255 + 255 + 255 + 60, pick_offset(), pick_offset(), 8, "counts 255");
+    window(0, 0, 100, 40 + 60 + 100 + 60, pick_offset(), pick_offset(), 8, "clamped counts");
+    window(255, 255, 255, 255 + 255 + 255 + 60, pick_offset(), pick_offset(), 8, "full counts");
     window(39, 59, 1, 39 + 59 + 40, pick_offset(), pick_offset(), 8, "counts below the minimum");
     window(40, 60, 2, 40 + 60 + 40, pick_offset(), pick_offset(), 8, "counts at the minimum");
     window(41, 61, 3, 41 + 61 + 40, pick_offset(), pick_offset(), 8, "counts above the minimum");
