@@ -67,7 +67,7 @@ module bocrx_seq_tb;
     $display("checks = %0d", checks);
   endtask
 
-  // Clock on a fixed 10 ns grid; clk_run low holds it low
+  // Run the clock on a 10 ns grid, held low while clk_run is clear
   bit clk_run = 1'b1;
   int ticks = 0;
 
@@ -150,7 +150,7 @@ module bocrx_seq_tb;
   end
 
   // Drive the echo burst in Active and measure the gain
-  // The burst starts with Active; peaks are taken 0.5 to 1.5 us into it, after the model settles.
+  // Peaks are taken 0.5 to 1.5 us into Active, after the model has settled on the burst.
   realtime burst_t0 = 0;
   bit      burst_on = 1'b0;
   bit      burst_measured = 1'b0;
@@ -208,7 +208,7 @@ module bocrx_seq_tb;
   endfunction
 
   // Expected rows of one window
-  // A request seen after edge e changes the outputs at edge e + 1; start passes two flops first.
+  // start passes two flops, so the outputs follow it on the third rising edge after it changes.
   int window_index = 0;
 
   task automatic expect_window(input int first, input int last, input int bias_start, input int stop_edge,
@@ -285,18 +285,18 @@ module bocrx_seq_tb;
     segment(1, first, last);
     context_text = $sformatf("%s, window %0d, edges %0d to %0d", label, window_index, first, last);
 
-    // Phase table: every row valid
+    // Check every row against the phase table
     valid = 1'b1;
     for (i = 0; i < seg_count[1]; i++) if (seg_row[1][i] == BAD) valid = 1'b0;
     check("phase_table", valid, $sformatf("outputs left the phase table (%s): %s", context_text, segment_list(1)));
 
-    // Sequence of phases
+    // Compare the sequence of phases
     same = seg_count[0] == seg_count[1];
     for (i = 0; same && i < seg_count[0]; i++) same = seg_row[0][i] == seg_row[1][i];
     check("phase_sequence", same,
           $sformatf("got %s, expected %s (%s)", segment_list(1), segment_list(0), context_text));
 
-    // Phase lengths, with the phase that start cut named
+    // Compare the phase lengths, naming the phase that start cut
     cut_row = OFF;
     for (i = 0; i < seg_count[0]; i++)
       if (seg_start[0][i] + seg_len[0][i] == stop_edge && seg_row[0][i] != OFF) cut_row = seg_row[0][i];
@@ -316,7 +316,7 @@ module bocrx_seq_tb;
                         context_text));
     end
 
-    // conn opens one period before hold rises and the enables fall
+    // Check that conn opens one period before hold rises and the enables fall
     for (i = 0; i < seg_count[0]; i++) begin
       if (seg_row[0][i] == REL_CAL || seg_row[0][i] == REL_ACT)
         check("conn_before_hold",
@@ -367,7 +367,7 @@ module bocrx_seq_tb;
                  $sformatf("%s, counts %0d %0d %0d, start up %0d ps and down %0d ps after a falling edge",
                            label, bias, cal_count, active, rise_ps, fall_ps));
 
-    // One window per request: Off while start stays high after a timed Active
+    // Check for one window per request while start stays high after a timed Active
     natural_end = bias_start + bias_len + cal_len + active;
     if (active != 0 && natural_end + 1 < stop_edge) begin
       quiet = 1'b1;
@@ -424,7 +424,8 @@ module bocrx_seq_tb;
     check("reset_with_clock", waited == 0,
           $sformatf("outputs left Off with rst_n low and the clock running (%s)", name));
 
-    // Release rst_n; with start high, the window waits for both synchronisers
+    // Release rst_n
+    // With start high, the window waits for both synchronisers.
     @(negedge clk);
     release_edge = cycle;
     release_ps = pick_offset();
@@ -456,16 +457,16 @@ module bocrx_seq_tb;
   initial begin
     vref = vdd / 2.0;
 
-    // Reset, then let it go with start low
+    // Reset, then release with start low
     rst_n = 1'b0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (5) @(negedge clk);
 
-    // Default window, stopped by start in Active
+    // Run the default window, stopped by start in Active
     window(50, 125, 0, 50 + 125 + 150, pick_offset(), pick_offset(), 10, "default window");
 
-    // Clamped, full and middle counts, each timed with start held high
+    // Run clamped, full and middle counts, each timed with start held high
     window(0, 0, 100, 40 + 60 + 100 + 60, pick_offset(), pick_offset(), 8, "clamped counts");
     window(255, 255, 255, 255 + 255 + 255 + 60, pick_offset(), pick_offset(), 8, "full counts");
     window(39, 59, 1, 39 + 59 + 40, pick_offset(), pick_offset(), 8, "counts below the minimum");
@@ -473,7 +474,7 @@ module bocrx_seq_tb;
     window(41, 61, 3, 41 + 61 + 40, pick_offset(), pick_offset(), 8, "counts above the minimum");
     window(137, 90, 1000, 137 + 90 + 1000 + 30, pick_offset(), pick_offset(), 8, "middle counts");
 
-    // start falling in each phase
+    // Drop start in each phase
     window(100, 100, 0, 30, pick_offset(), pick_offset(), 8, "start low in Bias");
     window(100, 100, 0, 150, pick_offset(), pick_offset(), 8, "start low in Calibrate");
     window(100, 100, 0, 250, pick_offset(), pick_offset(), 8, "start low in untimed Active");
@@ -482,7 +483,7 @@ module bocrx_seq_tb;
     window(60, 70, 0, 132, 5000, 5000, 8, "start low as Calibrate ends");
     window(60, 70, 20, 152, 5000, 5000, 8, "start low as timed Active ends");
 
-    // One window per request, then a short low pulse of start
+    // Hold start after a timed window, then request again
     window(45, 65, 50, 45 + 65 + 50 + 200, pick_offset(), 2000, 3, "start held after a timed window");
     window(45, 65, 50, 45 + 65 + 50 + 200, 2000, pick_offset(), 8, "new request after start fell");
 
@@ -493,7 +494,7 @@ module bocrx_seq_tb;
     reset_in(ACT, 120, 1'b1, "reset_in_active");
     window(50, 125, 0, 50 + 125 + 100, pick_offset(), pick_offset(), 8, "window after reset");
 
-    // Random windows at random phases of the clock
+    // Run random windows at random phases of the clock
     for (int n = 0; n < RANDOM_WINDOWS; n++) begin
       pick_bias = (pick(0, 7) == 0) ? pick(0, 255) : pick(0, 90);
       pick_cal = (pick(0, 7) == 0) ? pick(0, 255) : pick(0, 110);
