@@ -94,6 +94,8 @@ module bocrx_seq_reset_case #(
     done = 1'b0;
     case (CASE)
       // rst_n low from time 0, clock stopped low, inputs unknown
+      // rst_n is driven low from its unknown start, as a reset driver does. A variable declared with
+      // the value 0 has no edge at time 0, and no simulator runs an asynchronous reset from it.
       0: begin
         clk = 1'b0; rst_n = 1'b0; start = 1'bx; bias_cycles = 'x; cal_cycles = 'x; active_cycles = 'x;
         hold_and_release(1'b0);
