@@ -176,5 +176,5 @@ noise terms were rerun. These cases came out of that reading.
      - minor
      - start passes a two-flop synchroniser, and rst_n clears the sequencer at once and is
        released two clock edges later. Bias begins on the third rising edge after start rises.
-     - The sequencer bench, with start rising and falling at random phases of the clock over 200
+     - The sequencer bench, with start rising and falling at random phases of the clock over 300
        windows.

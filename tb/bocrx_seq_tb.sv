@@ -7,7 +7,7 @@ module bocrx_seq_tb;
   localparam real PERIOD     = 20.0;
   localparam int  LOG_SIZE   = 1 << 16;
   localparam int  TICK_LIMIT = 1_000_000;
-  localparam int  RANDOM_WINDOWS = 200;
+  localparam int  RANDOM_WINDOWS = 300;
   localparam int  PRINT_LIMIT = 40;
 
   localparam real BURST_AMP  = 0.005;
@@ -496,11 +496,11 @@ module bocrx_seq_tb;
 
     // Run random windows at random phases of the clock
     for (int n = 0; n < RANDOM_WINDOWS; n++) begin
-      pick_bias = (pick(0, 7) == 0) ? pick(0, 255) : pick(0, 90);
-      pick_cal = (pick(0, 7) == 0) ? pick(0, 255) : pick(0, 110);
-      pick_active = (pick(0, 2) == 0) ? 0 : (pick(0, 7) == 0) ? pick(1, 300) : pick(1, 100);
+      pick_bias = (pick(0, 3) == 0) ? pick(0, 45) : pick(0, 255);
+      pick_cal = (pick(0, 3) == 0) ? pick(0, 65) : pick(0, 255);
+      pick_active = (pick(0, 2) == 0) ? 0 : pick(1, 300);
       pick_high = pick(3, ((pick_bias < 40) ? 40 : pick_bias) + ((pick_cal < 60) ? 60 : pick_cal) +
-                          ((pick_active == 0) ? 100 : pick_active) + 30);
+                          ((pick_active == 0) ? 200 : pick_active) + 40);
       window(pick_bias, pick_cal, pick_active, pick_high, pick_offset(), pick_offset(), pick(5, 30),
              "random window");
     end
