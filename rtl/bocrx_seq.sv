@@ -49,10 +49,12 @@ module bocrx_seq (
     end
   end
 
+  // They clear to 1, so that a start held high through a reset counts as the request already served:
+  // a new window needs start seen low first.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      start_meta <= 1'b0;
-      start_sync <= 1'b0;
+      start_meta <= 1'b1;
+      start_sync <= 1'b1;
     end else begin
       start_meta <= start;
       start_sync <= start_meta;
@@ -83,7 +85,7 @@ module bocrx_seq (
         if (!start_sync) begin
           state_next = OFF;
           count_next = 16'd0;
-        end else if (count == bias_length - 16'd1) begin
+        end else if (count >= bias_length - 16'd1) begin
           state_next = CALIBRATE;
           count_next = 16'd0;
         end
@@ -93,14 +95,14 @@ module bocrx_seq (
         if (!start_sync) begin
           state_next      = RELEASE;
           phase_left_next = 2'd2;
-        end else if (count == cal_length - 16'd1) begin
+        end else if (count >= cal_length - 16'd1) begin
           state_next = ACTIVE;
           count_next = 16'd0;
         end
       end
 
       ACTIVE: begin
-        if (!start_sync || (active_cycles != 16'd0 && count == active_cycles - 16'd1)) begin
+        if (!start_sync || (active_cycles != 16'd0 && count >= active_cycles - 16'd1)) begin
           state_next      = RELEASE;
           phase_left_next = 2'd3;
         end

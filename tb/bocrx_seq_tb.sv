@@ -425,28 +425,45 @@ module bocrx_seq_tb;
           $sformatf("outputs left Off with rst_n low and the clock running (%s)", name));
 
     // Release rst_n
-    // With start high, the window waits for both synchronisers.
+    // A start held high through the reset is the request already served, so nothing starts.
     @(negedge clk);
     release_edge = cycle;
     release_ps = pick_offset();
     #(release_ps * 0.001);
     rst_n = 1'b1;
-    bias_edge = 0;
     waited = 0;
     repeat (8) begin
       @(negedge clk);
       if (row_now() != OFF) waited++;
-      if (row_now() == BIAS && bias_edge == 0) bias_edge = cycle;
     end
-    if (keep_start)
-      check("reset_release", bias_edge == release_edge + ((release_ps < 10000) ? 5 : 6),
-            $sformatf("Bias began at edge %0d after rst_n rose %0d ps after edge %0d with start high, expected %0d (%s)",
-                      bias_edge, release_ps, release_edge, release_edge + ((release_ps < 10000) ? 5 : 6), name));
-    else
-      check("reset_release", waited == 0,
-            $sformatf("outputs left Off %0d times after rst_n was released with start low (%s)", waited, name));
+    check("reset_release", waited == 0,
+          $sformatf("outputs left Off %0d times after rst_n was released with start %s (%s)", waited,
+                    keep_start ? "held high" : "low", name));
     start = 1'b0;
     repeat (8) @(negedge clk);
+    row_last = OFF;
+    overlaps = 0;
+  endtask
+
+  // Lower bias_cycles below the running count in Bias: Bias ends at the next edge, not at a wrap
+  task automatic lowered_count;
+    int left;
+    bias_cycles = 8'd100;
+    cal_cycles = 8'd60;
+    active_cycles = 16'd0;
+    @(negedge clk);
+    start = 1'b1;
+    repeat (3 + 70) @(negedge clk);
+    bias_cycles = 8'd50;
+    left = 0;
+    repeat (3) begin
+      @(negedge clk);
+      if (row_now() == BIAS) left++;
+    end
+    check("count_lowered", left == 0,
+          $sformatf("Bias went on %0d cycles after bias_cycles fell below the count", left));
+    start = 1'b0;
+    repeat (80) @(negedge clk);
     row_last = OFF;
     overlaps = 0;
   endtask
@@ -482,6 +499,9 @@ module bocrx_seq_tb;
     window(60, 70, 0, 62, 5000, 5000, 8, "start low as Bias ends");
     window(60, 70, 0, 132, 5000, 5000, 8, "start low as Calibrate ends");
     window(60, 70, 20, 152, 5000, 5000, 8, "start low as timed Active ends");
+
+    // Change a count while its phase runs
+    lowered_count();
 
     // Hold start after a timed window, then request again
     window(45, 65, 50, 45 + 65 + 50 + 200, pick_offset(), 2000, 3, "start held after a timed window");
