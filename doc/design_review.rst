@@ -52,7 +52,8 @@ fails if the fault comes back.
      - At 1.62 V a 50 mV echo times 10.6 plus the offset budget clips.
      - minor
      - Echoes up to 40 mV are quoted as linear at 1.62 V.
-     - The datasheet's input range, from the echo bench at ss with a 40 mV burst (not run yet).
+     - The datasheet's input range, from the echo bench at ss_1v62_m40C with bursts of 5 to 80 mV
+       (make linear-range, doc/linear_range.md), and the model's echo-window record.
    * - DR-6
      - cal falling just after a rising clock edge gave the comparator a runt clock and a partial last
        packet.
@@ -178,3 +179,47 @@ noise terms were rerun. These cases came out of that reading.
        released two clock edges later. Bias begins on the third rising edge after start rises.
      - The sequencer bench, with start rising and falling at random phases of the clock over 300
        windows.
+
+The same reading sent three facts to the datasheet, each stated in its section on integration: the
+sequencer needs the clock in Active as well, to see start fall and to count active_cycles; rst_n
+drops conn and raises hold together; and a transmit pulse with conn closed saturates out for 1.2 to
+1.4 us.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1
+     - The comparator's packet step at ff, 1.98 V, 85 C with high resistors and capacitors is 10.6 mV
+       down and 10.8 mV up, against the packet budget of 8 mV within 30 % (10.4 mV).
+     - minor
+     - Not mended: the kit's smallest MIM sets the packet, and the residual offset holds there
+       (7.6 mV nominal). Listed in the pending list.
+     - make crossings (doc/crossings.md).
+   * - B-2
+     - start held high through rst_n began a new window after the release.
+     - minor
+     - The start synchroniser clears to 1, so a new window needs start seen low first.
+     - The sequencer bench's reset_release check after a reset in each phase.
+   * - B-3
+     - A count lowered below the running count during its phase let the phase run until the
+       counter wrapped (1.3 ms of Bias).
+     - minor
+     - A phase ends once its count reaches its length or passes it.
+     - The sequencer bench's count_lowered check.
+   * - B-4
+     - With the synchroniser, conn opens on the third rising edge after start falls and the enables
+       fall one edge later, so three clock cycles from start falling to the transmit pulse no longer
+       leave the pin's discharge time.
+     - minor
+     - The datasheet asks for at least five clock cycles from start falling to the transmit pulse.
+     - The sequencer bench's stop_in_* checks, which time conn and hold after start falls.
+

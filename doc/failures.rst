@@ -169,3 +169,33 @@ Precharge filter too short, then too slow to settle
    10 pF the corner is near 30 kHz, but a 1 um bypass switch left the filter short of its final value
    at the end of Bias, and vp wandered with the filter's 4 us time constant into Active. That wander
    read as 0.1 dB of extra burst gain at ss -40 C. A 2 um bypass settles it within Bias.
+
+Model gain 6 dB high
+   The first model's trapezoidal step took the state's derivative from a buffer that the source terms
+   of the next step had just overwritten, so the model gave 26.6 dB where its own equations give
+   20.1 dB, and its output sat 320 mV below vref. The step now applies matrices built once for each
+   switch state from the equations, and a test holds the model to a nodal solution of the same
+   equations within 0.02 dB.
+
+Model bench lost its figures between analyses
+   In the model bench's decks, figures computed after one analysis and printed after the next were
+   not found, because ngspice binds a vector made by let to the plot that was current, and every
+   analysis starts a new plot; a noise plot named by number was missing for the same reason. Each
+   figure is now printed at once, values that later analyses need are kept as variables with set, and
+   the noise density is written from setplot previous.
+
+Model too slow for the long records
+   Stepping the five states with loops over real arrays ran about 18,000 steps a second in Icarus,
+   so 100 windows would have taken over five minutes. The matrix product is written out, for about
+   100,000 steps a second without noise.
+
+Sequencer restarted after a reset with start held high
+   The sequencer bench found that start held high through rst_n began a new window four to five
+   cycles after the release, because the start synchroniser cleared to 0 and so rearmed the request.
+   It now clears to 1, so a new window needs start seen low first; the bench checks it after a reset
+   in each phase.
+
+Phase ran on when its count was lowered
+   The bench also found that lowering bias_cycles below the running count during Bias let Bias run
+   until the 16-bit counter wrapped (65,586 cycles). Each phase now ends once its count reaches the
+   length or passes it; the check count_lowered covers it.

@@ -1,0 +1,67 @@
+"""Tests of the datasheet tables on a run folder of known answer."""
+
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = Path(__file__).resolve().parent / "cases" / "datasheet" / "spec"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet_values as dv  # noqa: E402
+
+
+def line_of(text, label):
+    return next(l for l in text.splitlines() if l.startswith(label))
+
+
+def test_rows_give_least_typical_and_greatest():
+    # Every row is 1 + i at ss, 2 + i at tt and 3 + i at ff, listed ff, tt, ss
+    text = dv.build(SPEC, "the known run")
+    assert re.match(r"Gain at 4 MHz from .* 1 +2 +3 +dB ", line_of(text, "Gain at 4 MHz"))
+    assert re.match(r"Phase margin .* 5 +6 +7 +deg ", line_of(text, "Phase margin"))
+    assert "From the known run." in text
+
+
+def test_reported_figures_and_noise_shares():
+    text = dv.build(SPEC, "the known run")
+    assert re.match(r"Supply current in Off \(wake bench\) +1 +2 +3 +uA", line_of(text, "Supply current in Off (wake"))
+    shares = [l for l in text.splitlines() if l.startswith(("tt_1v80_27C", "ss_1v62_m40C", "ff_1v98_85C"))]
+    assert len(shares) == 3
+    assert "70.0 %" in shares[0] and "1.0 %" in shares[0]
+
+
+def test_span_picks_in_either_order():
+    assert dv.span([("a", 1.0), ("tt_1v80_27C", 2.0), ("b", 3.0)]) == (1.0, 2.0, 3.0)
+    assert dv.span([("b", 3.0), ("tt_1v80_27C", 2.0), ("a", 1.0)]) == (1.0, 2.0, 3.0)
+
+
+def test_missing_row_fails(tmp_path):
+    spec = tmp_path / "spec"
+    shutil.copytree(SPEC, spec)
+    lines = (spec / "values.csv").read_text().splitlines()
+    (spec / "values.csv").write_text("\n".join(l for l in lines if not l.startswith("noise,")) + "\n")
+    with pytest.raises(dv.DatasheetError):
+        dv.build(spec, "a run")
+
+
+def test_missing_figure_fails(tmp_path):
+    spec = tmp_path / "spec"
+    shutil.copytree(SPEC, spec)
+    for log in (spec / "wake").glob("*/run.log"):
+        log.write_text("wake_step_mv = 1\n")
+    with pytest.raises(dv.DatasheetError):
+        dv.build(spec, "a run")
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    with pytest.raises(dv.DatasheetError):
+        dv.build(tmp_path, "a run")
+    spec = tmp_path / "spec"
+    shutil.copytree(SPEC, spec)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\ngain_4mhz,tt_1v80_27C,x,dB,schematic\n")
+    with pytest.raises(dv.DatasheetError):
+        dv.build(spec, "a run")
