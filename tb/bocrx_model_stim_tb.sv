@@ -11,7 +11,6 @@ module bocrx_model_stim_tb;
 
   real vs, out, idd, vdd, vref;
   logic clk, bias_en, amp_en, conn, hold, cal;
-  real samples [0:199999];
   real step_ns;
   integer count, fd, fw, i, got;
   string stim_path, wave_path;
@@ -29,12 +28,7 @@ module bocrx_model_stim_tb;
     fd = $fopen(stim_path, "r");
     if (fd == 0) $fatal(1, "cannot read %s", stim_path);
     got = $fscanf(fd, "%f %d", step_ns, count);
-    if (got != 2 || count < 2 || count > 200000 || step_ns <= 0) $fatal(1, "%s: bad first line", stim_path);
-    for (i = 0; i < count; i++) begin
-      got = $fscanf(fd, "%f", samples[i]);
-      if (got != 1) $fatal(1, "%s: %0d values of %0d", stim_path, i, count);
-    end
-    $fclose(fd);
+    if (got != 2 || count < 2 || step_ns <= 0) $fatal(1, "%s: bad first line", stim_path);
     fw = $fopen(wave_path, "w");
     if (fw == 0) $fatal(1, "cannot write %s", wave_path);
 
@@ -43,16 +37,18 @@ module bocrx_model_stim_tb;
     #20 amp_en = 1; conn = 1; hold = 0;
   end
 
-  // Play the stimulus half a model step after each model step, and record
+  // Play the stimulus half a model step after each model step, reading it as it goes, and record
   initial begin
     #0.25;
     wait (count > 0);
     for (int k = 0; k < count; k++) begin
-      vs = samples[k];
+      got = $fscanf(fd, "%f", vs);
+      if (got != 1) $fatal(1, "%s: %0d values of %0d", stim_path, k, count);
       $fwrite(fw, "%0.4f %0.9e %0.9e\n", k*step_ns, vs, out);
       #(step_ns);
     end
     $fclose(fw);
+    $fclose(fd);
     $display("model_stim_done = 1");
     $finish;
   end

@@ -189,3 +189,11 @@ def test_noise_repeats_with_its_seed(stim_vvp, tmp_path):
     (_, _, c), _ = play(stim_vvp, tmp_path, KNOWN, np.zeros(2000), "+noise_seed=4")
     assert np.array_equal(a, b)
     assert not np.array_equal(a, c)
+
+
+def test_short_stimulus_fails(stim_vvp, tmp_path):
+    stim, wave = tmp_path / "stim.txt", tmp_path / "wave.txt"
+    stim.write_text("0.5 100\n" + "0.0\n" * 50)
+    done = subprocess.run(["vvp", "-n", str(stim_vvp), f"+params={KNOWN}", f"+stim={stim}", f"+wave={wave}"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 or "model_stim_done = 1" not in done.stdout
