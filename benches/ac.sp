@@ -25,6 +25,9 @@ if $trim_ok = 1
   let bw_mhz = fbw/1e6
   echo "gain_4mhz_db = $&gain_4mhz_db"
   echo "bw_mhz = $&bw_mhz"
+
+  * Write the gain curve for the datasheet
+  wrdata gain_curve.txt gain
 else
   echo "out is more than 50 mV from vref at the operating point; no figures"
 end

@@ -40,6 +40,13 @@ if $trim_ok = 1
   echo "switch_ktr_uv = $&switch_ktr_uv"
   echo "model_total_uv = $&model_total_uv"
   echo "ron_ohm = $ron_ohm"
+
+  * Write the input noise density for the datasheet
+  * The density keeps the switch's term as the kit gives it. Only in_noise_uv puts 4kT Ron in its place.
+  * The spectrum is in the plot before the integrated one.
+  setplot previous
+  wrdata noise_density.txt inoise_spectrum
+  setplot next
 else
   echo "out is more than 50 mV from vref at the operating point; no figures"
 end

@@ -83,6 +83,9 @@ echo "pin_cal_mv = $&pin_cal_mv"
 echo "pin_active_mv = $&pin_active_mv"
 echo "last_step_mv = $&last_step_mv"
 
+* Waveforms for the datasheet plot
+wrdata wake_wave.txt v(out) v(vref) v(xdut.xcore.vp) v(hold) v(cal)
+
 * Log the analysis time for the run-time table
 rusage time
 .endc
