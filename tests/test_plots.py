@@ -81,3 +81,67 @@ def test_layout_plot_refuses_a_missing_layout(tmp_path):
     done = subprocess.run([python, str(ROOT / "scripts" / "plot_layout.py"), str(tmp_path / "none.gds"),
                            str(tmp_path / "none.png")], capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def run_datasheet(tmp_path, *arguments):
+    """Run plot_datasheet.py into tmp_path and return its result."""
+    print("running plot_datasheet.py", *arguments)
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_datasheet.py"), "--out", str(tmp_path),
+                           *arguments], capture_output=True, text=True, timeout=120)
+
+
+def assert_small_png(path):
+    assert png_size(path) == (800, 500)
+    assert path.stat().st_size < 150_000
+
+
+def test_datasheet_gain_of_a_known_pole(tmp_path):
+    done = run_datasheet(tmp_path, "--gain", f"tt_1v80_27C={CASES / 'datasheet_gain_known.txt'}",
+                         "--gain", f"ff_1v98_85C={CASES / 'datasheet_gain_known.txt'}")
+    assert done.returncode == 0, done.stderr
+    assert "gain tt_1v80_27C: 5 points from 0.01 to 100 MHz, -0.04 to 20.00 dB" in done.stdout
+    assert "gain ff_1v98_85C: 5 points" in done.stdout
+    assert_small_png(tmp_path / "gain_corners.png")
+
+
+def test_datasheet_noise_of_a_known_density(tmp_path):
+    done = run_datasheet(tmp_path, "--noise", f"ss_1v62_m40C={CASES / 'datasheet_noise_known.txt'}")
+    assert done.returncode == 0, done.stderr
+    # 4e-16 and 1e-16 V^2/Hz are 20 and 10 nV/rtHz
+    assert "noise ss_1v62_m40C: 3 points from 0.5 to 10 MHz, 10.00 to 20.00 nV/rtHz" in done.stdout
+    assert_small_png(tmp_path / "noise_density.png")
+
+
+def test_datasheet_wake_of_a_known_window(tmp_path):
+    done = run_datasheet(tmp_path, "--wake", f"tt_1v80_27C={CASES / 'datasheet_wake_known.txt'}")
+    assert done.returncode == 0, done.stderr
+    assert "cal rises at 1.500 us and falls at 4.000 us" in done.stdout
+    assert "wake out: 0.2000 to 0.9500 V" in done.stdout
+    assert "wake vref: 0.9000 to 0.9000 V" in done.stdout
+    assert "wake vp: 0.0000 to 0.4500 V" in done.stdout
+    assert_small_png(tmp_path / "wake_tt.png")
+
+
+def test_datasheet_refuses_a_missing_file(tmp_path):
+    done = run_datasheet(tmp_path, "--gain", f"tt_1v80_27C={CASES / 'datasheet_gain_known.txt'}",
+                         "--noise", f"tt_1v80_27C={tmp_path / 'noise_density.txt'}")
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_datasheet_refuses_a_garbled_curve(tmp_path):
+    done = run_datasheet(tmp_path, "--gain", f"tt_1v80_27C={CASES / 'datasheet_gain_garbled.txt'}")
+    assert done.returncode != 0
+    assert "not a table of numbers" in done.stderr
+    assert not (tmp_path / "gain_corners.png").exists()
+
+
+def test_datasheet_refuses_a_wake_with_a_vector_missing(tmp_path):
+    done = run_datasheet(tmp_path, "--wake", f"tt_1v80_27C={CASES / 'datasheet_wake_short.txt'}")
+    assert done.returncode != 0
+    assert "8 columns, expected 10" in done.stderr
+    assert not (tmp_path / "wake_tt.png").exists()
