@@ -6,12 +6,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_VVP := build/seq/seq_cosim.vvp
 CORNER  ?= tt_1v80_27C
+SIM_FLAGS ?=
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 MERGED  := $(LAYOUTS:%=build/merged/%.spice)
 
-.PHONY: all seq gds extract plots test unit signoff demo crossings linear-range clean
+.PHONY: all seq gds extract plots test unit signoff demo datasheet-plots crossings linear-range clean
 
 all: seq gds extract
 
@@ -63,6 +64,25 @@ demo: seq gds extract
 	$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
 	$(SIGNOFF) sim signoff/bocrx.toml echo --corner $(CORNER)
 	$(PYTHON) scripts/plot_echo.py build/signoff/bocrx.sim.echo/spec/echo/$(CORNER)/echo_wave.txt doc/plots/echo_$(CORNER).png
+
+# Gain and noise at the three corners, the wake bench at tt, and the datasheet's plots
+# Each corner's curve is taken at that corner's own temperature.
+AC_RUNS    := build/signoff/bocrx.sim.ac/spec/ac
+NOISE_RUNS := build/signoff/bocrx.sim.noise/spec/noise
+WAKE_RUNS  := build/signoff/bocrx.sim.wake/spec/wake
+datasheet-plots: seq gds extract
+	$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
+	$(SIGNOFF) sim $(SIM_FLAGS) signoff/bocrx.toml ac --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
+	$(SIGNOFF) sim $(SIM_FLAGS) signoff/bocrx.toml noise --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
+	$(SIGNOFF) sim $(SIM_FLAGS) signoff/bocrx.toml wake --corner tt_1v80_27C --samples 0
+	$(PYTHON) scripts/plot_datasheet.py --out doc/plots \
+	  --gain tt_1v80_27C=$(AC_RUNS)/tt_1v80_27C_temp_27/gain_curve.txt \
+	  --gain ss_1v62_m40C=$(AC_RUNS)/ss_1v62_m40C_temp_-40/gain_curve.txt \
+	  --gain ff_1v98_85C=$(AC_RUNS)/ff_1v98_85C_temp_85/gain_curve.txt \
+	  --noise tt_1v80_27C=$(NOISE_RUNS)/tt_1v80_27C_temp_27/noise_density.txt \
+	  --noise ss_1v62_m40C=$(NOISE_RUNS)/ss_1v62_m40C_temp_-40/noise_density.txt \
+	  --noise ff_1v98_85C=$(NOISE_RUNS)/ff_1v98_85C_temp_85/noise_density.txt \
+	  --wake tt_1v80_27C=$(WAKE_RUNS)/tt_1v80_27C/wake_wave.txt
 
 # Each block's shortest bench at the crossings, outside CI; the table is kept with the run's log line
 crossings: seq gds extract

@@ -199,7 +199,7 @@ def main(argv):
         wake = [(label, read_wake(path)) for label, path in labelled([args.wake] if args.wake else [], "--wake")]
     except BadInput as error:
         sys.exit(f"plot_datasheet.py: {error}")
-    print(f"read {len(gain)} gain curves, {len(noise)} noise curves and {len(wake)} wake waveforms")
+    print(f"read gain curves: {len(gain)}, noise curves: {len(noise)}, wake waveforms: {len(wake)}")
 
     # Draw
     out = Path(args.out)
