@@ -1,0 +1,272 @@
+bocrx receive front end
+=======================
+
+bocrx is a receive front end for a single-element piezo transducer in battery-powered ultrasonic
+flow and density meters, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). The transducer pin
+reaches the amplifier through an isolation switch that keeps the transmitter's 0 to 5 V pulse off
+the core. A two-stage Miller OTA with CI in its input and CF in its feedback (52 and 5 unit MIM
+capacitors) amplifies the echo by CI/CF, 20 dB from the transducer source. The amplifier is powered
+only for an echo window. When a window opens, a clocked comparator compares out with vref and
+moves one charge packet onto the floating inverting input on each clock edge, which cancels the
+amplifier's offset before the echo arrives. The companion sequencer ``bocrx_seq`` steps the front
+end through its phases from a 50 MHz clock.
+
+Block diagram
+-------------
+
+The OTA, the comparator and the CI/CF array are drawn. The isolation switch, the bias generator and
+the precharge are schematics.
+
+::
+
+                   +-----------------------------------------------------------------+
+                   | bocrx                                    CF                     |
+                   |                                  +-------||-------+             |
+         pin       |  +----------------+  top    CI   |  inn           |             |
+   disc --o--------+--| isolation      |---------||---+-------|- \     |             |
+                   |  | pass switch    |                      |   >----+-------------+--o out
+                   |  | discharge      |            vp ---+---|+ /                   |
+                   |  | R_pin to vss   |                  |    OTA (amp_en)          |
+                   |  +----------------+                  |                          |
+                   |    conn, bias_en           +-------------+  +-----------------+ |
+                   |                            |  precharge  |  |   comparator    |-+--o vref
+                   |  +------+  bias currents   | bias_en,    |  | packets to inn, |-+--o clk
+                   |  | bias |--> OTA,          | hold        |  | inn to vp and   | |
+                   |  +------+    precharge,    +-------------+  | out to vref     | |
+                   |  bias_en     comparator                     | while hold high | |
+                   |                                             +-----------------+ |
+                   |                                               cal, hold         |
+                   +-----------------------------------------------------------------+
+                        ^ bias_en, amp_en, conn, hold, cal
+                        |
+                   +----------+
+                   | bocrx_seq|<-- clk, rst_n, start, bias_cycles, cal_cycles, active_cycles
+                   +----------+--> phase
+
+Pins
+----
+
+The top is the subcircuit ``bocrx`` in ``cells/bocrx.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - pin
+     - analog in
+     - Transducer pin. It rests at vss through R_pin (1 kOhm) and takes the transmitter's 0 to 5 V
+       pulse while conn is open. The discharge switch holds it at vss while bias_en is high and conn
+       is low.
+   * - out
+     - analog out
+     - Amplifier output, inverting. It is held at vref while hold is high.
+   * - vref
+     - analog in
+     - Mid-supply reference. Calibration steers out onto it.
+   * - clk
+     - in
+     - 50 MHz clock. The comparator takes it only while cal is high.
+   * - bias_en
+     - in
+     - Enables the bias generator and the precharge.
+   * - amp_en
+     - in
+     - Enables the OTA.
+   * - conn
+     - in
+     - Closes the pass switch from pin to top. While it is low, top is clamped to vss.
+   * - hold
+     - in
+     - Presets inn to vp and out to vref, and lets the precharge boost charge vp.
+   * - cal
+     - in
+     - Lets the comparator move one packet onto inn on each rising clock edge.
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V.
+
+The sequencer is the module ``bocrx_seq`` in ``rtl/bocrx_seq.sv``. Its five controls drive the
+pins of the same names on the top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk
+     - in
+     - 50 MHz clock. Every state change happens on its rising edge.
+   * - rst_n
+     - in
+     - Asynchronous stop, active low. It sets the outputs of Off at once, without a clock, and the
+       sequencer leaves reset on the second rising clock edge after rst_n rises.
+   * - start
+     - in
+     - Window request. It passes two synchroniser flops, so it may change at any time.
+   * - bias_cycles[7:0]
+     - in
+     - Length of Bias in clock cycles. Values below 40 run 40.
+   * - cal_cycles[7:0]
+     - in
+     - Length of Calibrate in clock cycles. Values below 60 run 60.
+   * - active_cycles[15:0]
+     - in
+     - Length of Active in clock cycles. 0 holds Active while start is high.
+   * - phase[1:0]
+     - out
+     - 0 Off, 1 Bias, 2 Calibrate, 3 Active.
+   * - bias_en, amp_en, conn, hold, cal
+     - out
+     - Registered controls for the front end.
+
+Operation
+---------
+
+A window runs through the phases below. The lengths are those of the verification benches, which
+tie bias_cycles to 50, cal_cycles to 125 and active_cycles to 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 9 9 8 8 8 36
+
+   * - Phase
+     - phase
+     - bias_en
+     - amp_en
+     - conn
+     - hold
+     - cal
+     - Length
+   * - Off
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - until a new request
+   * - Bias
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - bias_cycles (50 cycles, 1.0 us), at least 40
+   * - Calibrate
+     - 2
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - cal_cycles (125 cycles, 2.5 us), at least 60
+   * - Active
+     - 3
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - active_cycles, or while start is high when 0
+   * - Release
+     - 2 or 3
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - one cycle, on the way from Calibrate or Active to Off
+
+In Off the amplifier, the bias and the precharge are off, the pass switch is open, and out is held
+at vref. In Bias the bias generator and the precharge come up while the OTA stays off, inn is
+held at vp and out at vref, and the discharge switch holds the pin at vss, so any charge that the
+transmitter left on the disc is gone before the pin is connected. Calibrate connects the pin, lets
+go of inn and out, and turns the OTA on. On each rising clock edge the comparator then decides
+whether out is above or below vref and moves one packet of the matching sign onto inn, so out walks
+onto vref and dithers around it by about one packet. In Active nothing in the front end is clocked.
+
+Bias begins on the third rising clock edge at which start is high, 2 to 3 clock cycles (40 to 60 ns)
+after start rises. A request is taken only if start has been sampled low since the last window, so
+start held high gives one window. Bias, Calibrate and Active then last exactly their counts.
+
+A window ends when start is sampled low or when a nonzero active_cycles count runs out. From
+Calibrate or Active the sequencer passes through Release for one cycle, in which conn opens while
+hold is still low and the enables are still high, so the preset that hold starts never draws charge
+through the pin. hold rises and the enables fall on the next edge, and phase reads 0 from then on.
+During Release phase still shows the phase that was left. A start that falls in Bias returns the
+sequencer to Off directly, since conn is still open there. After start falls, conn opens on the
+third rising edge that samples it low and Off begins on the fourth, at most 4 clock cycles (80 ns)
+after start falls.
+
+Integration
+-----------
+
+Reference and load
+   Drive vref at vdd/2. Every bench drives it from vdd/2 through 1 kOhm with 100 pF to vss, and the
+   results hold for that source. Load out with at most 5 pF, the load of every bench.
+
+Clock
+   Run clk at 50 MHz (the benches drive it through 50 Ohm with 0.5 ns edges). The comparator needs it
+   through Calibrate, and the sequencer needs it in every phase, including Active. Without a clock in
+   Active the sequencer can neither see start fall nor count active_cycles, so the window does not
+   end, and conn stays closed, until the clock runs again. The comparator ignores the clock outside Calibrate, so a free-running clock
+   is the simplest choice.
+
+Starting and stopping
+   Use start to open and close windows. Use rst_n when the clock is not running or the front end
+   must stop at once. rst_n opens conn and raises hold in the same instant, so it skips the Release
+   step. Bring start low before you release rst_n, because a start that is still high when the
+   sequencer leaves reset is taken as a new request.
+
+Firing the transmitter
+   Fire the transmitter only in Off, with conn open and bias_en low. After start falls, wait at least
+   4 clock cycles (80 ns at 50 MHz) with the clock running, or until phase reads 0, which it does
+   only in Off. Holding rst_n low also gives Off. Never fire it while conn is closed. The pulse then
+   reaches CI through the pass switch and drives out to a rail, where out stays until the charge
+   left on the disc has decayed through R_pin, for more than a microsecond. Do not drive the pin in
+   Bias or Release either, because the discharge switch then holds it at vss. While the transmitter
+   drives the pin, R_pin loads it with 1 kOhm to vss.
+
+Next window after a transmit pulse
+   Let go of the pin at least 1 us before start rises. That is the gap that the sign-off's rewake
+   row covers. There the transmitter returns the pin to 0 V and releases it 0.27 us after its
+   pulse, so the disc still rings when it is released, and start rises 1 us later. The discharge
+   switch empties the disc through Bias, before conn closes. Shorter gaps are not verified.
+
+Plots
+-----
+
+The plots come from ``make datasheet-plots``, run on 2026-12-22. It runs ``signoff sim`` of the ac
+and noise benches at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (each at its own temperature) and of
+the wake bench at tt_1v80_27C without mismatch samples, then ``scripts/plot_datasheet.py``. The
+OTA, the comparator and the CI/CF array are simulated from their extracted layouts, and the isolation
+switch, the bias generator and the precharge from their schematics with estimated wire loads.
+
+.. figure:: plots/gain_corners.png
+
+   Gain from the transducer source to out at the three corners, from the ac bench (extracted OTA,
+   comparator and CI/CF array, schematic isolation, bias and precharge). The bench holds the front
+   end in Active and sets out at vref through a 1 GOhm path on inn. The gain falls below about
+   100 kHz, where R_pin meets the disc's capacitance, and dips near 4.6 MHz at the disc model's
+   parallel resonance.
+
+.. figure:: plots/noise_density.png
+
+   Input-referred noise density at the three corners, from the noise bench (extracted OTA,
+   comparator and CI/CF array, schematic isolation, bias and precharge). The density is ngspice's
+   .noise output, which keeps the isolation switch's term as the kit's model gives it. Only the
+   integrated figure of the noise row replaces that term by 4kT times the switch's on-resistance.
+
+.. figure:: plots/wake_tt.png
+
+   Wake and calibration at tt_1v80_27C, from the wake bench (extracted OTA, comparator and CI/CF
+   array, schematic isolation, bias and precharge). start rises at 0.5 us with the bench's counts
+   and the transducer at rest. The left panels show out, vref and vp with hold and cal below, and
+   the right panel shows out - vref over the last 0.3 us of Calibrate and the first 0.2 us of
+   Active.

@@ -128,8 +128,10 @@ cal_cycles[7:0] and active_cycles[15:0], and drives phase[1:0] and the five cont
 On the way back to Off, conn opens one cycle before hold rises and the enables fall. After a window
 ends, the sequencer waits in Off until start has been sampled low, so one request gives one window.
 The transmitter may fire only in Off. The pin discharge switch closes while bias_en is high and conn
-is low, so it is also closed for the one cycle between conn opening and the enables falling. Fire
-the transmitter at least three clock cycles after start falls.
+is low, so it is also closed for the one cycle between conn opening and the enables falling. Off
+begins on the fourth rising clock edge after start falls, so fire the transmitter at least four clock
+cycles (80 ns) after start falls, or once phase reads 0. The datasheet, `doc/datasheet.rst`, gives
+the pins, the timing and the rules for integration in full.
 
 ## Drawn blocks
 
@@ -178,8 +180,15 @@ packages they import (pytest, matplotlib, numpy).
 | `make extract` | extracts each drawn block and merges its parallel fingers into `build/merged/` |
 | `make plots` | draws each layout into `doc/plots/layout_NAME.png` (needs the klayout module in `$PYTHON_EXE`) |
 | `make demo` | runs the echo bench at tt_1v80_27C and draws `doc/plots/echo_tt_1v80_27C.png` |
+| `make datasheet-plots` | runs the ac and noise benches at the three corners and the wake bench at tt_1v80_27C, and draws the datasheet's `gain_corners.png`, `noise_density.png` and `wake_tt.png` in `doc/plots/` |
 | `make crossings` | runs the blocks' benches at the crossings and writes `doc/crossings.md` (outside CI) |
 | `make linear-range` | runs the echo bench at ss_1v62_m40C with bursts up to 80 mV and writes `doc/linear_range.md` (outside CI) |
+
+The datasheet's three plots were made by `make datasheet-plots SIM_FLAGS="-j 2"` on 2026-12-22
+(`SIM_FLAGS` passes options to `signoff sim`, here two cores). The OTA, the comparator and the CI/CF
+array were simulated from their extracted layouts, and the isolation switch, the bias generator and
+the precharge from their schematics. Each corner's curves are taken at that corner's own
+temperature, and the wake run has no mismatch samples. The run took 107 s of wall time.
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
@@ -213,4 +222,4 @@ run took 2.3 to 2.6 times less CPU time.
 | `scripts/` | the finger merge, the noise split by block, and the plot scripts |
 | `signoff/` | the sign-off configurations, the copy of the locked limits, the pending list, and `crossings/` |
 | `tests/` | tests of the measurement steps and scripts on inputs of known answer (`cases/`), and the planted faults (`faults/`) |
-| `doc/` | design review table, design failure notes, crossing and linear-range tables, and plots |
+| `doc/` | datasheet, design review table, design failure notes, crossing and linear-range tables, and plots |
