@@ -19,29 +19,30 @@ the precharge are schematics.
 
 ::
 
-                   +-----------------------------------------------------------------+
-                   | bocrx                                    CF                     |
-                   |                                  +-------||-------+             |
-         pin       |  +----------------+  top    CI   |  inn           |             |
-   disc --o--------+--| isolation      |---------||---+-------|- \     |             |
-                   |  | pass switch    |                      |   >----+-------------+--o out
-                   |  | discharge      |            vp ---+---|+ /                   |
-                   |  | R_pin to vss   |                  |    OTA (amp_en)          |
-                   |  +----------------+                  |                          |
-                   |    conn, bias_en           +-------------+  +-----------------+ |
-                   |                            |  precharge  |  |   comparator    |-+--o vref
-                   |  +------+  bias currents   | bias_en,    |  | packets to inn, |-+--o clk
-                   |  | bias |--> OTA,          | hold        |  | inn to vp and   | |
-                   |  +------+    precharge,    +-------------+  | out to vref     | |
-                   |  bias_en     comparator                     | while hold high | |
-                   |                                             +-----------------+ |
-                   |                                               cal, hold         |
-                   +-----------------------------------------------------------------+
-                        ^ bias_en, amp_en, conn, hold, cal
-                        |
-                   +----------+
-                   | bocrx_seq|<-- clk, rst_n, start, bias_cycles, cal_cycles, active_cycles
-                   +----------+--> phase
+                    +---------------------------------------------------------------+
+                    | bocrx                                   CF                    |
+                    |                                 +-------||-------+            |
+          pin       |  +---------------+  top   CI    |  inn           |            |
+    disc ---o-------+--|   isolation   |------||------+------|- \      |            |
+                    |  |  pass switch  |              |      |   >-----+------------+---o out
+                    |  |  discharge    |              |  +---|+ /      |            |
+                    |  |  R_pin        |              |  |     OTA     |            |
+                    |  +---------------+              |  | vp          |            |
+                    |                                 |  |             |            |
+                    |   +-----------+     vp          |  |  +----------+--------+   |
+                    |   | precharge |-----------------|--+--|     comparator    |---+---o vref
+                    |   +-----------+                 |     |  packets onto inn |---+---o clk
+                    |                                 +-----|  presets inn, out |   |
+                    |   +------+                            +-------------------+   |
+                    |   | bias |--> bias currents of the OTA, precharge, comparator |
+                    |   +------+                                                    |
+                    |                                                               |
+                    +-----o---------o---------o---------o---------o-----------------+
+                       bias_en   amp_en     conn      hold       cal
+                          ^         ^         ^         ^         ^
+                          +---------+---------+---------+---------+--- bocrx_seq <-- clk, rst_n,
+                                                                         start, counts
+
 
 Pins
 ----
@@ -71,7 +72,8 @@ The top is the subcircuit ``bocrx`` in ``cells/bocrx.spice``.
      - 50 MHz clock. The comparator takes it only while cal is high.
    * - bias_en
      - in
-     - Enables the bias generator and the precharge.
+     - Enables the bias generator and the precharge. With conn low, it also closes the pin's
+       discharge switch.
    * - amp_en
      - in
      - Enables the OTA.
