@@ -117,12 +117,14 @@ clean:
 
 # Long records on the model at the three corners, outside CI; parameters from the model bench's block runs
 RECORD_CORNERS := tt_1v80_27C ss_1v62_m40C ff_1v98_85C
+comma := ,
+empty :=
+space := $(empty) $(empty)
 model-records: seq gds extract
 	$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
 	mkdir -p build/records
+	$(SIGNOFF) sim signoff/bocrx.toml model --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) > build/records/sim.log 2>&1 || { tail -5 build/records/sim.log; exit 1; }
 	@for corner in $(RECORD_CORNERS); do \
-	  echo "== model bench at $$corner"; \
-	  $(SIGNOFF) sim signoff/bocrx.toml model --corner $$corner > build/records/sim_$$corner.log 2>&1 || { tail -5 build/records/sim_$$corner.log; exit 1; }; \
 	  run=build/signoff/bocrx.sim.model/spec/model/$$corner; \
 	  cp $$run/params.txt build/records/params_$$corner.txt && cp $$run/fe_noise.txt build/records/fe_noise_$$corner.txt && \
 	    cp $$run/command.log build/records/figures_$$corner.txt || exit 1; \

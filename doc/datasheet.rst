@@ -206,6 +206,42 @@ sequencer to Off directly, since conn is still open there. After start falls, co
 third rising edge that samples it low and Off begins on the fourth, at most 4 clock cycles (80 ns)
 after start falls.
 
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+Gain is taken from the transducer source in series with the disc's clamped capacitance C0 to out.
+The noise is an estimate from .noise in Active: ngspice has no periodic noise analysis, and its
+devices are silent in a transient. The OTA dominates it at every corner; the precharge source and
+the bias generator reach the input through vp.
+
+Input range
+   At the lowest supply (ss_1v62_m40C) the echo bench gives the same gain within 0.01 dB for bursts
+   up to 60 mV and 0.4 dB less at 80 mV, where out swings 1.54 V peak to peak (``make
+   linear-range``, doc/linear_range.md, extracted OTA, comparator and CI/CF array). Echoes up to
+   60 mV are linear over the whole supply range. The model's long record (doc/model_records.md)
+   shows the same echoes at the three corners.
+
+Supply current and energy
+   The front end draws its Active current only in a window; Bias takes the bias and precharge
+   currents with the boost, and Calibrate adds the comparator. The model's record of 100 windows
+   (doc/model_records.md) gives the charge of one measurement and the mean current at a given
+   rate of measurements.
+
+Drawn cells
+   ============ ================= ========= =================================================
+   Cell         Size              Area      Matching
+   ============ ================= ========= =================================================
+   ota          107.8 x 50.0 um   5,386 um2 input pair ABBA over two rows, mirror interdigitated
+   comparator   189.1 x 47.0 um   8,884 um2 preamplifier pair ABBA, latch mirrored about its tail
+   cicf         215.9 x 147.0 um  31,731 um2 9 x 7 common-centroid core in a ring of dummies
+   bocrx_seq    82.7 x 82.7 um    6,839 um2 routed on sky130hd, 32 flip-flops
+   ============ ================= ========= =================================================
+
+   The isolation switch, the bias generator and the precharge are not drawn yet; their results
+   come from their schematics with estimated wire loads.
+
 Integration
 -----------
 
@@ -223,8 +259,8 @@ Clock
 Starting and stopping
    Use start to open and close windows. Use rst_n when the clock is not running or the front end
    must stop at once. rst_n opens conn and raises hold in the same instant, so it skips the Release
-   step. Bring start low before you release rst_n, because a start that is still high when the
-   sequencer leaves reset is taken as a new request.
+   step. A start still high when rst_n is released counts as the request already served: the
+   sequencer stays in Off until start has been low and rises again.
 
 Firing the transmitter
    Fire the transmitter only in Off, with conn open and bias_en low. After start falls, wait at least
@@ -240,6 +276,46 @@ Next window after a transmit pulse
    row covers. There the transmitter returns the pin to 0 V and releases it 0.27 us after its
    pulse, so the disc still rings when it is released, and start rises 1 us later. The discharge
    switch empties the disc through Bias, before conn closes. Shorter gaps are not verified.
+
+Amplifier current against excitation
+------------------------------------
+
+A quieter amplifier costs current for the whole time it is powered; a stronger echo costs
+excitation energy. Each excitation cycle charges the disc's clamped capacitance C0 to the
+transmit amplitude U, which takes C0 U^2 / 2 from the transmitter's supply. Raising the amplitude
+by a factor k raises the echo by k and costs C0 U^2 (k^2 - 1) / 2 more each cycle. An amplifier
+current Iamp drawn from Vsup for the time Tamp that the amplifier is powered per excitation cycle
+costs Iamp Vsup Tamp. The two break even at
+
+.. math::
+
+   I_{amp} = \frac{C_0 U^2 (k^2 - 1)}{2 V_{sup} T_{amp}}
+
+An amplifier change that buys the same signal-to-noise gain as k for less extra current than Iamp
+saves energy; one that needs more is beaten by a stronger excitation.
+
+Worked example with this design's figures: C0 = 1.30 nF, U = 5 V, Vsup = 1.8 V, and one
+measurement of the long record, Tamp = 1 us of Bias + 2.5 us of Calibrate + 20 us of Active =
+23.5 us. Doubling the excitation (k = 2, 6 dB more echo) costs
+1.30 nF x 25 V^2 x 3 / 2 = 48.8 nJ a cycle, which equals Iamp = 48.8 nJ / (1.8 V x 23.5 us) =
+1.15 mA. Halving the input noise instead (also 6 dB) would need about four times the input pair's
+transconductance, several mA more in the OTA at this noise split, so doubling the excitation is the
+cheaper way at this window length. With a 200 us window the same k gives Iamp = 0.13 mA, and the
+amplifier's current matters more.
+
+The model
+---------
+
+``model/bocrx_model.sv`` is a real-number SystemVerilog model of the front end for a chip team's
+own simulations and long records. It has the top's pins, with pin taken as the echo source's voltage
+behind C0, and adds a supply-current output. It reads like its circuit equations: C0 and R_pin at the
+pin, the switch's on-resistance, CI, CF and the capacitance of inn, a two-pole OTA, one charge packet
+a gated clock edge during Calibrate with its size from the supply, the leakage of inn, the output
+swing, a seeded input noise with the density of the noise bench, and one supply current a phase.
+Its parameters come from a file (``+params=FILE``) that the model bench writes from block runs at
+one corner (``signoff sim signoff/bocrx.toml model --corner C``, file params.txt in the run's
+folder). The model bench compares it with the transistors on the same 4 MHz burst at every corner;
+the characteristics above give that agreement.
 
 Plots
 -----

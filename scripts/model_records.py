@@ -214,7 +214,7 @@ def main(argv):
             if amp <= 0.040 and abs(g - small) > 0.5:
                 misses.append(f"{corner}: the {amp * 1e3:g} mV echo is {g - small:+.2f} dB from the 5 mV echo")
         if corner == typical:
-            t = data[:, 0] * 1e-6
+            t = data[:, 0] * 1e-3
             fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(8, 5.5))
             ax1.plot(t, data[:, 2], lw=0.5)
             ax1.set_xlabel("time (us)")
@@ -252,7 +252,10 @@ def main(argv):
             ax.loglog(freq[1:], np.sqrt(density[1:]) * 1e9, lw=0.6, label="model, 400 us record")
             ax.loglog(fe[:, 0], np.sqrt(fe[:, 1]) * gain * 1e9, lw=1.2,
                       label=".noise input density x model gain at 4 MHz")
-            ax.set_xlim(1e5, 1e8)
+            ax.set_xlim(1e5, 2e7)
+            shown = (freq > 1e5) & (freq < 2e7)
+            top = np.sqrt(max(density[shown].max(), (fe[:, 1] * gain ** 2).max())) * 1e9
+            ax.set_ylim(top / 30, top * 2)
             ax.set_xlabel("frequency (Hz)")
             ax.set_ylabel("output noise (nV/rtHz)")
             ax.set_title(f"Output noise at {corner}")

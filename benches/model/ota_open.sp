@@ -48,12 +48,16 @@ let amag = mag(v(out))
 let aph = 180/pi*cph(-v(out))
 wrdata ota_ac.txt amag aph
 
-* Output swing: sweep inn 20 mV either side of the point that sets out at vref
+* Output swing: sweep inn 20 mV either side of the point that sets out at vref, and keep the range
+* of out where the OTA's incremental gain is at least a tenth of its peak, so that the closed loop's
+* error stays within about a tenth of its small-signal value
 let lo = $trim_now - 0.02
 let hi = $trim_now + 0.02
-dc vtrim $&lo $&hi 0.1m
-let out_lo = vecmin(v(out))
-let out_hi = vecmax(v(out))
+dc vtrim $&lo $&hi 0.05m
+let gdc = abs(deriv(v(out)))
+let gkeep = gdc ge 0.1*vecmax(gdc)
+let out_lo = vecmin(v(out) + (1 - gkeep)*100)
+let out_hi = vecmax(v(out) - (1 - gkeep)*100)
 echo "ota_out_lo = $&out_lo"
 echo "ota_out_hi = $&out_hi"
 
