@@ -134,6 +134,66 @@ begins on the fourth rising clock edge after start falls, so fire the transmitte
 cycles (80 ns) after start falls, or once phase reads 0. The datasheet, `doc/datasheet.rst`, gives
 the pins, the timing and the rules for integration in full.
 
+## Model
+
+`model/bocrx_model.sv` is a real-number SystemVerilog model of the front end for long records and for a
+chip team's own simulations. It has the top's pins (pin is taken as the echo source's voltage behind
+the disc's clamped capacitance C0) and a supply-current output, and it states its circuit equations
+in one place: C0 and R_pin at the pin, the isolation switch, CI, CF and the rest of inn's capacitance,
+a two-pole OTA, one charge packet on each clock edge that the comparator's gate passes in Calibrate
+(its size from the supply), the leakage of inn, the OTA's output swing, a seeded input noise shaped
+to the noise bench's density, and one supply current a phase. It steps those equations by the
+trapezoidal rule every 0.5 ns.
+
+Its 24 parameters are read from a file (`+params=FILE`). The `model` bench of `signoff/bocrx.toml`
+(`scripts/model_agreement.py`) writes it at each corner from block runs through the corner's models
+and the extracted netlists of the drawn blocks: the OTA's open-loop response in its place (fed by
+the bias and precharge blocks, loaded by CI, CF and 5 pF), fitted with two poles where its gain falls
+through the noise gain; CI, CF and inn's capacitance from the CI/CF array and the OTA's input; the
+isolation switch's resistances; the comparator's packet charge; and, from the whole front end held
+in Active on the model's own source, vp, the input offset, the leakage of inn, the supply current of
+each phase and the input noise density. It then drives the transistors and the model with the same
+5 mV, 4 MHz burst, and prints gain_error_db, the model's own gain_4mhz_db and bw_mhz (from 40 tones
+of 2 to 120 MHz) and every parameter. A project row holds the model's own gain at 4 MHz to 18.5 to
+21.5 dB.
+
+`make model-records` runs the model bench at the three corners and then the long records on the
+model with the sequencer's RTL (`tb/bocrx_window_tb.sv`): a full echo window with 200 us of Active
+and echoes of 5 to 80 mV, 100 successive pulses with their supply charge, and a 400 us record of the
+output noise. Its results are in `doc/model_records.md` with the plots `doc/plots/model_window.png` and
+`doc/plots/model_noise.png`.
+
+## Sequencer
+
+The sequencer passes start through two flip-flops, because it comes from the meter's controller with
+no relation to the clock, and releases rst_n two clock edges after it rises; rst_n itself stops the
+front end at once, without a clock. A start still high when rst_n is released counts as the request
+already served. A phase ends when its count is reached or passed, so a count lowered while its phase
+runs ends that phase at the next edge.
+
+The `seq` bench of `signoff/bocrx.toml` (`tb/run_seq.sh`) runs two Icarus benches. The self-checking
+bench `tb/bocrx_seq_tb.sv` drives the sequencer and the model, with the model's parameters from the
+model bench's block runs at tt_1v80_27C: it checks each phase and its length, conn opening one cycle
+before hold rises and the enables fall, start falling in each phase, rst_n in each phase with the
+clock stopped, counts of 0, 255 and between, one window per request, a count lowered mid-phase, 300
+windows with start edges at random phases of the clock (fixed seed), and that out is within 40 mV of
+vref at the end of Calibrate and amplified about ten times in Active. It prints failures. The reset
+test `tb/bocrx_seq_reset_tb.sv` starts nine copies from X, Z and random inputs, with the clock
+stopped, unknown or running, and prints the output bits seen unknown after rst_n (unknown_outputs).
+`make seq-bench` runs both with the parameters kept in `tests/cases/model/params_tt.txt`.
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the project; each must turn a passing row into a
+failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/bias_startup_load_on_enable.patch` | the bias generator's start-up load gated by the wrong polarity of its enable | the bias start-up row |
+| `tests/faults/cicf_cf_four_units.patch` | CF netlisted and drawn with four units (CI/CF = 13) | the model's own gain row (LVS still matches) |
+| `tests/faults/cicf_cf_unit_on_top.patch` | one CF unit's bottom plate wired to top in the layout | LVS of the cicf configuration |
+| `tests/faults/seq_conn_with_hold.patch` | conn opening together with hold in the sequencer | the sequencer bench |
+
 ## Drawn blocks
 
 The OTA, the comparator and the CI/CF array are drawn as Magic scripts in `layout/` that place the
@@ -222,6 +282,7 @@ packages they import (pytest, matplotlib, numpy).
 | `make seq-bench` | runs the sequencer's self-checking bench around the model and its reset test, and prints failures and unknown_outputs |
 | `make demo` | runs the echo bench at tt_1v80_27C and draws `doc/plots/echo_tt_1v80_27C.png` |
 | `make datasheet-plots` | runs the ac and noise benches at the three corners and the wake bench at tt_1v80_27C, and draws the datasheet's `gain_corners.png`, `noise_density.png` and `wake_tt.png` in `doc/plots/` |
+| `make model-records` | runs the model bench at the three corners and the long records on the model, and writes `doc/model_records.md` and its plots (outside CI) |
 | `make crossings` | runs the blocks' benches at the crossings and writes `doc/crossings.md` (outside CI) |
 | `make linear-range` | runs the echo bench at ss_1v62_m40C with bursts up to 80 mV and writes `doc/linear_range.md` (outside CI) |
 
@@ -258,10 +319,12 @@ run took 2.3 to 2.6 times less CPU time.
 |---|---|
 | `cells/` | one subcircuit a block, and the top `bocrx.spice` |
 | `layout/` | Magic scripts of the drawn blocks |
-| `benches/` | ngspice benches of the sign-off, the disc model, the bench transmitter, the co-simulated sequencer, and `meas/` with the measurement steps they share |
+| `benches/` | ngspice benches of the sign-off, the disc model, the bench transmitter, the co-simulated sequencer, `model/` with the model bench's block decks, and `meas/` with the measurement steps they share |
 | `rtl/` | the sequencer |
+| `model/` | the real-number model |
+| `tb/` | the sequencer's self-checking bench and reset test, the model's stimulus bench, the window bench of the long records, and `run_seq.sh` |
 | `flow/` | the sequencer's flow configuration, SDC, final checks and timing script, and `run.sh` |
-| `scripts/` | the finger merge, the noise split by block, and the plot scripts |
+| `scripts/` | the model bench, the long records, the datasheet's tables, the finger merge, the noise split by block, the flow's and the sequencer bench's figures, and the plot scripts |
 | `signoff/` | the sign-off configurations, the copy of the locked limits, the pending list, and `crossings/` |
 | `tests/` | tests of the measurement steps and scripts on inputs of known answer (`cases/`), and the planted faults (`faults/`) |
-| `doc/` | datasheet, design review table, design failure notes, crossing and linear-range tables, and plots |
+| `doc/` | datasheet (with its tables generated from a sign-off run), design review table, design failure notes, the model's records, crossing and linear-range tables, and plots |
