@@ -348,3 +348,22 @@ switch, the bias generator and the precharge from their schematics with estimate
    and the transducer at rest. The left panels show out, vref and vp with hold and cal below, and
    the right panel shows out - vref over the last 0.3 us of Calibrate and the first 0.2 us of
    Active.
+
+.. figure:: plots/layout_ota.png
+
+   The drawn OTA (107.8 x 50.0 um), from ``make plots`` on the GDS that ``make gds`` draws.
+
+.. figure:: plots/layout_comparator.png
+
+   The drawn comparator (189.1 x 47.0 um).
+
+.. figure:: plots/layout_cicf.png
+
+   The drawn CI/CF array (215.9 x 147.0 um): CF a cross on the centre unit of a 9 x 7
+   common-centroid core, inside a ring of dummy units tied to vss.
+
+.. figure:: plots/model_window.png
+
+   One echo window on the model at tt_1v80_27C, from ``make model-records``: wake, calibration
+   and 200 us of Active with echoes of 5 to 80 mV (model, parameters from the model bench's block
+   runs).

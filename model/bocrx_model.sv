@@ -12,7 +12,8 @@
 //   ci dvci/dt = i_top                    vci = vtop - vinn, the voltage across CI
 // Amplifier, a two-pole OTA with CI, CF and Cp at inn:
 //   tau1 dx/dt = -x - a0 (vinn - vp - vos)      tau1 = a0/(2 pi gbw)
-//   tau2 dy/dt = x - y                          tau2 = 1/(2 pi f2), out = vref + y within out_lo..out_hi
+//   tau2 dy/dt = x - y                          tau2 = 1/(2 pi f2), out = vref + y within out_lo..out_hi,
+//                                               where a clipped out moves inn by cf/(cp + cf) of the cut
 //   (cp + cf) dvinn/dt = i_top + cf dy/dt + ileak
 // Calibration: on each rising clk edge that the comparator's gate passes (cal taken while clk is low),
 // a packet of charge cpk vdd onto inn moves out one step toward vref: down when out is above vref.
@@ -264,7 +265,7 @@ module bocrx_model #(
 
   // Step the equations
   always #(STEP_NS) begin : step
-    real vsum, next0, next1, next2, next3, next4;
+    real vsum, next0, next1, next2, next3, next4, clip;
     // Rebuild the step matrices when the mode changes
     if (mode_conn !== conn || mode_amp !== (amp_en && !hold) || mode_dis !== (bias_en && !conn) ||
         mode_hold !== hold) begin
@@ -288,9 +289,17 @@ module bocrx_model #(
     s[0] = next0; s[1] = next1; s[2] = next2; s[3] = next3; s[4] = next4;
     vs_now = vs_next;
     if (hold) preset();
-    // Clip the output at the OTA's swing
-    if (vref + s[4] > out_hi) s[4] = out_hi - vref;
-    if (vref + s[4] < out_lo) s[4] = out_lo - vref;
+    // Clip the output at the OTA's swing, keeping the charge on inn: out held at a rail moves inn
+    // through CF as a step of its far plate would, and the first stage saturates with it
+    clip = 0.0;
+    if (vref + s[4] > out_hi) clip = out_hi - vref - s[4];
+    if (vref + s[4] < out_lo) clip = out_lo - vref - s[4];
+    if (clip != 0.0) begin
+      s[4] = s[4] + clip;
+      s[2] = s[2] + cf*clip/(cp + cf);
+    end
+    if (vref + s[3] > out_hi) s[3] = out_hi - vref;
+    if (vref + s[3] < out_lo) s[3] = out_lo - vref;
     out = hold ? vref : vref + s[4];
   end
 

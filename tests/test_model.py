@@ -197,3 +197,11 @@ def test_short_stimulus_fails(stim_vvp, tmp_path):
     done = subprocess.run(["vvp", "-n", str(stim_vvp), f"+params={KNOWN}", f"+stim={stim}", f"+wave={wave}"],
                           capture_output=True, text=True)
     assert done.returncode != 0 or "model_stim_done = 1" not in done.stdout
+
+
+def test_clipping_keeps_the_charge_on_inn(window_vvp):
+    # A 150 mV echo drives out into both rails; afterwards out returns to where it was
+    code, fig = window_run(window_vvp, KNOWN, "+active_us=20", "+gap_us=1",
+                           f"+echoes={CASES / 'echo_clipping.txt'}")
+    assert code == 0
+    assert abs(fig["drift_mv"]) < 0.5
