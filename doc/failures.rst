@@ -199,3 +199,11 @@ Phase ran on when its count was lowered
    The bench also found that lowering bias_cycles below the running count during Bias let Bias run
    until the 16-bit counter wrapped (65,586 cycles). Each phase now ends once its count reaches the
    length or passes it; the check count_lowered covers it.
+
+Model drifted after a clipping echo
+   Once the model's swing came from the OTA's gain (0.11 to 1.49 V at ss_1v62_m40C) rather than the
+   rails, the 80 mV echo of the window record clipped out, and out then read 42 mV from its level
+   before the echo (tt) for the rest of Active. The clip set the output state back without the
+   charge that CF carries to inn, so inn's charge changed. The clip now moves inn by cf/(cp + cf)
+   of the cut and saturates the first stage too; a test with a 150 mV echo holds out within 0.5 mV
+   of its level before the echo.
