@@ -21,14 +21,15 @@ def line_of(text, label):
 def test_rows_give_least_typical_and_greatest():
     # Every row is 1 + i at ss, 2 + i at tt and 3 + i at ff, listed ff, tt, ss
     text = dv.build(SPEC, "the known run")
-    assert re.match(r"Gain at 4 MHz from .* 1 +2 +3 +dB ", line_of(text, "Gain at 4 MHz"))
-    assert re.match(r"Phase margin .* 5 +6 +7 +deg ", line_of(text, "Phase margin"))
+    assert re.match(r"Gain at 4 MHz from .* 1\.000 +2\.000 +3\.000 +dB ", line_of(text, "Gain at 4 MHz"))
+    assert re.match(r"Phase margin .* 5\.000 +6\.000 +7\.000 +deg ", line_of(text, "Phase margin"))
     assert "From the known run." in text
 
 
 def test_reported_figures_and_noise_shares():
     text = dv.build(SPEC, "the known run")
-    assert re.match(r"Supply current in Off \(wake bench\) +1 +2 +3 +uA", line_of(text, "Supply current in Off (wake"))
+    assert re.match(r"Supply current in Off, clock stopped \(bias bench\) +1\.000 +2\.000 +3\.000 +uA",
+                    line_of(text, "Supply current in Off"))
     shares = [l for l in text.splitlines() if l.startswith(("tt_1v80_27C", "ss_1v62_m40C", "ff_1v98_85C"))]
     assert len(shares) == 3
     assert "70.0 %" in shares[0] and "1.0 %" in shares[0]
@@ -52,7 +53,7 @@ def test_missing_figure_fails(tmp_path):
     spec = tmp_path / "spec"
     shutil.copytree(SPEC, spec)
     for log in (spec / "wake").glob("*/run.log"):
-        log.write_text("wake_step_mv = 1\n")
+        log.write_text("off_ua = 1\n")
     with pytest.raises(dv.DatasheetError):
         dv.build(spec, "a run")
 
