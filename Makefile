@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 MERGED  := $(LAYOUTS:%=build/merged/%.spice)
 
-.PHONY: all seq seq-bench gds extract flow plots test unit signoff demo datasheet-plots crossings linear-range model-records clean
+.PHONY: all seq seq-bench gds extract flow plots test unit signoff demo datasheet-plots crossings linear-range model-records datasheet-values clean
 
 all: seq gds extract
 
@@ -130,3 +130,8 @@ model-records: seq gds extract
 	    cp $$run/command.log build/records/figures_$$corner.txt || exit 1; \
 	done
 	$(PYTHON) scripts/model_records.py --records build/records --corners $(RECORD_CORNERS)
+
+# Datasheet tables from the last signoff run of signoff/bocrx.toml; RUN names that run in the text
+RUN ?= the last signoff run of signoff/bocrx.toml in build/signoff/bocrx
+datasheet-values:
+	$(PYTHON) scripts/datasheet_values.py build/signoff/bocrx/spec doc/characteristics.rst "$(RUN)"

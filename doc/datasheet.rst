@@ -225,19 +225,21 @@ Input range
 
 Supply current and energy
    The front end draws its Active current only in a window; Bias takes the bias and precharge
-   currents with the boost, and Calibrate adds the comparator. The model's record of 100 windows
-   (doc/model_records.md) gives the charge of one measurement and the mean current at a given
-   rate of measurements.
+   currents with the boost, and Calibrate adds the comparator. The table above gives each phase's
+   current from the model bench's block runs, and the off current with the clock stopped. The
+   model's record of 100 windows at tt_1v80_27C (doc/model_records.md, model) gives 30.3 nC for a
+   measurement of 1 us Bias, 2.5 us Calibrate and 20 us Active, 3.8 nC of it for the wake, so
+   100 measurements a second draw 3.0 uA on average.
 
 Drawn cells
-   ============ ================= ========= =================================================
-   Cell         Size              Area      Matching
-   ============ ================= ========= =================================================
-   ota          107.8 x 50.0 um   5,386 um2 input pair ABBA over two rows, mirror interdigitated
-   comparator   189.1 x 47.0 um   8,884 um2 preamplifier pair ABBA, latch mirrored about its tail
+   ============ ================= ========== =================================================
+   Cell         Size              Area       Matching
+   ============ ================= ========== =================================================
+   ota          107.8 x 50.0 um   5,386 um2  input pair ABBA over two rows, mirror interdigitated
+   comparator   189.1 x 47.0 um   8,884 um2  preamplifier pair ABBA, latch mirrored about its tail
    cicf         215.9 x 147.0 um  31,731 um2 9 x 7 common-centroid core in a ring of dummies
-   bocrx_seq    82.7 x 82.7 um    6,839 um2 routed on sky130hd, 32 flip-flops
-   ============ ================= ========= =================================================
+   bocrx_seq    83.7 x 83.7 um    7,005 um2  routed on sky130hd, 33 flip-flops, 3,009 um2 of cells
+   ============ ================= ========== =================================================
 
    The isolation switch, the bias generator and the precharge are not drawn yet; their results
    come from their schematics with estimated wire loads.
