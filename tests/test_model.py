@@ -13,18 +13,9 @@ CASES = Path(__file__).resolve().parent / "cases" / "model"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_agreement as ma  # noqa: E402
+from model_records import read_params  # noqa: E402
 
 KNOWN = CASES / "params_known.txt"
-
-
-def read_params(path):
-    """The parameters of a file, by name."""
-    params = {}
-    for line in Path(path).read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if value and not name.startswith("#"):
-            params[name] = float(value)
-    return params
 
 
 def equations_gain(p, f):
