@@ -317,7 +317,11 @@ swing, a seeded input noise with the density of the noise bench, and one supply 
 Its parameters come from a file (``+params=FILE``) that the model bench writes from block runs at
 one corner (``signoff sim signoff/bocrx.toml model --corner C``, file params.txt in the run's
 folder). The model bench compares it with the transistors on the same 4 MHz burst at every corner;
-the characteristics above give that agreement.
+the characteristics above give that agreement. The model does not carry the OTA's own turn-on kick
+when hold falls (about 150 mV for some 25 ns on the transistors at tt_1v80_27C), so its first
+calibration decision can differ from the transistors' by one packet, and it takes the transmit pulse
+as absent, since its pin input is the echo source behind C0. Its output swing is where the OTA keeps
+a tenth of its open-loop gain, with a hard limit there.
 
 Plots
 -----

@@ -17,7 +17,9 @@
 //   (cp + cf) dvinn/dt = i_top + cf dy/dt + ileak
 // Calibration: on each rising clk edge that the comparator's gate passes (cal taken while clk is low),
 // a packet of charge cpk vdd onto inn moves out one step toward vref: down when out is above vref.
-// While hold is high, inn is held at vp, top at vss and out at vref.
+// While hold is high, inn is held at vp, top at vss and out at vref. When hold falls, out settles with
+// the closed loop to vref plus the noise gain times vos; the OTA's own turn-on kick (about 150 mV for
+// some 25 ns on the transistors at tt) is not carried, so the first decision can differ by one packet.
 // Input noise: Gaussian, seeded, added to vs, with density noise_white^2 (1 + noise_corner/f).
 // Supply current: one figure for each phase of the sequencer.
 module bocrx_model #(
