@@ -129,10 +129,18 @@ XMdn2n dnbot sa_o1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XMdn2p dnbot sa_o1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Packet capacitors
-* 9.5 fF each, so a full vdd step on one bottom plate moves about 17 fC at 1.8 V
-* 2 um is the smallest MIM the kit draws, 0.05 um above the 1.95 um that gives 16 fC
-XCup injtop upbot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCdn injtop dnbot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* Each packet is a 2 um MIM, the smallest the kit draws, in series with a 10 x 4 um one (85 fF), so a
+* full vdd step on one bottom plate moves about 15 fC at 1.8 V, 12 % less than the 2 um MIM alone with
+* its wiring: the middle node's 7 fF of its own and the larger MIM divide the packet
+XCup injtop upmid sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCup2 upmid upbot sky130_fd_pr__cap_mim_m3_1 w=10 l=4
+XCdn injtop dnmid sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCdn2 dnmid dnbot sky130_fd_pr__cap_mim_m3_1 w=10 l=4
+* Park each middle node at its bottom plate's rest level from before the plates return until the injector is parked
+* ph1x and ph1y lead ph1 by two and one stages, so a floating middle node never drags injtop below vss
+* Minimum size: the node has the whole of ph1 to settle, and its channel charge is taken by the parked injector
+XMupk upmid ph1x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdnpk dnmid ph1y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Injector switches
 * Minimum size: the plate settles in tens of ps and little channel charge reaches inn

@@ -105,24 +105,24 @@ proc mos {name type w l nf gate strips} {
     set cursor [expr {$cursor + $dw + 0.8}]
 }
 
-# Place a MIM unit with both plates brought up on metal4 to a via stack
-proc mim {name top bottom} {
+# Place a MIM unit of w by l um, its top edge on y = -2.8, with both plates brought up on metal4 to a via stack
+proc mim {name top bottom {w 2} {l 2}} {
     global cursor
     set x $cursor
-    set y -5.2
+    set y [expr {-2.8 - $l - 0.4}]
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 2 l 2
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
     select clear
 
     # Keep the via stacks 1.2 um clear of the bottom plate
-    foreach {net xs y1} [list $top [expr {$x + 1.2}] [expr {$y + 1.8}] $bottom [expr {$x + 3.6}] [expr {$y + 2.2}]] {
-        rect m4 [expr {$xs - 0.2}] $y1 [expr {$xs + 0.2}] [expr {$y + 4.2}]
-        via3 $xs [expr {$y + 4.0}]
-        rect m3 [expr {$xs - 0.19}] [expr {$y + 4.0}] [expr {$xs + 0.19}] [expr {$y + 4.6}]
-        via2 $xs [expr {$y + 4.6}]
-        pin $net $xs [expr {$y + 4.6}]
+    foreach {net xs y1} [list $top [expr {$x + 1.2}] -3.4 $bottom [expr {$x + $w + 1.6}] -3.0] {
+        rect m4 [expr {$xs - 0.2}] $y1 [expr {$xs + 0.2}] -1.0
+        via3 $xs -1.2
+        rect m3 [expr {$xs - 0.19}] -1.2 [expr {$xs + 0.19}] -0.6
+        via2 $xs -0.6
+        pin $net $xs -0.6
     }
-    set cursor [expr {$x + 5.0}]
+    set cursor [expr {$x + $w + 3.0}]
 }
 
 # Place a high-resistance poly resistor standing up through the channel
@@ -146,13 +146,21 @@ proc res {name l top bottom side} {
     set cursor [expr {$cursor + 2.0}]
 }
 
-# Packet capacitors, side by side
+# Packet capacitors side by side, the small ones on injtop first
 set cursor 0.0
-mim XCup injtop upbot
-mim XCdn injtop dnbot
+mim XCup injtop upmid
+mim XCdn injtop dnmid
+mim XCup2 upmid upbot 10 4
+mim XCdn2 dnmid dnbot 10 4
+
+# Park of the down packet's middle node, beside the capacitors to keep its track short
+group p
+mos XMdnpk p 0.42 0.25 1 ph1y {dnmid vdd}
+endgroup
 
 # Injector, preset switches and packet drivers
 group n
+mos XMupk n 0.42 0.15 1 ph1x {upmid vss}
 mos XMpark n 0.42 0.15 1 ph1 {injtop vp}
 mos XMinj n 0.42 0.15 1 ph2 {injtop inn}
 mos XMpin nl 1 0.15 1 holdbuf {inn vp}
@@ -278,7 +286,7 @@ res XRlb 38.645 vdd pa_ref 1
 
 # Channel tracks, bottom first
 # Every net has one metal3 track above the row, and every pin rises to it on metal2.
-set tracks {vss vdd inn injtop vp ph1 ph2 out vref pa_out pa_ref tail upbot dnbot sa_o1b
+set tracks {vss vdd inn injtop vp ph1 ph2 out vref pa_out pa_ref tail upbot dnbot upmid dnmid sa_o1b
     sa_o1 sa_o2 sa_d1 sa_d2 sa_tail ck nbias pbias ibias en enb holdb holdbuf
     cal calb calbuf hold q x xfb cald latchen latchenb emid lomid clk gmid gclkb gclk
     no1mid no2mid ph1x ph2x ph1y ph2y ckb}
