@@ -143,9 +143,10 @@ XMupk upmid ph1x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XMdnpk dnmid ph1y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Injector switches
-* Minimum size: the plate settles in tens of ps and little channel charge reaches inn
+* Minimum size, so little channel charge reaches inn
 XMpark injtop ph1 vp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMinj inn ph2 injtop vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Low threshold: at ss -40 C a standard device near 0.6 V has 0.15 V of overdrive, and the packet did not settle within ph2
+XMinj inn ph2 injtop vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Preset switches
 * inn to vp: 2 kOhm at ss -40 C against 22 pF, under 1 fC of channel charge at release

@@ -162,7 +162,7 @@ endgroup
 group n
 mos XMupk n 0.42 0.15 1 ph1x {upmid vss}
 mos XMpark n 0.42 0.15 1 ph1 {injtop vp}
-mos XMinj n 0.42 0.15 1 ph2 {injtop inn}
+mos XMinj nl 0.42 0.15 1 ph2 {injtop inn}
 mos XMpin nl 1 0.15 1 holdbuf {inn vp}
 mos XMpon nl 2 0.15 1 holdbuf {vref out}
 mos XMup1n n 0.42 0.15 1 sa_o2 {vss upbot}
