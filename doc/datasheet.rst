@@ -236,7 +236,7 @@ Drawn cells
    Cell         Size              Area       Matching
    ============ ================= ========== =================================================
    ota          107.8 x 50.0 um   5,386 um2  input pair ABBA over two rows, mirror interdigitated
-   comparator   189.1 x 47.0 um   8,884 um2  preamplifier pair ABBA, latch mirrored about its tail
+   comparator   220.4 x 47.2 um   10,407 um2 preamplifier pair ABBA, latch mirrored about its tail
    cicf         215.9 x 147.0 um  31,731 um2 9 x 7 common-centroid core in a ring of dummies
    bocrx_seq    83.7 x 83.7 um    7,005 um2  routed on sky130hd, 33 flip-flops, 3,009 um2 of cells
    ============ ================= ========== =================================================
@@ -357,7 +357,7 @@ switch, the bias generator and the precharge from their schematics with estimate
 
 .. figure:: plots/layout_comparator.png
 
-   The drawn comparator (189.1 x 47.0 um).
+   The drawn comparator (220.4 x 47.2 um).
 
 .. figure:: plots/layout_cicf.png
 

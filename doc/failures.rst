@@ -163,6 +163,23 @@ Comparator MIM via stacks too close
    against the 1.2 um that metal3 must keep from a MIM bottom plate (capm.2b) and the 1.34 um from
    the capacitor (capm.11). They now sit 1.5 um above it.
 
+Comparator packet high at ff with high capacitors
+   At ff 1.98 V 85 C with high resistors and capacitors the extracted packet stepped out by 10.60 mV
+   down and 10.81 mV up, against 10.4 mV: the 2 um MIM is the kit's smallest, and its wiring added
+   1.23 and 0.91 fF to the bottom plates. With those two wiring capacitances taken out of the
+   extracted netlist the crossing still gave 10.01 mV up, so no wiring change alone could bring it to
+   10 mV, and none was drawn. Each packet MIM is now in series with a larger MIM whose middle node is
+   parked at the plate's rest level. With a 12 x 4 um MIM parked by ph1, the middle node floated while
+   its plate returned and dragged the injector below vss, so the down step lost charge (9.45 mV down
+   and 9.96 mV up at the crossing). Parked from ph1x and ph1y, which lead ph1, it gave 9.71 and
+   9.69 mV, and a 10 x 4 um MIM centres the step between the limits: 9.44 and 9.46 mV.
+
+Comparator packet short of settling at ss -40 C
+   With the divided packet the injector's top plate had not settled onto inn by the end of ph2 at
+   ss_1v62_m40C, because the standard NMOS switch has about 0.15 V of overdrive near 0.6 V there, so
+   the down step read 6.96 mV and the up step 7.46 mV. A low-threshold switch of the same size
+   settles it: 7.70 and 7.48 mV, and 9.41 and 9.47 mV at the crossing above.
+
 Precharge filter too short, then too slow to settle
    The first filter took a 175 um high-po resistor for 1 MOhm, but high-po is about 0.3 kOhm a square,
    so the corner sat near 200 kHz and the bias kept 19 % of the noise at ff 85 C. With 525 um and

@@ -26,7 +26,7 @@ When start rises, the sequencer steps from Off through Bias (50 cycles of the 50
 Calibrate (125 cycles) into Active. In Bias the bias and precharge come up with the OTA off, inn is
 held at vp and out at vref, and the pin is disconnected and held at vss, so any charge that the
 transmitter left on the disc is gone. In Calibrate the pin is connected and, on every clock edge,
-the comparator moves one packet of about 17 fC onto inn, which steps out by about 9 mV towards
+the comparator moves one packet of about 16 fC onto inn, which steps out by about 8 mV towards
 vref. In Active the amplifier runs open of any clock.
 
 ## Results
@@ -108,9 +108,11 @@ supply.
 
 `make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond the
 three corners: ff at 1.62 V and 85 C, ss with low resistors and capacitors, and ff with high ones. Its
-table is `doc/crossings.md`. Every row holds there except the comparator's packet step at ff 1.98 V
-85 C with high capacitors: 10.6 mV down and 10.8 mV up against its 10.4 mV budget. The residual
-offset holds there (7.6 mV nominal), and the miss is listed in `signoff/pending`.
+table is `doc/crossings.md`, and every row holds there. The comparator's packet step, which once
+reached 10.6 mV down and 10.8 mV up at ff 1.98 V 85 C with high capacitors, is 9.41 mV down and
+9.47 mV up there and 6.97 to 7.02 mV at the other two crossings (`signoff sim
+signoff/crossings/crossings.toml comparator_step` at the three crossings, commit c6133c1), since each
+packet capacitor has a larger one in series.
 
 ![Echo bench at tt_1v80_27C: transmit pulse on the pin, calibration of out onto vref and the
 amplified 4 MHz burst](doc/plots/echo_tt_1v80_27C.png)
@@ -231,7 +233,7 @@ so are the wires between blocks.
 | Block | Size | Matching | Own row, worst after extraction |
 |---|---|---|---|
 | ota | 107.8 x 50.0 um (5,386 um2) | input pair in ABBA units over two rows, NMOS mirror interdigitated, dummies at every end | phase margin in the CI/CF network, at least 65 deg: 65.1 deg at ff_1v98_85C, -40 C |
-| comparator | 189.1 x 47.0 um (8,884 um2) | preamplifier pair ABBA between dummies, latch mirrored about its tail, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV: 7.77 mV up at ss_1v62_m40C, 9.73 mV up at ff_1v98_85C |
+| comparator | 220.4 x 47.2 um (10,407 um2) | preamplifier pair ABBA between dummies, latch mirrored about its tail, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV: 7.48 mV up at ss_1v62_m40C, 8.60 mV up at ff_1v98_85C |
 | cicf | 215.9 x 147.0 um (31,731 um2) | 9 x 7 common-centroid core (CF a cross on the centre unit) inside a ring of dummy units tied to vss | ratio error against 52/5, at most 0.5 %, 10 mismatch samples a corner: 0.090 % at ff_1v98_85C |
 
 ![OTA layout](doc/plots/layout_ota.png)
@@ -240,10 +242,15 @@ so are the wires between blocks.
 
 ![CI/CF array](doc/plots/layout_cicf.png)
 
-The comparator's load resistors are drawn 0.35 um wide and 38.65 um long (the kit draws no 0.5 um
-high-resistance poly) and its packet capacitors are 2 x 2 um, the kit's smallest MIM. Extraction
-raises the packet step by about 11 % over the schematic, because the wiring adds about 1 fF between
-the injector's top plate and each bottom plate. Magic also counts the metal4 over metal3 under every
+The comparator's figures are from `signoff run signoff/comparator.toml` of commit c6133c1
+(2026-12-22, SIGNOFF PASS). Its load resistors are drawn 0.35 um wide and 38.65 um long (the kit
+draws no 0.5 um high-resistance poly). Each packet capacitor is a 2 x 2 um MIM, the kit's smallest,
+in series with a 10 x 4 um MIM whose middle node is parked at the driven plate's rest level while
+the injector is parked. Against the small MIM alone, that lowers the extracted step by 10 to 12 %
+at tt_1v80_27C and ff_1v98_85C and by 4 % at ss_1v62_m40C, where a low-threshold injector switch
+now lets the packet settle within ph2. Extraction raises the packet step by about 10 % over the schematic (8.15 against 7.32 mV down
+at tt_1v80_27C), because the wiring adds about 1.4 fF between the injector's top plate and each
+middle node. Magic also counts the metal4 over metal3 under every
 MIM unit as wiring (about 18.5 fF a unit), so the extracted CI and CF both read about 4.7 % high;
 their ratio does not move.
 
