@@ -201,9 +201,10 @@ Found while building
      - The comparator's packet step at ff, 1.98 V, 85 C with high resistors and capacitors is 10.6 mV
        down and 10.8 mV up, against the packet budget of 8 mV within 30 % (10.4 mV).
      - minor
-     - Not mended: the kit's smallest MIM sets the packet, and the residual offset holds there
-       (7.6 mV nominal). Listed in the pending list.
-     - make crossings (doc/crossings.md).
+     - Each packet MIM is in series with a 10 x 4 um MIM whose middle node is parked at the plate's
+       rest level, and the injector switch is a low-threshold device: 9.41 and 9.47 mV at that
+       crossing, 6.97 mV at the lowest.
+     - make crossings (doc/crossings.md) and the comparator's own step rows at the three corners.
    * - B-2
      - start held high through rst_n began a new window after the release.
      - minor
