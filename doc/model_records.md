@@ -13,9 +13,9 @@ Active with six 4 MHz echoes of 10 cycles. Gain of each echo from a fit at 4 MHz
 
 | Corner | Offset at the end of Calibrate (mV) | Drift over Active (mV) | Gain at 5 mV (dB) | Gain at 10 mV (dB) | Gain at 20 mV (dB) | Gain at 40 mV (dB) | Gain at 60 mV (dB) | Gain at 80 mV (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v80_27C | 2.31 | 0.092 | 20.09 | 20.09 | 20.09 | 20.09 | 20.09 | 20.03 |
-| ss_1v62_m40C | -4.63 | 0.105 | 20.07 | 20.07 | 20.07 | 20.07 | 20.07 | 19.89 |
-| ff_1v98_85C | 2.63 | 0.170 | 20.05 | 20.05 | 20.05 | 20.05 | 20.05 | 20.05 |
+| tt_1v80_27C | -3.80 | 0.091 | 20.09 | 20.09 | 20.09 | 20.09 | 20.09 | 20.03 |
+| ss_1v62_m40C | -0.64 | 0.105 | 20.07 | 20.07 | 20.07 | 20.07 | 20.07 | 19.88 |
+| ff_1v98_85C | -4.51 | 0.171 | 20.05 | 20.05 | 20.05 | 20.05 | 20.05 | 20.05 |
 
 The plot doc/plots/model_window.png shows the window at the first corner.
 
@@ -31,7 +31,7 @@ Active with one 20 mV echo, with the model's input noise on (seed 11).
 | Energy per measurement | 54.5 nJ |
 | Mean supply current over the record | 1056 uA |
 | Mean current at 100 measurements/s | 3.03 uA |
-| Offset at the end of Calibrate, over the windows | 1.41 to 3.49 mV |
+| Offset at the end of Calibrate, over the windows | -4.70 to -2.62 mV |
 
 ## Output noise
 
