@@ -31,17 +31,18 @@ vref. In Active the amplifier runs open of any clock.
 
 ## Results
 
-Every row of the specification is met at every corner, temperature and mismatch sample, and the
-four configurations end SIGNOFF PASS. The Extracted column is the `signoff run signoff/bocrx.toml` of
-the CI run below (`.ci/run` on a clean clone of commit 9b12280, 2026-12-22), with the OTA, the
-comparator and the CI/CF array simulated from their extracted layouts and the other blocks from their
-schematics. The Schematic column is `signoff sim signoff/bocrx.toml BENCH --schematic` of commit
-46270ba, with every block from its schematic and estimated wire loads; that revision has the same
-circuit, and a sequencer without the start synchroniser, so its windows begin 40 ns earlier. Worst
-means the worst over the three corners and, where the row asks, the temperatures -40, 27 and 85 C or
-the ten fixed-seed mismatch samples per corner. Noise is an estimate from .noise, with the input
-switch's term replaced by 4kT times its on-resistance. The datasheet, `doc/datasheet.rst`, gives the
-least, typical and greatest of the same run.
+Every row of the specification is met at every corner, temperature and mismatch sample, the four
+configurations end SIGNOFF PASS, and `signoff/pending` is empty. The Extracted column is the
+`signoff run signoff/bocrx.toml` of the CI run below (`.ci/run` on a clean clone of commit 89dd677,
+2026-12-22), with the OTA, the comparator and the CI/CF array simulated from their extracted layouts
+and the other blocks from their schematics. The Schematic column is `signoff sim signoff/bocrx.toml
+BENCH --schematic` of the older commit 46270ba, with every block from its schematic and estimated
+wire loads; that revision had neither the start synchroniser (its windows begin 40 ns earlier) nor
+the divided packet, so it is kept only for comparison. Worst means the worst over the three corners
+and, where the row asks, the temperatures -40, 27 and 85 C or the ten fixed-seed mismatch samples per
+corner. Noise is an estimate from .noise, with the input switch's term replaced by 4kT times its
+on-resistance. The datasheet, `doc/datasheet.rst`, gives the least, typical and greatest of the same
+run.
 
 | Row | Limit | Extracted | Where (extracted) | Margin | Schematic (46270ba) |
 |---|---|---|---|---|---|
@@ -52,9 +53,9 @@ least, typical and greatest of the same run.
 | Input noise, 0.5 to 10 MHz | at most 30 uV (stretch 22) | 19.9 uV | ss_1v62_m40C, 85 C | 10.1 uV (2.1 to stretch) | 19.8 uV |
 | Phase margin | at least 60 deg | 68.9 deg | ff_1v98_85C, -40 C | 8.9 deg | 69.2 deg |
 | Bias start-up | at most 1.0 us | 0.035 us | ss_1v62_m40C, -40 C | 0.96 us | 0.036 us |
-| Enable to settled output | at most 5 us | 3.56 us | ss_1v62_m40C | 1.44 us | 3.51 us |
-| Residual offset, mismatch | at most 40 mV | 14.3 mV | ss_1v62_m40C, sample 8 | 25.7 mV | 10.3 mV |
-| Drift over 100 us at 85 C | at most 25 mV | 2.79 mV | ff_1v98_85C | 22.2 mV | 1.43 mV |
+| Enable to settled output | at most 5 us | 3.56 us | tt_1v80_27C | 1.44 us | 3.51 us |
+| Residual offset, mismatch | at most 40 mV | 11.5 mV | tt_1v80_27C, sample 1 | 28.5 mV | 10.3 mV |
+| Drift over 100 us at 85 C | at most 25 mV | 2.05 mV | ff_1v98_85C | 23.0 mV | 1.43 mV |
 | Active supply current | at most 3.0 mA | 1.32 mA | tt_1v80_27C | 1.68 mA | 1.32 mA |
 | Model against transistors, gain at 4 MHz | at most 0.3 dB | 0.0094 dB | ff_1v98_85C | 0.29 dB | |
 | Model's own gain at 4 MHz | 18.5 to 21.5 dB | 20.05 to 20.09 dB | tt_1v80_27C (high) | 1.41 dB | |
@@ -64,8 +65,8 @@ least, typical and greatest of the same run.
 | Routed sequencer, setup and hold slack, slow | at least 0 ns | 3.366 and 0.243 ns | ss_n40C_1v60 | 0.243 ns | |
 | Routed sequencer, setup and hold slack, fast | at least 0 ns | 4.832 and 0.163 ns | ff_n40C_1v95 | 0.163 ns | |
 | Pin reached by the transmitter | at least 4.9 V | 4.92 V | ff_1v98_85C | 0.02 V | 4.92 V |
-| Core node during transmit | at most 1.98 V | 37 uV | ss_1v62_m40C | 1.98 V | 38 uV |
-| Window 1 us after a transmit pulse | at most 40 mV | 8.2 mV | ff_1v98_85C | 31.8 mV | 7.0 mV |
+| Core node during transmit | at most 1.98 V | 38 uV | ss_1v62_m40C | 1.98 V | 38 uV |
+| Window 1 us after a transmit pulse | at most 40 mV | 6.1 mV | ff_1v98_85C | 33.9 mV | 7.0 mV |
 
 The model's own gain, the transmitter's pin, the core node and the window after a transmit pulse are
 the project's own rows: the model must stay in the specification's gain range at every corner, the
@@ -75,16 +76,16 @@ calibrate within the residual offset limit. A goal holds the gain at 4 MHz withi
 
 The drift figure follows the last packets of Calibrate: each packet is drawn from vp, so vp ends
 Calibrate up to about 0.5 mV from its final value and recovers through the precharge's filter in the
-first microseconds of Active, which moves out by twelve times as much. The ff figure was 0.83 mV in the
-previous revision's extracted run and is 2.79 mV here, with a different last dither step.
+first microseconds of Active, which moves out by twelve times as much. At ff_1v98_85C it has read
+0.83, 2.79 and 2.05 mV in the last three extracted runs, as the last dither steps differ.
 
 The extracted run also reports, without a limit:
 
 | Figure | Range over corners and samples |
 |---|---|
-| Wake step, out - vref when the first decision is taken | -4.7 to 173 mV |
-| Last packet, read 39 ns after its clock edge | -10.7 to 11.8 mV |
-| vp error when hold falls, and when cal falls | -4.0 to 2.8 mV, and -0.25 to 0.48 mV |
+| Wake step, out - vref when the first decision is taken | -4.1 to 171 mV |
+| Last packet, read 39 ns after its clock edge | -9.8 to 10.5 mV |
+| vp error when hold falls, and when cal falls | -4.0 to 2.8 mV, and -0.30 to 0.22 mV |
 | Off current from the supply, clock stopped (bias bench) | 0.001 to 0.025 uA |
 | Pin when a window starts 1 us after a transmit pulse, and when it is connected | 511 to 586 mV, and 1.0 to 1.3 mV |
 
@@ -171,7 +172,7 @@ in Active on the model's own source, vp, the input offset, the leakage of inn, t
 each phase and the input noise density. It then drives the transistors and the model with the same
 5 mV, 4 MHz burst, and prints gain_error_db, the model's own gain_4mhz_db and bw_mhz (from 40 tones
 of 2 to 120 MHz) and every parameter. A project row holds the model's own gain at 4 MHz to 18.5 to
-21.5 dB. In the CI run below the model's gain at 4 MHz was 20.05 to 20.09 dB against the
+21.5 dB. In the CI run below (commit 89dd677) the model's gain at 4 MHz was 20.05 to 20.09 dB against the
 transistors' 20.04 to 20.08 dB on the same burst (error 0.0088 to 0.0094 dB), and its bandwidth 44 to
 62 MHz from the source in series with C0.
 
@@ -179,9 +180,10 @@ transistors' 20.04 to 20.08 dB on the same burst (error 0.0088 to 0.0094 dB), an
 model with the sequencer's RTL (`tb/bocrx_window_tb.sv`): a full echo window with 200 us of Active
 and echoes of 5 to 80 mV, 100 successive pulses with their supply charge, and a 400 us record of the
 output noise. Its results are in `doc/model_records.md` with the plots `doc/plots/model_window.png` and
-`doc/plots/model_noise.png`. In the run recorded there (the model as it stands since commit c8d6da4, parameters from the
-model bench at each corner) echoes up to 60 mV keep their 5 mV gain within 0.01 dB at every corner and
-the 80 mV echo loses 0.18 dB at ss_1v62_m40C; one measurement of 1 us Bias, 2.5 us Calibrate and 20 us
+`doc/plots/model_noise.png`. In the run recorded there (commit c6133c1's circuit with the divided
+packet, the model as it stands since commit c8d6da4, parameters from the model bench at each corner)
+echoes up to 60 mV keep their 5 mV gain within 0.01 dB at every corner and the 80 mV echo loses
+0.19 dB at ss_1v62_m40C; one measurement of 1 us Bias, 2.5 us Calibrate and 20 us
 Active takes 30.3 nC at tt_1v80_27C (3.0 uA at 100 measurements a second); and the record's input
 noise is within 3 % of the noise bench's at each corner.
 
@@ -277,7 +279,7 @@ because the comparator takes cal while clk is low, so the outputs carry a 10 ns 
 50 fF. A sky130_fd_sc_hd__buf_2 drives every input. The SPEF comes from OpenRCX with the platform's
 nominal rules and serves both corners.
 
-The flow bench of the CI run below (commit 9b12280) gave these figures in 92 s of wall time on 2
+The flow bench of the CI run below (commit 89dd677) gave these figures in 113 s of wall time on 2
 cores, as its log gives:
 
 | Figure | Slow | Fast |
@@ -323,19 +325,19 @@ temperature, and the wake run has no mismatch samples. The run took 107 s of wal
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
-On a clean clone of commit 9b12280 with an empty HOME on 8 cores, `.ci/run` took 564 s of wall
-time: 115 tests passed, and all four configurations ended SIGNOFF PASS (bocrx's spec in 383 s and its
-three faults in 106 s, as signoff's log gives). `signoff/pending` holds one row of the project's own
-(the crossing miss under Results). The whole-circuit runs logged these analysis times (ngspice's `rusage time`, eight runs at a
-time); the model bench took 28 to 74 s a corner, the sequencer bench (with its block runs for the
-model's parameters) 102 s and the flow 92 s, from their folders' file times and the flow's log:
+On a clean clone of commit 89dd677 with an empty HOME on 8 cores, `.ci/run` took 657 s of wall
+time: 115 tests passed, and all four configurations ended SIGNOFF PASS (bocrx's spec in 438 s and its
+three faults in 123 s, as signoff's log gives), with `signoff/pending` empty. The whole-circuit runs
+logged these analysis times (ngspice's `rusage time`, eight runs at a time); the model bench took 29
+to 94 s a corner, the sequencer bench (with its block runs for the model's parameters) 114 s and the
+flow 113 s, from their folders' file times and the flow's log:
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| wake (3 nominal, 30 mismatch samples) | 33 | 50 to 55 | 1,732 |
-| echo | 3 | 66 to 68 | 199 |
-| rewake | 3 | 60 to 63 | 185 |
-| drift (104.5 us) | 2 | 51 to 55 | 107 |
+| wake (3 nominal, 30 mismatch samples) | 33 | 51 to 77 | 2,005 |
+| echo | 3 | 65 to 68 | 199 |
+| rewake | 3 | 68 to 72 | 209 |
+| drift (104.5 us) | 2 | 62 to 68 | 130 |
 
 Each transient has a maximum step, and the bench clock stops low 0.1 us after Calibrate ends, because
 nothing in the front end is clocked in Active and Active holds while start is high. When these changes
