@@ -326,7 +326,7 @@ a tenth of its open-loop gain, with a hard limit there.
 Plots
 -----
 
-The plots come from ``make datasheet-plots``, run on 2026-12-22. It runs ``signoff sim`` of the ac
+The plots come from ``make datasheet-plots``, run on commit b8384a1 on 2026-12-22. It runs ``signoff sim`` of the ac
 and noise benches at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (each at its own temperature) and of
 the wake bench at tt_1v80_27C without mismatch samples, then ``scripts/plot_datasheet.py``. The
 OTA, the comparator and the CI/CF array are simulated from their extracted layouts, and the isolation

@@ -316,11 +316,11 @@ packages they import (pytest, matplotlib, numpy).
 | `make crossings` | runs the blocks' benches at the crossings and writes `doc/crossings.md` (outside CI) |
 | `make linear-range` | runs the echo bench at ss_1v62_m40C with bursts up to 80 mV and writes `doc/linear_range.md` (outside CI) |
 
-The datasheet's three plots were made by `make datasheet-plots SIM_FLAGS="-j 2"` on 2026-12-22
-(`SIM_FLAGS` passes options to `signoff sim`, here two cores). The OTA, the comparator and the CI/CF
+The datasheet's three plots were made by `make datasheet-plots SIM_FLAGS="-j 6"` on commit b8384a1
+on 2026-12-22 (`SIM_FLAGS` passes options to `signoff sim`, here six runs at a time). The OTA, the comparator and the CI/CF
 array were simulated from their extracted layouts, and the isolation switch, the bias generator and
 the precharge from their schematics. Each corner's curves are taken at that corner's own
-temperature, and the wake run has no mismatch samples. The run took 107 s of wall time.
+temperature, and the wake run has no mismatch samples. The run took 93 s of wall time.
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
