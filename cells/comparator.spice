@@ -137,7 +137,7 @@ XCup2 upmid upbot sky130_fd_pr__cap_mim_m3_1 w=10 l=4
 XCdn injtop dnmid sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCdn2 dnmid dnbot sky130_fd_pr__cap_mim_m3_1 w=10 l=4
 * Park each middle node at its bottom plate's rest level from before the plates return until the injector is parked
-* ph1x and ph1y lead ph1 by two and one stages, so a floating middle node never drags injtop below vss
+* ph1x and ph1y come two and one stages ahead of ph1, so a floating middle node never drags injtop below vss
 * Minimum size: the node has the whole of ph1 to settle, and its channel charge is taken by the parked injector
 XMupk upmid ph1x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdnpk dnmid ph1y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42

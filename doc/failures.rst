@@ -171,7 +171,7 @@ Comparator packet high at ff with high capacitors
    10 mV, and none was drawn. Each packet MIM is now in series with a larger MIM whose middle node is
    parked at the plate's rest level. With a 12 x 4 um MIM parked by ph1, the middle node floated while
    its plate returned and dragged the injector below vss, so the down step lost charge (9.45 mV down
-   and 9.96 mV up at the crossing). Parked from ph1x and ph1y, which lead ph1, it gave 9.71 and
+   and 9.96 mV up at the crossing). Parked from ph1x and ph1y, which come ahead of ph1, it gave 9.71 and
    9.69 mV, and a 10 x 4 um MIM centres the step between the limits: 9.44 and 9.46 mV.
 
 Comparator packet short of settling at ss -40 C
