@@ -7,19 +7,21 @@ Rref vref_src vref 1k
 Cref vref 0 100p
 
 * Controls of the Active phase through the sequencer's 1 kOhm, clock stopped low
-Vhigh ctl_high 0 {vdd}
+* The controls come from the IP's own supply, as the sequencer's outputs do
+Vhigh ctl_high vdd 0
 Rbias_en ctl_high bias_en 1k
 Ramp_en ctl_high amp_en 1k
 Rconn ctl_high conn 1k
-Rhold hold 0 1k
-Rcal cal 0 1k
-Rclk clk 0 50
+Rhold hold vss 1k
+Rcal cal vss 1k
+Rclk clk vss 50
 
 * Transducer, driven by the bench's Vs at src
 Xdisc src pin disc
 
 * Front end with its 5 pF load; each bench joins ota_out to out its own way
-Xdut pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd 0 bocrx_core
+Vss vss 0 0
+Xdut pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd vss bocrx_core
 Cload out 0 5p
 
 * DC path for inn

@@ -22,15 +22,17 @@ XMswt tail_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=2
 
 * Input pair
 * gm 4.7 mS at 360 uA each at tt, so the OTA stays within its noise share at 85 C
-* The wells are tied to vdd on purpose. The body effect then raises Vsg when vdd is high and vp low,
-* which keeps the pair saturated at ff 85 C, and spares inn the tail's well capacitance at wake-up.
-XMinn mir inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=446.4 ps=456.4
-XMinp stage1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=446.4 ps=456.4
+* The pair's well is its own, tied to tail: with the wells on vdd, supply ripple moved the pair
+* through its body and out rejected vdd by only 19 to 21 dB; on tail it rejects about 40 dB.
+XMinn mir inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=446.4 ps=456.4
+XMinp stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 as=116 pd=446.4 ps=456.4
 
 * Mirror load
 * L of 1 um gives 30 mV less Vgs than 0.5 um at the same gm, for the pair's drain headroom at ff 85 C
-XMmira mir mir vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=1 nf=14 ad=32.48 as=32.48 pd=120.1 ps=136.1
-XMmirb stage1 mir vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=1 nf=14 ad=32.48 as=32.48 pd=120.1 ps=136.1
+* 224 um, twice the first width: with the pair's well on tail its Vsg no longer rises by the body
+* effect, and the lower Vgs keeps the pair out of triode at ff 85 C (gain at 4 MHz 19.4 dB at 112 um).
+XMmira mir mir vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=14 ad=64.96 as=64.96 pd=232.1 ps=248.1
+XMmirb stage1 mir vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=14 ad=64.96 as=64.96 pd=232.1 ps=248.1
 
 * Second stage, 560 uA
 * 56 fingers, scaled with the tail so the driver keeps the mirror's Vgs
@@ -43,7 +45,7 @@ XMdrv out stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 nf=22 ad=31.9 a
 * Miller compensation
 * About 0.85 pF, for a phase margin of 68 deg at its worst corner (ff -40 C) and enough loop gain
 * at 4 MHz that the gain there is within 0.1 dB of its value with an ideal amplifier
-XCc comp out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCc comp out sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * Triode nulling resistor, 300 Ohm at tt and 200 to 1150 Ohm over the corners, zero in the left half-plane
 * Its gate sits at vss and its own well at stage1, because an NMOS gated by vdd turns off at ss 1.62 V.
 XMzero comp vss stage1 stage1 sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=105.8 ps=125.8

@@ -111,18 +111,21 @@ proc dummy_block {name} {
     paint_box metal1 [expr {[sd $name 0] - 0.115}] [expr {$cy - $w / 2.0 - 0.435}] [expr {[sd $name $nf] + 0.115}] [expr {$cy + $w / 2.0 + 0.435}]
 }
 
-# Floorplan: rows A to D in one n-well, rows E and F on the substrate
+# Floorplan: rows A and B in one n-well on vdd, the pair's rows C and D in a well of their own on
+# tail, rows E and F on the substrate
 # The tail's row sets the ring's width, and its 5 um switch fingers the row's height.
+# The pair's well sits 2 um lower than a shared well would, for the wells' spacing.
 set ringl -1.2
 set ringr 71.2
-set tapn {0 -7.16 -14.12 -21.68 -29.24}
-set tapp {-30.84 -41.40 -48.96}
+set tapn {0 -7.16 -14.12}
+set tapt {-23.68 -31.24}
+set tapp {-32.84 -51.40 -58.96}
 set ya -3.58
 set yb -10.64
-set yc -17.9
-set yd -25.46
-set ye -36.12
-set yf -45.18
+set yc -19.9
+set yd -27.46
+set ye -42.12
+set yf -55.18
 
 # Columns on metal3: left, then right of the array
 set col_enb -2.0
@@ -158,9 +161,9 @@ foreach row {c d} y [list $yc $yd] {
 
 # Place row E: NMOS mirror, dummies at both ends
 # Rows E and F sit at the right, next to the columns, to keep stage1 short.
-fet Mmirror nfet_01v8_lvt 8 1 28 47.275 $ye {viasrc +30}
-fet Mmdl nfet_01v8_lvt 8 1 2 26.935 $ye
-fet Mmdr nfet_01v8_lvt 8 1 2 67.615 $ye
+fet Mmirror nfet_01v8_lvt 16 1 28 47.275 $ye {viasrc +30}
+fet Mmdl nfet_01v8_lvt 16 1 2 26.935 $ye
+fet Mmdr nfet_01v8_lvt 16 1 2 67.615 $ye
 
 # Place row F: enable inverter NMOS, driver, off clamp
 fet Minvn nfet_01v8 2 0.15 1 0.865 $yf
@@ -171,16 +174,20 @@ fet Moff nfet_01v8 1 0.15 1 68.665 $yf
 set ccx 90.93
 set ccy -10.7
 box [um [expr {$ccx - 10.93}]] [um [expr {$ccy - 10.2}]] [um [expr {$ccx - 10.93}]] [um [expr {$ccy - 10.2}]]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cc w 20 l 20
-set yz -29.5
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cc w 21 l 21
+set yz -31.5
 set zx 77.4
 fet Mzero pfet_01v8_lvt 10 0.35 10 $zx $yz
 
 # Draw wells and taps
+# The pair's well is tied to tail, so supply ripple does not reach the pair through its body.
 paint_box nwell -1.6 [expr {[lindex $tapn end] - 0.6}] [expr {$ringr + 0.4}] 0.6
-foreach y $tapn { tap n $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
-ring_side n $ringl $tapn
-ring_side n [expr {$ringr - 0.6}] $tapn
+paint_box nwell -1.6 [expr {[lindex $tapt end] - 0.6}] [expr {$ringr + 0.4}] [expr {[lindex $tapn end] - 1.9}]
+foreach y [concat $tapn $tapt] { tap n $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
+foreach strips [list $tapn $tapt] {
+    ring_side n $ringl $strips
+    ring_side n [expr {$ringr - 0.6}] $strips
+}
 foreach y $tapp { tap p $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
 ring_side p $ringl $tapp
 ring_side p [expr {$ringr - 0.6}] $tapp
@@ -292,9 +299,10 @@ foreach row {c d} y [list $yc $yd] first {0 1} {
 }
 
 # Wire row E: ABBAABBAABBAAB units, A the diode side
+# The drains' metal1 covers the lower part of the 16 um fingers, so their tracks run low.
 set hi [expr {$ye + 3.15}]
-set mid [expr {$ye - 2.1}]
-set lo [expr {$ye - 3.15}]
+set mid [expr {$ye - 5.0}]
+set lo [expr {$ye - 6.05}]
 foreach unit {0 1 2 3 4 5 6 7 8 9 10 11 12 13} {
     set a [expr {($unit % 4) in {0 3}}]
     via1 [sd Mmirror [expr {2 * $unit + 1}]] [expr {$a ? $mid : $lo}]
@@ -347,9 +355,9 @@ paint_box metal2 [expr {[sd Minvn 1] - 0.16}] $yo [expr {[sd Minvn 1] + 0.16}] [
 via2 $col_enb $yo
 
 # Wire the Miller capacitor and the nulling device
-hwire metal2 $ccy $col_out [expr {$ccx + 10.1}]
+hwire metal2 $ccy $col_out [expr {$ccx + 11.1}]
 via2 $col_out $ccy
-via2 [expr {$ccx + 10.1}] $ccy
+via2 [expr {$ccx + 11.1}] $ccy
 set xc 81.5
 paint_box metal4 [expr {$xc - 0.7}] [expr {$ccy - 9.5}] [expr {$xc + 0.7}] [expr {$ccy - 12.2}]
 via3 $xc [expr {$ccy - 11.8}]
@@ -373,6 +381,12 @@ via1 [expr {$col_stage1 + 0.6}] $yt
 hwire metal2 $yt $col_stage1 [expr {$col_stage1 + 0.6}] 0.18
 via2 $col_stage1 $yt
 
+# Join the pair's well ring to the tail column
+set yw [lindex $tapt 0]
+hwire metal2 $yw [expr {$ringr - 0.3}] $col_tail
+via1 [expr {$ringr - 0.3}] $yw
+via2 $col_tail $yw
+
 # Join the substrate ring to the vss column
 set yp [lindex $tapp 1]
 hwire metal2 $yp [expr {$ringr - 0.3}] $col_vss
@@ -385,7 +399,7 @@ vwire metal3 $col_amp [pad_y Minvn bottom] [pad_y Minvp bottom]
 vwire metal3 $col_inn [pad_y Mpaird top] [pad_y Mpairc top]
 vwire metal3 $col_inp [pad_y Mpaird bottom] [pad_y Mpairc bottom]
 vwire metal3 $col_tail [expr {$yd + 1.65}] [expr {$yb - 1.15}]
-vwire metal3 $col_mir [expr {$ye - 2.1}] [expr {$yc - 0.6}]
+vwire metal3 $col_mir [expr {$ye - 5.0}] [expr {$yc - 0.6}]
 vwire metal3 $col_stage1 $yf [expr {$yc - 1.65}]
 vwire metal3 $col_out [expr {$yf - 1.65}] [expr {$ya + 1.15}]
 vwire metal3 $col_ibias [pad_y Mtail top] [pad_y Msrc2 top]
