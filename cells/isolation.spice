@@ -33,7 +33,13 @@ XMdin dis disb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * Pin rest resistor
 * 1.0 kOhm so charge left on the disc decays with R_pin (C0 + Cm) = 1.7 us.
-XRpin pin vss vss sky130_fd_pr__res_high_po w=2.85 l=7.6
+* Two parallel legs of 5.73 um x 34 um, each about 2.0 kOhm (56.7 Ohm/um plus 72 Ohm of ends);
+* together 994 Ohm at tt 27 C in ngspice. Each transmit pulse drives 5 mA through R_pin for 125 ns
+* (about 3 nJ): about 0.44 mA per um of width in each leg, and 18 times the body area of the former
+* 2.85 um x 7.6 um leg, which a pulse would heat by about 100 K if no heat left it.
+* The kit names the 5.73 um high-po resistor res_high_po_5p73, as Magic extracts it.
+XRpin1 pin vss vss sky130_fd_pr__res_high_po_5p73 l=34.0
+XRpin2 pin vss vss sky130_fd_pr__res_high_po_5p73 l=34.0
 
 * Estimated wire loads
 Cwire_top top vss 0.1p
