@@ -4,11 +4,13 @@
 * Pass switch
 * 120 um in 8 fingers gives 32 Ohm at tt and 49 Ohm at ss 85 C with the gate at 1.62 V.
 * The gate never exceeds vdd, so top stays below vdd - Vth when the transmitter drives pin to 5 V.
-XMpass pin conn top vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=8 ad=34.8 as=43.5 pd=138 ps=160
+* Junctions as drawn: pin on the four inner strips, top on the other five, each 0.29 um wide.
+XMpass pin conn top vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 
 * Clamp of top while open
 * Sized so the 5 V edge coupled through the pass switch's 0.1 pF overlap moves top by only millivolts.
-XMclamp top connb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* Drawn as two separate fingers, each with its own top strip, so that one gate bar reaches both pads.
+XMclamp top connb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * Clamp gate driver
 * Minimum devices; the clamp gate is about 15 fF
@@ -20,7 +22,8 @@ XMinvn connb conn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * before the pin is connected; open in Off, where the transmitter may drive the pin to 5 V.
 * 60 um in 4 fingers gives 64 Ohm at tt with the gate at vdd, so the disc's 1.67 nF empties in
 * well under the 1 us of Bias.
-XMdis pin dis vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=17.4 as=21.75 pd=69 ps=80
+* Junctions as drawn: pin on the two inner strips, vss on the other three.
+XMdis pin dis vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * Discharge gate, bias_en and not conn
 * Minimum devices; the switch gate is about 0.15 pF
@@ -40,10 +43,4 @@ XMdin dis disb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * The kit names the 5.73 um high-po resistor res_high_po_5p73, as Magic extracts it.
 XRpin1 pin vss vss sky130_fd_pr__res_high_po_5p73 l=34.0
 XRpin2 pin vss vss sky130_fd_pr__res_high_po_5p73 l=34.0
-
-* Estimated wire loads
-Cwire_top top vss 0.1p
-Cwire_connb connb vss 2f
-Cwire_dis dis vss 5f
-Cwire_disb disb vss 2f
 .ends isolation
