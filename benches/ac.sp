@@ -4,9 +4,12 @@ bocrx small-signal gain and bandwidth bench
 .include benches/disc.spice
 .include benches/active.spice
 
+* The macro, with its inn reached by name for the DC path
+Xdut pin out vref clk bias_en amp_en conn hold cal vdd vss bocrx
+Rtrim xdut.inn trim 1g
+
 * Transducer source and the closed output
 Vs src 0 dc 0 ac 1
-Vjoin ota_out out 0
 
 .control
 .include benches/meas/trim.ctl

@@ -19,12 +19,10 @@ Rclk clk vss 50
 * Transducer, driven by the bench's Vs at src
 Xdisc src pin disc
 
-* Front end with its 5 pF load; each bench joins ota_out to out its own way
+* The front end's 5 pF load; each bench places the front end itself
 Vss vss 0 0
-Xdut pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd vss bocrx_core
 Cload out 0 5p
 
-* DC path for inn
+* DC path for inn, with Rtrim from the bench's inn
 * Nothing calibrates here, so 1 GOhm to a searched source sets out at vref; its pole lies below 10 Hz.
-Rtrim inn trim 1g
 Vtrim trim 0 0.45

@@ -16,7 +16,7 @@ bocrx transmit and echo bench
 Vs src 0 sin(0 {burst_amp} 4meg 7.5u)
 
 .control
-save v(vdd) v(out) v(vref) v(pin) v(src) v(xdut.xcore.top) v(start) v(cal)
+save v(vdd) v(out) v(vref) v(pin) v(src) v(xdut.top) v(start) v(cal)
 tran 0.5n 11u 0 2n
 
 * Transmit figures
@@ -24,7 +24,7 @@ meas tran vsupply max v(vdd)
 let vhalf = vsupply/2
 meas tran tstart when v(start)=vhalf rise=1
 meas tran pin_peak max v(pin) from=250n to=2u
-meas tran core_peak max v(xdut.xcore.top) from=250n to=2.5u
+meas tran core_peak max v(xdut.top) from=250n to=2.5u
 meas tran pin_start find v(pin) at=$&tstart
 
 * Gain over the middle cycles of the burst

@@ -4,6 +4,10 @@ bocrx loop-gain bench
 .include benches/disc.spice
 .include benches/active.spice
 
+* The core with the OTA's output apart, and its inn as a port for the DC path
+Xdut pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd vss bocrx_core
+Rtrim inn trim 1g
+
 * Transducer source, quiet
 Vs src 0 dc 0 ac 0
 

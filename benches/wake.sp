@@ -11,7 +11,7 @@ bocrx wake and calibration bench
 Vs src 0 0
 
 .control
-save v(vdd) v(out) v(vref) v(pin) v(xdut.xcore.vp) v(hold) v(cal) v(start) v(clk) i(vdd)
+save v(vdd) v(out) v(vref) v(pin) v(xdut.vp) v(hold) v(cal) v(start) v(clk) i(vdd)
 tran 0.5n 7.5u 0 5n
 let tend = 7.5u
 let twin = tend - 1u
@@ -27,7 +27,7 @@ meas tran tcalf when v(cal)=vhalf fall=1
 * Settled values over the last 1 us of Active
 meas tran out_final avg v(out) from=$&twin to=$&tend
 meas tran vref_final avg v(vref) from=$&twin to=$&tend
-meas tran vp_final avg v(xdut.xcore.vp) from=$&twin to=$&tend
+meas tran vp_final avg v(xdut.vp) from=$&twin to=$&tend
 meas tran pin_final avg v(pin) from=$&twin to=$&tend
 meas tran idd_active avg i(vdd) from=$&twin to=$&tend
 meas tran idd_off avg i(vdd) from=300n to=480n
@@ -58,8 +58,8 @@ meas tran out_before find v(out) at=$&tl_before
 meas tran out_after find v(out) at=$&tl_after
 
 * Precharge error when hold and cal fall, pin at the end of Calibrate
-meas tran vp_hold find v(xdut.xcore.vp) at=$&thold
-meas tran vp_cal find v(xdut.xcore.vp) at=$&tcalf
+meas tran vp_hold find v(xdut.vp) at=$&thold
+meas tran vp_cal find v(xdut.vp) at=$&tcalf
 meas tran pin_cal find v(pin) at=$&tcalf
 
 * Report
@@ -84,7 +84,7 @@ echo "pin_active_mv = $&pin_active_mv"
 echo "last_step_mv = $&last_step_mv"
 
 * Waveforms for the datasheet plot
-wrdata wake_wave.txt v(out) v(vref) v(xdut.xcore.vp) v(hold) v(cal)
+wrdata wake_wave.txt v(out) v(vref) v(xdut.vp) v(hold) v(cal)
 
 * Log the analysis time for the run-time table
 rusage time

@@ -1,15 +1,15 @@
 * bocrx receive front end
 
-* Amplifier core
-* ota_out is joined to out in the top; the loop-gain bench opens that joint, and the small-signal
-* benches reach inn for their DC path.
-.subckt bocrx_core pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd vss
+* Macro
+* The six blocks as the drawn top joins them; inn, vp and top are labelled in the layout, so benches
+* reach them as xdut.inn, xdut.vp and xdut.top in the schematic and in the extracted macro alike.
+.subckt bocrx pin out vref clk bias_en amp_en conn hold cal vdd vss
 * Input path
 Xiso pin top conn bias_en vdd vss isolation
 Xcap top inn out vss cicf
 
 * Amplifier
-Xota vp inn ota_out ibias_ota amp_en vdd vss ota
+Xota vp inn out ibias_ota amp_en vdd vss ota
 
 * Bias and precharge
 Xbias bias_en ibias_ota ibias_pre ibias_cmp vdd vss bias
@@ -18,7 +18,7 @@ Xpre vp ibias_pre bias_en hold vdd vss precharge
 * Calibration
 Xcmp out vref inn vp clk cal hold ibias_cmp vdd vss comparator
 
-* Estimated wire loads between blocks
+* Estimated wire loads between blocks, until the top is drawn
 * inn is kept short and shielded; its estimate counts toward Cp in the noise gain.
 Cwire_inn inn vss 0.3p
 Cwire_out out vss 0.2p
@@ -27,9 +27,16 @@ Cwire_top top vss 0.2p
 Cwire_ibias_ota ibias_ota vss 50f
 Cwire_ibias_pre ibias_pre vss 50f
 Cwire_ibias_cmp ibias_cmp vss 50f
-.ends bocrx_core
-
-* Top
-.subckt bocrx pin out vref clk bias_en amp_en conn hold cal vdd vss
-Xcore pin out out inn vref clk bias_en amp_en conn hold cal vdd vss bocrx_core
 .ends bocrx
+
+* Amplifier core with the OTA's output as a port of its own
+* Only the loop-gain bench uses it, to break the loop at the OTA's output, which the drawn macro
+* joins inside; its blocks are simulated from their own extractions, without the top's wiring.
+.subckt bocrx_core pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd vss
+Xiso pin top conn bias_en vdd vss isolation
+Xcap top inn out vss cicf
+Xota vp inn ota_out ibias_ota amp_en vdd vss ota
+Xbias bias_en ibias_ota ibias_pre ibias_cmp vdd vss bias
+Xpre vp ibias_pre bias_en hold vdd vss precharge
+Xcmp out vref inn vp clk cal hold ibias_cmp vdd vss comparator
+.ends bocrx_core

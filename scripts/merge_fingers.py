@@ -8,6 +8,18 @@ PARAM = re.compile(r"^([a-z]+)=(\S+)$")
 GEOMETRY = ("ad", "pd", "as", "ps", "w", "l")
 
 
+SUFFIX = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[kmunpf])?$")
+
+
+def spice_number(text, field, line):
+    """Read a SPICE number with its scale suffix, as Magic writes 1.25708k."""
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise SystemExit(f"unreadable value '{field}' in: {line}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
 def parse_mos(fields, line):
     """Split a MOS line into its nets, model and geometry."""
     name, drain, gate, source, bulk, model = fields[:6]
@@ -16,10 +28,7 @@ def parse_mos(fields, line):
         match = PARAM.match(field)
         if not match:
             raise SystemExit(f"unreadable parameter '{field}' in: {line}")
-        try:
-            params[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise SystemExit(f"unreadable value '{field}' in: {line}")
+        params[match.group(1)] = spice_number(match.group(2), field, line)
     missing = [key for key in GEOMETRY if key not in params]
     if missing or len(params) != len(GEOMETRY):
         raise SystemExit(f"expected exactly {', '.join(GEOMETRY)} in: {line}")

@@ -53,3 +53,12 @@ def test_fingers_of_other_lengths_stay_apart(tmp_path):
 def test_garbled_and_missing_netlists_fail(tmp_path):
     assert run_merge("fingers_garbled.spice", tmp_path)[0] != 0
     assert run_merge("no_such_netlist.spice", tmp_path)[0] != 0
+
+
+def test_scale_suffixes_are_read(tmp_path):
+    code, lines = run_merge("fingers_suffix.spice", tmp_path)
+    assert code == 0
+    assert len(lines) == 1
+    merged = params(lines[0])
+    assert float(merged["pd"]) == 6 and float(merged["ps"]) == 2500
+    assert merged["nf"] == "2" and float(merged["w"]) == 10
