@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 MERGED  := $(LAYOUTS:%=build/merged/%.spice)
 
-.PHONY: all seq seq-bench gds extract flow plots test unit signoff demo datasheet-plots crossings linear-range model-records datasheet-values clean
+.PHONY: all seq seq-bench gds extract flow plots test unit signoff demo echo-plot datasheet-plots crossings linear-range model-records datasheet-values clean
 
 all: seq gds extract
 
@@ -67,11 +67,16 @@ signoff: seq gds extract
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# Echo bench at the typical corner, and its plot
+# Echo bench at the typical corner, and its plot in build/demo; the clone's files stay as they are
 demo: seq gds extract
 	$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
+	mkdir -p build/demo
 	$(SIGNOFF) sim signoff/bocrx.toml echo --corner $(CORNER)
-	$(PYTHON) scripts/plot_echo.py build/signoff/bocrx.sim.echo/spec/echo/$(CORNER)/echo_wave.txt doc/plots/echo_$(CORNER).png
+	$(PYTHON) scripts/plot_echo.py build/signoff/bocrx.sim.echo/spec/echo/$(CORNER)/echo_wave.txt build/demo/echo_$(CORNER).png
+
+# Refresh the datasheet's echo plot from the same run
+echo-plot: demo
+	cp build/demo/echo_$(CORNER).png doc/plots/echo_$(CORNER).png
 
 # Gain and noise at the three corners, the wake bench at tt, and the datasheet's plots
 # Each corner's curve is taken at that corner's own temperature.

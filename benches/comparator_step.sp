@@ -21,11 +21,11 @@ Rcal cal_src cal 1k
 Vhold hold_src 0 pwl(0 {vdd} 52n {vdd} 52.5n 0)
 Rhold hold_src hold 1k
 
-* Bias block stand-in, a 20 uA NMOS mirror fed apart from vdd
-Vbias_sup bias_sup 0 {vdd}
-Ibias_ref bias_sup bias_ref 20u
-XMbias_dio bias_ref bias_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbias_out ibias bias_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Bias current from the drawn bias block, enabled through the sequencer's 1 kOhm
+* Its other two outputs sink into vdd, in place of the OTA and the precharge.
+Vbias_en bias_en_src 0 {vdd}
+Rbias_en bias_en_src bias_en 1k
+Xbias bias_en vdd vdd ibias vdd 0 bias
 
 * Amplifier output through 100 Ohm with its 5 pF load: 20 mV above vref, then 20 mV below from 247 ns
 Vout out_src 0 pwl(0 {vdd/2+0.02} 247n {vdd/2+0.02} 248n {vdd/2-0.02})

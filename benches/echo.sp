@@ -27,6 +27,10 @@ meas tran pin_peak max v(pin) from=250n to=2u
 meas tran core_peak max v(xdut.top) from=250n to=2.5u
 meas tran pin_start find v(pin) at=$&tstart
 
+* R_pin's peak current and energy a pulse, from the pin's voltage and R_pin's 994 Ohm at tt
+let pin_sq = v(pin)*v(pin)
+meas tran pin_sq_int integ pin_sq from=250n to=2u
+
 * Gain over the middle cycles of the burst
 let burst_out = v(out)
 let burst_in = v(src)
@@ -40,11 +44,15 @@ meas tran out_min min v(out) from=8.5u to=10.5u
 let pin_peak_v = pin_peak
 let core_peak_v = core_peak
 let pin_start_mv = pin_start*1e3
+let rpin_peak_ma = pin_peak/994*1e3
+let rpin_energy_nj = pin_sq_int/994*1e9
 let out_mean_v = out_mean
 echo "gain_db = $&gain_db"
 echo "pin_peak_v = $&pin_peak_v"
 echo "core_peak_v = $&core_peak_v"
 echo "pin_start_mv = $&pin_start_mv"
+echo "rpin_peak_ma = $&rpin_peak_ma"
+echo "rpin_energy_nj = $&rpin_energy_nj"
 echo "out_mean_v = $&out_mean_v"
 
 * Waveforms for the datasheet plot

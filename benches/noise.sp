@@ -38,10 +38,7 @@ set noise_fstop = 10e6
 print all > noise_terms.txt
 
 if $trim_ok = 1
-  echo "in_noise_uv = $&in_noise_uv"
-  echo "switch_model_uv2 = $&switch_model_uv2"
-  echo "switch_ktr_uv = $&switch_ktr_uv"
-  echo "model_total_uv = $&model_total_uv"
+  * in_noise_uv, with the switch's term replaced, comes from the post script
   echo "ron_ohm = $ron_ohm"
 
   * Write the input noise density for the datasheet

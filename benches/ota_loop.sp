@@ -55,11 +55,11 @@ XCdec42 vp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec43 vp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec44 vp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Bias sink
-* A copy of the bias block's 1:1 output mirror, fed with its 20 uA
-Iref vdd ng 20u
-XMn1 ng ng 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMo1 ibias ng 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Bias current from the drawn bias block, enabled through the sequencer's 1 kOhm
+* Its other two outputs sink into vdd, in place of the precharge and the comparator.
+Vbias_en bias_en_src 0 {vdd}
+Rbias_en bias_en_src bias_en 1k
+Xbias bias_en ibias vdd vdd vdd 0 bias
 
 * Enable through the sequencer's 1 kOhm
 Ven en_src 0 {vdd}

@@ -3,7 +3,9 @@
 
 * Supply and reference
 Vdd vdd 0 {vdd}
-Vref vref_src 0 {vdd/2}
+* vref at vref_frac of vdd, half unless a run sets it
+.param vref_frac=0.5
+Vref vref_src 0 {vdd*vref_frac}
 Rref vref_src vref 1k
 Cref vref 0 100p
 

@@ -1,4 +1,9 @@
-"""Split the noise bench's input noise into the shares of the blocks."""
+"""Input noise with the isolation switch's kit term replaced by 4kT Ron, and its split by block.
+
+The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise, so every g5v0d10v5 term is taken
+out of the total and 4kT Ron of the pass switch put in its place. The terms are found by model, so
+the same code serves the schematic and the extracted macro, whose devices lose their schematic names.
+"""
 
 import os
 import re
@@ -6,7 +11,7 @@ import sys
 
 LINE = re.compile(r"^\s*([A-Za-z_][^\s=]*)\s*=\s*(\S+)\s*$")
 TOTAL = "inoise_total"
-SWITCH = "inoise_total.m.xdut.xiso.xmpass.msky130_fd_pr__nfet_g5v0d10v5"
+SWITCH_MODEL = "nfet_g5v0d10v5"
 GROUPS = {"xota": "ota", "xbias": "bias", "xpre": "precharge"}
 
 
@@ -47,30 +52,40 @@ def block_of(name):
     return "other"
 
 
-def shares(terms):
-    """Return the shares in percent of the switch-corrected total."""
-    for needed in (TOTAL, "noise_ktr", "noise_fixed"):
+def corrected(terms):
+    """Return the device terms, the switch's kit terms and the corrected total (power, V2)."""
+    for needed in (TOTAL, "noise_ktr"):
         if needed not in terms:
             raise SystemExit(f"noise terms lack {needed}")
     devices = device_terms(terms)
-    if SWITCH not in devices:
+    switch = {name: value for name, value in devices.items() if SWITCH_MODEL in name}
+    if not switch:
         raise SystemExit("noise terms lack the input switch's term")
-    total = terms["noise_fixed"]
-    if total <= 0:
-        raise SystemExit(f"corrected noise total is not positive: {total}")
 
-    # Replace the switch's kit term by 4kT Ron, as the bench's total does
-    sums = {"ota": 0.0, "bias": 0.0, "precharge": 0.0, "switch": terms["noise_ktr"], "other": 0.0}
-    for name, value in devices.items():
-        if name == SWITCH:
-            continue
-        sums[block_of(name)] += value
-
-    # Check that the device terms add up to the bench's total
-    accounted = sum(sums.values())
-    if abs(accounted - total) > 0.02 * total:
+    # Check that the device terms add up to the total
+    total = terms[TOTAL]
+    accounted = sum(devices.values())
+    if abs(accounted - total) > 0.02 * abs(total):
         raise SystemExit(f"device terms add up to {accounted:.4g}, not the total {total:.4g}")
-    return {block: 100.0 * value / total for block, value in sums.items()}
+    fixed = total - sum(switch.values()) + terms["noise_ktr"]
+    if fixed <= 0:
+        raise SystemExit(f"corrected noise total is not positive: {fixed}")
+    return devices, switch, fixed
+
+
+def shares(devices, switch, fixed, ktr):
+    """Return the shares in percent of the corrected total, or None where no block is named."""
+    sums = {"ota": 0.0, "bias": 0.0, "precharge": 0.0, "switch": ktr, "other": 0.0}
+    named = False
+    for name, value in devices.items():
+        if name in switch:
+            continue
+        block = block_of(name)
+        named = named or block != "other"
+        sums[block] += value
+    if not named:
+        return None
+    return {block: 100.0 * value / fixed for block, value in sums.items()}
 
 
 def main():
@@ -81,7 +96,19 @@ def main():
     if not os.path.isfile(path):
         raise SystemExit(f"{path}: no noise terms")
     print(f"reading {path}")
-    for block, percent in shares(read_terms(path)).items():
+    terms = read_terms(path)
+    devices, switch, fixed = corrected(terms)
+    print(f"in_noise_uv = {fixed ** 0.5 * 1e6:.6g}")
+    print(f"switch_model_uv2 = {sum(switch.values()) * 1e12:.6g}")
+    print(f"switch_ktr_uv = {terms['noise_ktr'] ** 0.5 * 1e6:.6g}")
+    if terms[TOTAL] > 0:
+        print(f"model_total_uv = {terms[TOTAL] ** 0.5 * 1e6:.6g}")
+    split = shares(devices, switch, fixed, terms["noise_ktr"])
+    if split is None:
+        print("noise split by block: not made, the devices' names carry no block (a flat netlist)")
+        print(f"noise_switch_pct = {100.0 * terms['noise_ktr'] / fixed:.4g}")
+        return
+    for block, percent in split.items():
         print(f"noise_{block}_pct = {percent:.4g}")
 
 

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -15,8 +16,10 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 BOLTZMANN = 1.380649e-23
 
 
-def run_deck(name):
-    """Run one case in a scratch copy of tests/cases and return its printed figures."""
+def run_deck(name, post=None):
+    """Run one case in a scratch copy of tests/cases and return its printed figures.
+
+    post names a script that then reads what the deck wrote, as signoff's post step does."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     text = (CASES / name).read_text()
@@ -33,6 +36,11 @@ def run_deck(name):
         print(f"running {name}")
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                               capture_output=True, text=True, timeout=600)
+        if post:
+            after = subprocess.run([sys.executable, str(CASES.parent.parent / post)], cwd=deck.parent,
+                                   capture_output=True, text=True, timeout=60)
+            print(after.stdout, after.stderr)
+            done.stdout += after.stdout
     figures = {}
     for line in done.stdout.splitlines():
         match = FIGURE.match(line.strip())
@@ -82,7 +90,7 @@ def test_settle_without_signal_gives_no_time():
 
 # Switch noise replacement
 def test_switch_noise_replaced_by_4ktr():
-    figures = run_deck("noise_switch_known.sp")
+    figures = run_deck("noise_switch_known.sp", post="scripts/noise_shares.py")
     ron, temp_k, load = figures["ron_ohm"], figures["temp_k"], 50.0
     assert 20 < ron < 50
     # Input-referred: the switch's 4kT Ron plus the load's noise divided back through Ron/load
@@ -91,7 +99,7 @@ def test_switch_noise_replaced_by_4ktr():
 
 
 def test_switch_noise_replaced_where_kit_gives_negative_noise():
-    figures = run_deck("noise_switch_negative.sp")
+    figures = run_deck("noise_switch_negative.sp", post="scripts/noise_shares.py")
     ron, temp_k, load = figures["ron_ohm"], figures["temp_k"], 50.0
     assert figures["switch_model_uv2"] < 0
     expected = math.sqrt(4 * BOLTZMANN * temp_k * ron * (1 + ron / load) * 9.5e6) * 1e6

@@ -32,6 +32,18 @@ def test_shares_of_known_terms():
     assert figures["noise_precharge_pct"] == pytest.approx(10.0, abs=0.01)
     assert figures["noise_switch_pct"] == pytest.approx(25.0, abs=0.01)
     assert figures["noise_other_pct"] == pytest.approx(5.0, abs=0.01)
+    # Total 7e-11, less the switch's -5e-12, plus 4kT Ron of 2.5e-11: 1e-10 V2, 10 uV
+    assert figures["in_noise_uv"] == pytest.approx(10.0, rel=1e-4)
+    assert figures["switch_model_uv2"] == pytest.approx(-5.0, rel=1e-4)
+
+
+def test_flat_netlist_gives_the_total_without_a_split():
+    code, figures = run_shares(CASES / "noise_terms_flat.txt")
+    assert code == 0
+    # Both g5v0d10v5 terms (-5e-12 together) leave; 7e-11 + 5e-12 + 2.5e-11 = 1e-10 V2
+    assert figures["in_noise_uv"] == pytest.approx(10.0, rel=1e-4)
+    assert figures["noise_switch_pct"] == pytest.approx(25.0, abs=0.01)
+    assert "noise_ota_pct" not in figures
 
 
 def test_shares_do_not_depend_on_order():

@@ -30,8 +30,7 @@ set temp_k = "$&tk"
 set noise_fstart = 0.5e6
 set noise_fstop = 10e6
 .include ../../benches/meas/noise_switch.ctl
-echo "in_noise_uv = $&in_noise_uv"
-echo "switch_model_uv2 = $&switch_model_uv2"
+print all > noise_terms.txt
 echo "ron_ohm = $ron_ohm"
 echo "temp_k = $temp_k"
 .endc
