@@ -12,12 +12,18 @@ bocrx transmit and echo bench
 .include benches/transmitter.spice
 
 * Echo: a 4 MHz burst in series with the disc from 7.5 us, 5 mV unless the run sets burst_amp
-.param burst_amp=5m
-Vs src 0 sin(0 {burst_amp} 4meg 7.5u)
+* burst_cycles above 0 ends the burst after that many cycles (a second source cancels it) and
+* echo_stop sets the run's length, for the overload case outside CI.
+.param burst_amp=5m burst_cycles=0 echo_stop=11u
+Vs src mid sin(0 {burst_amp} 4meg 7.5u)
+Vs_end mid 0 sin(0 {-burst_amp*min(burst_cycles, 1)} 4meg {7.5u + max(burst_cycles, 1)/4meg})
+Vecho_stop echo_stop_node 0 {echo_stop}
+Vburst_end burst_end_node 0 {7.5u + burst_cycles/4meg}
 
 .control
 save v(vdd) v(out) v(vref) v(pin) v(src) v(xdut.top) v(start) v(cal)
-tran 0.5n 11u 0 2n
+let echo_stop = @vecho_stop[dc]
+tran 0.5n $&echo_stop 0 2n
 
 * Transmit figures
 meas tran vsupply max v(vdd)
@@ -54,6 +60,23 @@ echo "pin_start_mv = $&pin_start_mv"
 echo "rpin_peak_ma = $&rpin_peak_ma"
 echo "rpin_energy_nj = $&rpin_energy_nj"
 echo "out_mean_v = $&out_mean_v"
+
+* Overload recovery: time from the burst's end until out stays within 10 mV of its final level
+let burst_end = @vburst_end[dc]
+if burst_end > 7.6u
+  let tfin0 = echo_stop - 1u
+  meas tran out_fin avg v(out) from=$&tfin0 to=$&echo_stop
+  meas tran out_before avg v(out) from=6.5u to=7.5u
+  let settle_sig = v(out)
+  set settle_final = "$&out_fin"
+  set settle_band = 0.01
+  set settle_t0 = "$&burst_end"
+  .include benches/meas/settle.ctl
+  let recovery_us = settle_us
+  let lasting_mv = (out_fin - out_before)*1e3
+  echo "recovery_us = $&recovery_us"
+  echo "lasting_mv = $&lasting_mv"
+end
 
 * Waveforms for the datasheet plot
 wrdata echo_wave.txt v(pin) v(out) v(vref)
