@@ -224,3 +224,104 @@ Found while building
      - The datasheet asks for at least five clock cycles from start falling to the transmit pulse.
      - The sequencer bench's stop_in_* checks, which time conn and hold after start falls.
 
+
+Review of the drawn core (second landing)
+-----------------------------------------
+
+The landed design with the OTA, the comparator and CI/CF drawn was read netlist by netlist and run in
+40 whole-circuit stress cases by a second reviewer. Each row names what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The OTA's own phase margin in its CI/CF network read 65.08 deg against 65 at ff -40 C.
+     - minor
+     - Miller capacitor 20 x 20 um to 21 x 21 um: 68.56 deg worst (ff -40 C), with the OTA's bias
+       from the drawn bias block.
+     - The OTA's analog configuration (signoff/ota.toml).
+   * - R4-2
+     - Each 5 V transmit pulse drove 5 mA through a 2.85 x 7.6 um high-po body.
+     - minor
+     - R_pin is two legs of 5.73 x 34 um (994 Ohm at tt, 18 times the body area), about
+       0.43 mA/um a leg.
+     - The echo bench prints rpin_peak_ma and rpin_energy_nj (4.96 mA and 2.87 nJ at tt).
+   * - R4-3
+     - The README's schematic column came from an older commit, and the whole-circuit configuration
+       was titled "on the schematic".
+     - minor
+     - The column is dropped; the README names the run of each figure and which blocks are extracted.
+     - The README's results table.
+   * - R4-4
+     - The OTA's and comparator's block benches fed ibias from an ideal 20 uA source.
+     - minor
+     - Both take their current from the drawn bias block, listed in their configurations.
+     - signoff/ota.toml and signoff/comparator.toml.
+   * - R4-5
+     - make demo rewrote a committed plot.
+     - minor
+     - The demo writes build/demo; make echo-plot refreshes the committed plot.
+     - make demo, then git status on a fresh clone.
+   * - R4-6
+     - Supply rejection from vdd to out of about 20 dB, through the OTA's pair wells on vdd.
+     - serious
+     - The pair's well on tail, its NMOS mirror twice as wide for the pair's drain headroom at
+       ff 85 C. Below 1 MHz the precharge's source conductance then sets the figure; the longer
+       mirror and the raised vp that meet 30 dB on the schematic are not drawn yet.
+     - The project row psrr_vdd (benches/psrr.sp), listed in signoff/pending while it is unmet.
+   * - R4-7
+     - With vref at 0.55 V at ss -40 C the comparator's preamplifier was off and out walked to vss.
+     - minor
+     - The datasheet states the vref range; rows hold it at its ends.
+     - The project rows vref_low_offset and vref_high_offset (0.45 and 0.55 vdd, every corner).
+   * - R4-8
+     - A 1 V echo held out at a rail for 9.9 us after the burst at ss.
+     - minor
+     - The recovery against echo amplitude is stated.
+     - make overload (doc/overload.md), outside CI.
+   * - DR2-1
+     - With the on-chip clock, the first window after a reset was lost.
+     - serious
+     - osc_en held by an idle flop until the sequencer is armed.
+     - Not built yet: the on-chip clock's sequencer bench.
+   * - DR2-2
+     - An untrimmed 40 to 60 MHz oscillator window cannot be met over corners.
+     - serious
+     - At least 38 MHz everywhere, at most 70 MHz.
+     - Not built yet: the oscillator's rows.
+   * - DR2-3
+     - A switch in series with CF adds a pole, about 6 deg at the 20 dB crossover.
+     - serious
+     - The switches of the units in use add under 1 deg.
+     - Not built yet: the phase margin rows of the gain settings.
+   * - DR2-4
+     - Unused CF units parked at vref raise the noise gain at 20 dB to 12.9.
+     - serious
+     - Unused units float from Bias on.
+     - Not built yet: the noise row at 20 dB against its value before the change.
+   * - DR2-5
+     - The bias block's own row of 14 to 26 uA failed on the unchanged circuit.
+     - serious
+     - 11 to 33 uA.
+     - signoff/bias.toml: 13.08 uA worst (ss -40 C) to 28.46 uA (ff 85 C), extracted.
+   * - DR2-6
+     - Counts read while they change.
+     - minor
+     - Counts and gain registered on leaving Off.
+     - Not built yet: the sequencer bench with counts changing in a window.
+   * - DR2-7
+     - An 8 ns pulse floor contradicted 60 MHz at 40 % duty.
+     - minor
+     - One high-phase floor, 5.7 ns.
+     - Not built yet: the comparator's block bench at 5.7 ns at ss -40 C.
+   * - DR2-8
+     - 60 Calibrate cycles do not cover the first error at 26 dB.
+     - minor
+     - At least 100 cycles at 26 dB.
+     - Not built yet: the residual offset row at 26 dB.

@@ -224,3 +224,59 @@ Model drifted after a clipping echo
    charge that CF carries to inn, so inn's charge changed. The clip now moves inn by cf/(cp + cf)
    of the cut and saturates the first stage too; a test with a 150 mV echo holds out within 0.5 mV
    of its level before the echo.
+
+Supply rejection of 19 dB through the OTA's pair wells (first attempt)
+   The new supply rejection bench gave 19.1 dB from vdd to out at tt with the OTA, comparator and
+   CI/CF extracted. Driving each block's vdd alone showed the OTA as the path (19.5 dB alone), then the
+   precharge below 1 MHz (29 dB at 0.5 MHz). With the pair's well on tail and the precharge's mirror
+   at L = 2 um, the schematic gave 33.6, 35.4 and 25.8 dB at tt, ss and ff, but the pair left
+   saturation at ff 85 C (0.18 V across it against 0.21 V) and the gain at 4 MHz fell to 19.40 dB.
+
+Supply rejection with a standard-threshold pair (second attempt)
+   A standard-threshold pair on a tail well gave 32.7 dB at ff and 31.2 dB at tt, but at ss -40 C the
+   tail source ran out of headroom: 6.4 dB, a bandwidth of 23.7 MHz and 23.6 uV of noise. Dropped.
+
+Supply rejection with a wider mirror and a raised vp (third attempt)
+   The low-threshold pair on its tail well with the NMOS mirror doubled to 224 um, the precharge's
+   mirror at L = 2 um and its diode halved (vp 30 mV higher) gave 37.4, 35.4 and 31.8 dB on the
+   schematic precharge, with the gain at 4 MHz 19.68 dB and the noise 22.5 uV at ff 85 C. The OTA's
+   part is drawn; the precharge's part is not yet, so the landed row reads as the precharge allows
+   below 1 MHz (signoff/pending). A 5 pF gate capacitor on the bias block's ng node and an RC filter
+   on the OTA's current-mirror gates were tried on the schematic: 29.1 and 28.2 dB at ff, neither
+   enough alone.
+
+OTA mirror open after widening its fingers
+   Drawn with 16 um fingers, the mirror's drains kept their metal1 only on the lower part of each
+   finger, and half of the drain vias landed on bare diffusion: LVS found nine low-threshold NMOS
+   devices in place of three. The drain tracks now run 5.0 and 6.05 um below the row's centre.
+
+Miller capacitor over its own via
+   Growing the Miller capacitor from 20 to 21 um put the out via2 under the capm plate (capm.8 in
+   Magic's rules). The via and its metal2 moved 1 um right.
+
+Finger merge stopped at a scale suffix
+   Magic wrote a perimeter of 1.25708k um for the OTA's tail well, and scripts/merge_fingers.py
+   refused it. It now reads SPICE scale suffixes, with a test.
+
+Noise bench lost its switch with the isolation block drawn
+   The noise bench named the pass switch xmpass, which Magic's extraction renumbers, so every noise
+   run gave no figure. The switch's kit terms are now found by their model in the post script,
+   which also serves the flat extracted macro.
+
+Isolation layout: generator placement, clamp pads and R_pin's name
+   The first isolation script moved devices in lambda units while it read internal ones, placing
+   them twice as far apart; the script now works in internal units. The two-finger clamp at
+   L = 0.15 um put every other gate pad below its diffusion, which shorted connb to vss; it is drawn
+   as two one-finger devices. Magic extracts the 5.73 um high-po body as res_high_po_5p73, so the
+   schematic uses that name.
+
+Bias layout: resistor width and the start-up fault
+   The kit draws high-po resistors only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, so Rs became
+   1.41 x 14.3 um, the same within 1 % at tt. The planted start-up fault changed only the schematic,
+   so the stale extraction kept passing the row; the patch now changes the layout too and rebuilds.
+
+Top layout not routed in time
+   A first placement of the macro (a 221 x 532 um column with its supply ring) was drawn but not
+   routed: reading every block's port geometry and planning straps over the MIM-covered blocks took
+   the time. Its first abstract had an origin 0.5 um off (the ring started at 0.5 um), and metal5's
+   1.6 um width and spacing moved the ring. The top is listed in signoff/pending.
