@@ -1,0 +1,153 @@
+# bocrx design notes
+
+How the front end's parts are built and checked: the real-number model, the sequencer and its flow,
+the drawn blocks and the planted faults. The README gives the results, the datasheet the pins, timing and
+characteristics.
+
+## Model
+
+`model/bocrx_model.sv` is a real-number SystemVerilog model of the front end for long records and for a
+chip team's own simulations. It has the top's pins (pin is taken as the echo source's voltage behind
+the disc's clamped capacitance C0) and a supply-current output, and it states its circuit equations
+in one place: C0 and R_pin at the pin, the isolation switch, CI, CF and the rest of inn's capacitance,
+a two-pole OTA, one charge packet on each clock edge that the comparator's gate passes in Calibrate
+(its size from the supply), the leakage of inn, the OTA's output swing, a seeded input noise shaped
+to the noise bench's density, and one supply current a phase. It steps those equations by the
+trapezoidal rule every 0.5 ns.
+
+Its 24 parameters are read from a file (`+params=FILE`). The `model` bench of `signoff/bocrx.toml`
+(`scripts/model_agreement.py`) writes it at each corner from block runs through the corner's models
+and the extracted netlists of the drawn blocks: the OTA's open-loop response in its place (fed by
+the bias and precharge blocks, loaded by CI, CF and 5 pF), fitted with two poles where its gain falls
+through the noise gain; CI, CF and inn's capacitance from the CI/CF array and the OTA's input; the
+isolation switch's resistances; the comparator's packet charge; and, from the whole front end held
+in Active on the model's own source, vp, the input offset, the leakage of inn, the supply current of
+each phase and the input noise density. It then drives the transistors and the model with the same
+5 mV, 4 MHz burst, and prints gain_error_db, the model's own gain_4mhz_db and bw_mhz (from 40 tones
+of 2 to 120 MHz) and every parameter. A project row holds the model's own gain at 4 MHz to 18.5 to
+21.5 dB. In the CI run below (commit 89dd677) the model's gain at 4 MHz was 20.05 to 20.09 dB against the
+transistors' 20.04 to 20.08 dB on the same burst (error 0.0088 to 0.0094 dB), and its bandwidth 44 to
+62 MHz from the source in series with C0.
+
+`make model-records` runs the model bench at the three corners and then the long records on the
+model with the sequencer's RTL (`tb/bocrx_window_tb.sv`): a full echo window with 200 us of Active
+and echoes of 5 to 80 mV, 100 successive pulses with their supply charge, and a 400 us record of the
+output noise. Its results are in `doc/model_records.md` with the plots `doc/plots/model_window.png` and
+`doc/plots/model_noise.png`. In the run recorded there (commit c6133c1's circuit with the divided
+packet, the model as it stands since commit c8d6da4, parameters from the model bench at each corner)
+echoes up to 60 mV keep their 5 mV gain within 0.01 dB at every corner and the 80 mV echo loses
+0.19 dB at ss_1v62_m40C; one measurement of 1 us Bias, 2.5 us Calibrate and 20 us
+Active takes 30.3 nC at tt_1v80_27C (3.0 uA at 100 measurements a second); and the record's input
+noise is within 3 % of the noise bench's at each corner.
+
+
+## Sequencer
+
+The sequencer passes start through two flip-flops, because it comes from the meter's controller with
+no relation to the clock, and releases rst_n two clock edges after it rises; rst_n itself stops the
+front end at once, without a clock. A start still high when rst_n is released counts as the request
+already served. A phase ends when its count is reached or passed, so a count lowered while its phase
+runs ends that phase at the next edge.
+
+The `seq` bench of `signoff/bocrx.toml` (`tb/run_seq.sh`) runs two Icarus benches. The self-checking
+bench `tb/bocrx_seq_tb.sv` drives the sequencer and the model, with the model's parameters from the
+model bench's block runs at tt_1v80_27C: it checks each phase and its length, conn opening one cycle
+before hold rises and the enables fall, start falling in each phase, rst_n in each phase with the
+clock stopped, counts of 0, 255 and between, one window per request, a count lowered mid-phase, 300
+windows with start edges at random phases of the clock (fixed seed), and that out is within 40 mV of
+vref at the end of Calibrate and amplified about ten times in Active. It prints failures. The reset
+test `tb/bocrx_seq_reset_tb.sv` starts nine copies from X, Z and random inputs, with the clock
+stopped, unknown or running, and prints the output bits seen unknown after rst_n (unknown_outputs).
+`make seq-bench` runs both with the parameters kept in `tests/cases/model/params_tt.txt`.
+
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the project; each must turn a passing row into a
+failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/bias_startup_load_on_enable.patch` | the bias generator's start-up load gated by the wrong polarity of its enable | the bias start-up row |
+| `tests/faults/cicf_cf_four_units.patch` | CF netlisted and drawn with four units (CI/CF = 13) | the model's own gain row (LVS still matches) |
+| `tests/faults/cicf_cf_unit_on_top.patch` | one CF unit's bottom plate wired to top in the layout | LVS of the cicf configuration |
+| `tests/faults/seq_conn_with_hold.patch` | conn opening together with hold in the sequencer | the sequencer bench |
+
+
+## Drawn blocks
+
+The OTA, the comparator and the CI/CF array are drawn as Magic scripts in `layout/` that place the
+kit's device generators and wire them. `make gds` writes `build/gds/CELL.gds`. Each block has its own
+configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS against the
+block's schematic, extraction, and one row of its own on the extracted netlist at the three corners.
+The whole-circuit benches in `signoff/bocrx.toml` simulate these three blocks from their extracted
+layouts. Magic gives every finger of a multi-finger device its own transistor, so `make extract`
+merges the parallel fingers back into one device each (`scripts/merge_fingers.py`); signoff checks
+that the merged netlist matches the schematic and keeps Magic's capacitance. On the OTA's own bench
+the merged and unmerged netlists give the same phase margin within 0.07 deg. The isolation switch, the
+bias generator and the precharge are simulated from their schematics with estimated wire loads, and
+so are the wires between blocks.
+
+| Block | Size | Matching | Own row, worst after extraction |
+|---|---|---|---|
+| ota | 107.8 x 50.0 um (5,386 um2) | input pair in ABBA units over two rows, NMOS mirror interdigitated, dummies at every end | phase margin in the CI/CF network, at least 65 deg: 65.1 deg at ff_1v98_85C, -40 C |
+| comparator | 220.4 x 47.2 um (10,407 um2) | preamplifier pair ABBA between dummies, latch mirrored about its tail, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV: 7.48 mV up at ss_1v62_m40C, 8.60 mV up at ff_1v98_85C |
+| cicf | 215.9 x 147.0 um (31,731 um2) | 9 x 7 common-centroid core (CF a cross on the centre unit) inside a ring of dummy units tied to vss | ratio error against 52/5, at most 0.5 %, 10 mismatch samples a corner: 0.090 % at ff_1v98_85C |
+
+![OTA layout](doc/plots/layout_ota.png)
+
+![Comparator layout](doc/plots/layout_comparator.png)
+
+![CI/CF array](doc/plots/layout_cicf.png)
+
+The comparator's figures are from `signoff run signoff/comparator.toml` of commit c6133c1
+(2026-12-22, SIGNOFF PASS). Its load resistors are drawn 0.35 um wide and 38.65 um long (the kit
+draws no 0.5 um high-resistance poly). Each packet capacitor is a 2 x 2 um MIM, the kit's smallest,
+in series with a 10 x 4 um MIM whose middle node is parked at the driven plate's rest level while
+the injector is parked. Against the small MIM alone, that lowers the extracted step by 10 to 12 %
+at tt_1v80_27C and ff_1v98_85C and by 4 % at ss_1v62_m40C, where a low-threshold injector switch
+now lets the packet settle within ph2. Extraction raises the packet step by about 10 % over the schematic (8.15 against 7.32 mV down
+at tt_1v80_27C), because the wiring adds about 1.4 fF between the injector's top plate and each
+middle node. Magic also counts the metal4 over metal3 under every
+MIM unit as wiring (about 18.5 fF a unit), so the extracted CI and CF both read about 4.7 % high;
+their ratio does not move.
+
+
+## Sequencer flow
+
+`make flow` (`flow/run.sh`) takes the sequencer through the PDK's stock OpenROAD flow scripts for
+sky130hd at a 20 ns clock, in `build/flow`, on `NUM_CORES` cores (2 unless the environment sets it)
+with `OR_SEED = 7`. It then checks the final design for routing rule and antenna violations in
+OpenROAD, times it in OpenSTA with one corner loaded at a time (that corner's Liberty, the final
+netlist and SPEF, and `flow/constraint.sdc`), and prints the figures that the `flow` bench of
+`signoff/bocrx.toml` holds to the specification. The script fails when the flow fails or when a
+report is missing or unreadable.
+
+| Corner | Liberty | Used for |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | the low supply, 1.60 V against the 1.62 V minimum, at -40 C, which is slower than 100 C at this supply |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | the high supply at -40 C, where 1.95 V is the highest that the PDK characterises |
+
+The flow repairs both corners (`CORNERS = slow fast`) with a hold margin of 0.1 ns. The SDC derates
+every cell and net by 5 % early and late. The counts are timed as inputs from the controller with a
+6 ns input delay. start and rst_n are asynchronous, so each has a 5 ns bound to its synchroniser
+without clock latency and no hold check. The controls must settle within the high half of the clock,
+because the comparator takes cal while clk is low, so the outputs carry a 10 ns output delay into
+50 fF. A sky130_fd_sc_hd__buf_2 drives every input. The SPEF comes from OpenRCX with the platform's
+nominal rules and serves both corners.
+
+The flow bench of the CI run below (commit 89dd677) gave these figures in 113 s of wall time on 2
+cores, as its log gives:
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | 3.366 ns | 4.832 ns |
+| Worst hold slack | 0.243 ns | 0.163 ns |
+| Routing and antenna violations | 0 | |
+
+The worst setup slack at the slow corner is the path from active_cycles to phase through the count
+compare, and at the fast corner the 5 ns bound on start; the worst hold slack at both is the removal
+check of the synchronised reset. The routed block is 83.7 x 83.7 um with 33 flip-flops and
+3,009 um2 of cells (47 % utilisation). Synthesis keeps one flip-flop for amp_en and phase[1], which
+are equal in every state.
+
