@@ -21,7 +21,7 @@ XMsrc vp ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=
 * Quiet gate for the main source
 * The bias generator's noise reaches vp through this gate. About 0.5 MOhm and 10 pF put the filter
 * corner near 30 kHz, far below the 0.5 to 10 MHz band. The resistor is high-po, 0.35 um wide and
-* 525 um long (about 0.3 kOhm a square).
+* 525 um long (about 0.3 kOhm a square), drawn as a serpentine of 20 fingers of 26.25 um, so l is the PCell's.
 XRfilt ibias ibias_filt vss sky130_fd_pr__res_high_po w=0.35 l=525
 * Four low-threshold PMOS gate capacitors to vdd, inverted at the diode's own Vsg at every corner
 XMcf1 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
@@ -50,6 +50,7 @@ XMbdio3 vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 a
 * Boost switch
 * The replica is cut on its own side, so only this switch's channel charge reaches vp when hold falls.
 * 8 um gives about 100 ohm, a 10 ns pole with the 104 pF that it charges.
+* Its vbst side is drawn to a point inside the replica diodes, apart from the cut's 0.3 mA path.
 XMbsw vbst boost vp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 
 * Clamp of vp while off
@@ -129,16 +130,4 @@ XCdec42 vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec43 vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec44 vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Estimated wire loads
-Cwire_ibias ibias vss 20f
-Cwire_ibias_filt ibias_filt vss 5f
-Cwire_dbst dbst vss 10f
-Cwire_vbst vbst vss 20f
-Cwire_boost boost vss 5f
-Cwire_boost_b boost_b vss 3f
-Cwire_boost_mid boost_mid vss 2f
-Cwire_boost_late boost_late vss 5f
-Cwire_nand_mid nand_mid vss 1f
-Cwire_bias_en_b bias_en_b vss 3f
-Cwire_vp vp vss 0.2p
 .ends precharge
