@@ -395,11 +395,16 @@ set x_vss 70.0
 rect m3 [expr {$x_vss - 1.5}] 0 [expr {$x_vss + 1.5}] [expr {$y_mim}]
 
 # Ports below source strips of the replica source, whose columns stay above the vdd track
+# vdd's column is 1 um wide for the replica's 0.3 mA.
 set port_x [dict create vdd [sd XMbsrc 30] ibias [sd XMbsrc 42] bias_en [sd XMbsrc 54] hold [sd XMbsrc 66]]
+set port_half [dict create vdd 0.5 ibias 0.25 bias_en 0.25 hold 0.25]
 dict for {net x} $port_x {
-    rect m2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
+    rect m2 [expr {$x - [dict get $port_half $net]}] 0 [expr {$x + [dict get $port_half $net]}] 1.0
     pin $net $x 0.5
 }
+set x [dict get $port_x vdd]
+rect m2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {[track vdd] + 0.5}]
+rect via1 [expr {$x - 0.4}] [expr {[track vdd] - 0.1}] [expr {$x + 0.4}] [expr {[track vdd] + 0.5}]
 
 # The vss track joins the plate in two wide gaps under the replica source
 foreach gap [lrange $plate_gaps 1 2] {
@@ -452,13 +457,14 @@ foreach net $tracks {
 
 # Label the ports in the subcircuit's order, on the bottom edge
 set index 1
-foreach {net layer x1 x2} [list \
-    vp metal4 [expr {$x_vp - 1.0}] [expr {$x_vp + 1.0}] \
-    ibias metal2 [expr {[dict get $port_x ibias] - 0.25}] [expr {[dict get $port_x ibias] + 0.25}] \
-    bias_en metal2 [expr {[dict get $port_x bias_en] - 0.25}] [expr {[dict get $port_x bias_en] + 0.25}] \
-    hold metal2 [expr {[dict get $port_x hold] - 0.25}] [expr {[dict get $port_x hold] + 0.25}] \
-    vdd metal2 [expr {[dict get $port_x vdd] - 0.25}] [expr {[dict get $port_x vdd] + 0.25}] \
-    vss metal3 [expr {$x_vss - 1.5}] [expr {$x_vss + 1.5}]] {
+set edges [list vp metal4 [expr {$x_vp - 1.0}] [expr {$x_vp + 1.0}]]
+foreach net {ibias bias_en hold vdd} {
+    set x [dict get $port_x $net]
+    set h [dict get $port_half $net]
+    lappend edges $net metal2 [expr {$x - $h}] [expr {$x + $h}]
+}
+lappend edges vss metal3 [expr {$x_vss - 1.5}] [expr {$x_vss + 1.5}]
+foreach {net layer x1 x2} $edges {
     box [um $x1] 0 [um $x2] [um 0.5]
     label $net c $layer
     port make $index
