@@ -4,6 +4,9 @@
 # metal2 only: an NMOS row and a PMOS row facing one channel of metal1 tracks, the filter's MOS
 # capacitors, the boost replica's diodes and the filter resistor. Ports are on the bottom edge.
 
+# Remove the last build first, so a failed run leaves no GDS behind
+file delete -force build/gds/precharge.gds
+
 drc off
 cellname rename (UNNAMED) precharge
 units internal
@@ -221,14 +224,16 @@ set track_pitch 0.7
 # vbst carries the replica's current from its cut to its diodes; vbst_s, the same net, takes the
 # boost switch to a point inside the diodes, so the switch sees their voltage and not the 0.3 mA
 # times the wiring's resistance.
-set tracks {vss nand_mid vbst vp vbst_s dbst bias_en_b boost_late boost_mid boost boost_b hold bias_en ibias ibias_filt vdd}
+# Above the NMOS row the PMOS row has only the mirror, whose nets take the four top tracks, so no
+# column from below meets one from above.
+set tracks {vss nand_mid vbst vbst_s dbst bias_en_b boost_late boost_mid boost boost_b hold bias_en vp ibias ibias_filt vdd}
 # The vdd track is 0.8 um wide, grown towards the PMOS row.
 set y_p [expr {$track_y0 + ([llength $tracks] - 1) * $track_pitch + 1.3}]
 proc track {net} { return [expr {$::track_y0 + [lsearch $::tracks $net] * $::track_pitch}] }
 
 # Place the PMOS row: logic, the mirror release and filter bypass, the mirror, the boost replica source
-# Mirror units in the order D R R S R R D (D a dummy, R a reference unit, S the main source), so the
-# 4:1 pair shares one centroid; the replica source is the same unit 48 times.
+# The mirror's fingers run D RR S RR RR S RR D (D dummies, R the reference, S the main source's two
+# halves), interdigitated on one centroid; the replica source is the same finger 96 times.
 set cursor 3.0
 row_fet XMeip pfet_01v8 1 0.5 1 bias_en {vdd bias_en_b}
 row_fet XMnap pfet_01v8 1 0.15 1 bias_en {vdd boost_b}
@@ -242,9 +247,10 @@ set x_vdd1 [expr {$cursor + 0.1}]
 set cursor [expr {$cursor + 1.0}]
 row_fet XMdum1 pfet_01v8_lvt 4 1 2 vdd {vdd vdd vdd}
 row_fet XMref1 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
+row_fet XMsrca pfet_01v8_lvt 4 1 1 ibias_filt {vdd vp}
 row_fet XMref2 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMsrc pfet_01v8_lvt 4 1 2 ibias_filt {vdd vp vdd}
 row_fet XMref3 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
+row_fet XMsrcb pfet_01v8_lvt 4 1 1 ibias_filt {vp vdd}
 row_fet XMref4 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
 row_fet XMdum2 pfet_01v8_lvt 4 1 2 vdd {vdd vdd vdd}
 set x_vdd2 [expr {$cursor + 0.1}]
@@ -385,7 +391,7 @@ pin vbst_s $x_sense [expr {$y_d1 + 2.5}]
 
 # Bottom edge: the vp bus's tap on metal3, the vss tab and the ports on metal2
 # The metal3 island is 1.4 um below the lowest capm (capm.11 and capm.2b ask 1.34 um).
-set x_vp 55.265
+set x_vp [sd XMbsrc 6]
 rect m3 [expr {$x_vp - 1.2}] $bus_y1 [expr {$x_vp + 0.4}] [expr {$y_mim - 1.4}]
 rect via3 [expr {$x_vp - 1.0}] [expr {$bus_y1 + 0.3}] [expr {$x_vp - 0.4}] [expr {$y_mim - 1.7}]
 via2 $x_vp [expr {$bus_y1 + 0.9}]
