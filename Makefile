@@ -30,9 +30,12 @@ seq-bench:
 # Draw each layout script into build/gds
 gds: $(GDS)
 
+# Magic exits 0 on a Tcl error, so the old GDS goes first and the log is searched for errors.
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null || { tail -20 build/gds/$*.log; exit 1; }
+	! grep -n "^Error\|invalid command name\|can't read" build/gds/$*.log || { echo "$< stopped with an error"; exit 1; }
 	test -s $@ || { tail -20 build/gds/$*.log; echo "$@ was not written"; exit 1; }
 
 # Extract each drawn block, and merge its parallel fingers for the whole-circuit benches

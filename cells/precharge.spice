@@ -3,12 +3,13 @@
 .subckt precharge vp ibias bias_en hold vdd vss
 * Reference diode on ibias
 * Four units, each the same as the main source, for a 4:1 mirror.
-* lvt at L = 1 um keeps Vsg under 0.76 V at ss -40 C, so the bias block's sink keeps 0.86 V of headroom.
+* lvt at L = 2 um: the main source's drain conductance set vp's supply rejection below 1 MHz, and
+* L = 2 um halves it; Vsg stays under 0.8 V at ss -40 C, so the bias block's sink keeps its headroom.
 * Every mirror device is 7 um wide or more, because narrower ones fall in another model bin (12% ratio error at ss).
-XMref1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-XMref2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-XMref3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-XMref4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMref1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMref2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMref3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMref4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 
 * Release of the mirror while off
 * L = 0.5 um, because a minimum-length PMOS leaks about 50 nA/um at ff 85 C.
@@ -16,7 +17,8 @@ XMoffp ibias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 
 * Main source
 * 5 uA (5.5 uA at tt with its larger Vds), because the diode's shot noise above its pole grows with the current.
-XMsrc vp ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+* L = 2 um as the mirror: about 0.9 uA/V of drain conductance at L = 1 um gave 29 dB of vdd rejection at 0.5 MHz.
+XMsrc vp ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 
 * Quiet gate for the main source
 * The bias generator's noise reaches vp through this gate. About 0.5 MOhm and 10 pF put the filter
@@ -34,18 +36,19 @@ XMcf4 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 
 XMfbyp ibias boost_b ibias_filt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Main diode
-* 40 um / 1 um sets vp to 0.45 V at 5.5 uA; weak inversion gives gm 0.13 mS, so tau = Cdec/gm is 0.6 us.
-XMdio vp vp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=42.3 ps=62.3
+* 10 um / 1 um sets vp to 0.51 V at 5.5 uA (0.55 V at ss -40 C, 0.48 V at ff 85 C), high enough that the
+* OTA's pair, whose well is on its tail, stays saturated at ff 85 C; weak inversion gives gm 0.13 mS,
+* so tau = Cdec/gm is 0.6 us.
+XMdio vp vp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 
 * Boost replica
-* 48 times the main source and diode, so it settles at vp's own value with 49 times the current.
-XMbsrc dbst ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=96 ad=111.4 as=111.4 pd=440 ps=448
+* 24 times the main source and diode, so it settles at vp's own value with 25 times the current; at
+* L = 2 um a 48-fold source no longer fit under the capacitors. vp is within 1.8 mV when hold falls at ss -40 C.
+XMbsrc dbst ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=48 ad=55.7 as=55.7 pd=220 ps=224
 * 8 um passes up to 0.39 mA at ff with the replica source still saturated.
 XMbcut dbst boost_late vbst vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-* Three parts, because the kit's model stops at 1000 um
-XMbdio1 vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=677 ps=697
-XMbdio2 vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=677 ps=697
-XMbdio3 vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=677 ps=697
+* 24 fingers of the main diode's finger
+XMbdio vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=24 ad=69.6 as=69.6 pd=253.9 ps=263.9
 
 * Boost switch
 * The replica is cut on its own side, so only this switch's channel charge reaches vp when hold falls.

@@ -148,6 +148,10 @@ proc strapped {name side y_src y_drn} {
     set xg [expr {[sd $name $n] + 0.5}]
     gate_bar $name $side [expr {$xg + 0.16}]
     via1 $xg [pad_y $name $side] 1
+    # Enclose the via on metal2 beyond the pad, away from the column
+    set yp [pad_y $name $side]
+    set dy [expr {$side eq "bottom" ? -0.215 : 0.215}]
+    rect m2 [expr {$xg - 0.16}] [expr {min($yp, $yp + $dy)}] [expr {$xg + 0.16}] [expr {max($yp, $yp + $dy)}]
     return $xg
 }
 
@@ -245,19 +249,19 @@ row_fet XMd2p pfet_01v8 1 1 1 boost_mid {vdd boost_late}
 row_fet XMfbyp pfet_01v8_lvt 2 0.35 1 boost_b {ibias ibias_filt}
 set x_vdd1 [expr {$cursor + 0.1}]
 set cursor [expr {$cursor + 1.0}]
-row_fet XMdum1 pfet_01v8_lvt 4 1 2 vdd {vdd vdd vdd}
-row_fet XMref1 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMsrca pfet_01v8_lvt 4 1 1 ibias_filt {vdd vp}
-row_fet XMref2 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMref3 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMsrcb pfet_01v8_lvt 4 1 1 ibias_filt {vp vdd}
-row_fet XMref4 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMdum2 pfet_01v8_lvt 4 1 2 vdd {vdd vdd vdd}
+row_fet XMdum1 pfet_01v8_lvt 4 2 2 vdd {vdd vdd vdd}
+row_fet XMref1 pfet_01v8_lvt 4 2 2 ibias {vdd ibias vdd}
+row_fet XMsrca pfet_01v8_lvt 4 2 1 ibias_filt {vdd vp}
+row_fet XMref2 pfet_01v8_lvt 4 2 2 ibias {vdd ibias vdd}
+row_fet XMref3 pfet_01v8_lvt 4 2 2 ibias {vdd ibias vdd}
+row_fet XMsrcb pfet_01v8_lvt 4 2 1 ibias_filt {vp vdd}
+row_fet XMref4 pfet_01v8_lvt 4 2 2 ibias {vdd ibias vdd}
+row_fet XMdum2 pfet_01v8_lvt 4 2 2 vdd {vdd vdd vdd}
 set x_vdd2 [expr {$cursor + 0.1}]
 set cursor [expr {$cursor + 1.0}]
 set strips {}
-for {set k 0} {$k <= 96} {incr k} { lappend strips [expr {$k % 2 ? "dbst" : "vdd"}] }
-row_fet XMbsrc pfet_01v8_lvt 4 1 96 ibias $strips
+for {set k 0} {$k <= 48} {incr k} { lappend strips [expr {$k % 2 ? "dbst" : "vdd"}] }
+row_fet XMbsrc pfet_01v8_lvt 4 2 48 ibias $strips
 set x_vdd3 [expr {$cursor + 0.1}]
 set p_right [expr {$cursor + 1.0}]
 
@@ -277,7 +281,7 @@ row_fet XMbswa nfet_01v8 4 0.15 1 boost {vp vbst_s}
 row_fet XMbswb nfet_01v8 4 0.15 1 boost {vbst_s vp}
 row_fet XMbcuta nfet_01v8 4 0.15 1 boost_late {vbst dbst}
 row_fet XMbcutb nfet_01v8 4 0.15 1 boost_late {dbst vbst}
-row_fet XMdio nfet_01v8_lvt 10 1 4 vp {vss vp vss vp vss}
+row_fet XMdio nfet_01v8_lvt 10 1 1 vp {vss vp}
 set n_right $cursor
 
 # Tie the substrate under the NMOS row
@@ -320,9 +324,12 @@ pin ibias_filt $x_cor_filt [pad_y XMcf1 top]
 # Sources on the upper strap, drains on the lower; the lower gate bar drops to the drain strap.
 set y_d1 [expr {$y_cf + 15.0}]
 set y_d2 [expr {$y_d1 + 14.0}]
-set placed [list XMbdio1 3.0 $y_d1 XMbdio2 [expr {3.0 + [diff_w 1 64] + 2.2}] $y_d1 XMbdio3 3.0 $y_d2]
+# One unit of 24 fingers from the left edge, across the first gap of the plate, where its sources
+# reach vss
+set nbd 24
+set placed [list XMbdio 3.0 $y_d1]
 foreach {name x y} $placed {
-    fet $name nfet_01v8_lvt 10 1 64 [expr {$x + [diff_w 1 64] / 2.0}] [expr {$y + 5.0}]
+    fet $name nfet_01v8_lvt 10 1 $nbd [expr {$x + [diff_w 1 $nbd] / 2.0}] [expr {$y + 5.0}]
     set y_src [expr {$y + 7.5}]
     set y_drn [expr {$y + 2.5}]
     set xg [strapped $name bottom $y_src $y_drn]
@@ -331,7 +338,7 @@ foreach {name x y} $placed {
     # Take the sources into the plate in each gap that the device spans, clear of the source vias
     foreach gap $plate_gaps {
         lassign $gap g1 g2
-        if {$g1 < [sd $name 0] || $g2 > [sd $name 64]} continue
+        if {$g1 < [sd $name 0] || $g2 > [sd $name $nbd]} continue
         for {set x $g1} {$x <= $g2} {set x [expr {$x + 0.05}]} {
             set k [expr {2 * round(([sd $name 0] - $x) / -2.58)}]
             if {abs($x - [sd $name $k]) >= 0.35} {
@@ -341,7 +348,7 @@ foreach {name x y} $placed {
         }
     }
 }
-set y_vbst_top [expr {$y_d2 + 2.5}]
+set y_vbst_top [expr {$y_d1 + 2.5}]
 
 # Tie the substrate below and between the diode rows, into the plate in each wide gap
 foreach y [list [expr {$y_d1 - 2.3}] [expr {$y_d1 + 11.7}]] {
@@ -386,7 +393,8 @@ pin vbst $x_cor_vbst $y_vbst_top
 # Sense the diodes' drain strap where its voltage is near their mean: the current enters both
 # straps at the corridor, so the point lies towards the far end of the lower row's right unit.
 # The sense column rises between two strips of the replica source and between two filter capacitors.
-set x_sense [expr {[sd XMbsrc 40] + 0.645}]
+set sense_k 30
+set x_sense [expr {[sd XMbsrc $sense_k] + 1.145}]
 pin vbst_s $x_sense [expr {$y_d1 + 2.5}]
 
 # Bottom edge: the vp bus's tap on metal3, the vss tab and the ports on metal2
@@ -402,7 +410,7 @@ rect m3 [expr {$x_vss - 1.5}] 0 [expr {$x_vss + 1.5}] [expr {$y_mim}]
 
 # Ports below source strips of the replica source, whose columns stay above the vdd track
 # vdd's column is 1 um wide for the replica's 0.3 mA.
-set port_x [dict create vdd [sd XMbsrc 30] ibias [sd XMbsrc 42] bias_en [sd XMbsrc 54] hold [sd XMbsrc 66]]
+set port_x [dict create vdd [sd XMbsrc 18] ibias [sd XMbsrc 24] bias_en [sd XMbsrc 30] hold [sd XMbsrc 36]]
 set port_half [dict create vdd 0.5 ibias 0.25 bias_en 0.25 hold 0.25]
 dict for {net x} $port_x {
     rect m2 [expr {$x - [dict get $port_half $net]}] 0 [expr {$x + [dict get $port_half $net]}] 1.0
