@@ -272,9 +272,10 @@ The landed design with the OTA, the comparator and CI/CF drawn was read netlist 
      - Supply rejection from vdd to out of about 20 dB, through the OTA's pair wells on vdd.
      - serious
      - The pair's well on tail, its NMOS mirror twice as wide for the pair's drain headroom at
-       ff 85 C. Below 1 MHz the precharge's source conductance then sets the figure; the longer
-       mirror and the raised vp that meet 30 dB on the schematic are not drawn yet.
-     - The project row psrr_vdd (benches/psrr.sp), listed in signoff/pending while it is unmet.
+       ff 85 C; below 1 MHz the precharge's source conductance then set the figure, so its mirror
+       is 2 um long and vp about 50 mV higher.
+     - The project row psrr_vdd (benches/psrr.sp), at least 30 dB from 0.5 to 10 MHz at every
+       corner; the vss figure is printed.
    * - R4-7
      - With vref at 0.55 V at ss -40 C the comparator's preamplifier was off and out walked to vss.
      - minor

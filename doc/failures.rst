@@ -236,14 +236,14 @@ Supply rejection with a standard-threshold pair (second attempt)
    A standard-threshold pair on a tail well gave 32.7 dB at ff and 31.2 dB at tt, but at ss -40 C the
    tail source ran out of headroom: 6.4 dB, a bandwidth of 23.7 MHz and 23.6 uV of noise. Dropped.
 
-Supply rejection with a wider mirror and a raised vp (third attempt)
+Supply rejection with a wider mirror and a raised vp (third attempt, kept)
    The low-threshold pair on its tail well with the NMOS mirror doubled to 224 um, the precharge's
-   mirror at L = 2 um and its diode halved (vp 30 mV higher) gave 37.4, 35.4 and 31.8 dB on the
-   schematic precharge, with the gain at 4 MHz 19.68 dB and the noise 22.5 uV at ff 85 C. The OTA's
-   part is drawn; the precharge's part is not yet, so the landed row reads as the precharge allows
-   below 1 MHz (signoff/pending). A 5 pF gate capacitor on the bias block's ng node and an RC filter
-   on the OTA's current-mirror gates were tried on the schematic: 29.1 and 28.2 dB at ff, neither
-   enough alone.
+   mirror at L = 2 um and its diode narrowed (vp about 50 mV higher) gave 37 to 38 dB at the three
+   corners on the schematic precharge, with the gain at 4 MHz 19.81 dB and the noise 21.6 uV at
+   85 C. A 5 pF gate capacitor on the bias block's ng node and an RC filter on the OTA's
+   current-mirror gates were tried on the schematic as well: 29.1 and 28.2 dB at ff, neither enough
+   alone. Drawn and extracted, the kept change gives 31.0 to 31.9 dB, set at 0.5 MHz by the
+   precharge.
 
 OTA mirror open after widening its fingers
    Drawn with 16 um fingers, the mirror's drains kept their metal1 only on the lower part of each
@@ -275,8 +275,23 @@ Bias layout: resistor width and the start-up fault
    1.41 x 14.3 um, the same within 1 % at tt. The planted start-up fault changed only the schematic,
    so the stale extraction kept passing the row; the patch now changes the layout too and rebuilds.
 
-Top layout not routed in time
-   A first placement of the macro (a 221 x 532 um column with its supply ring) was drawn but not
-   routed: reading every block's port geometry and planning straps over the MIM-covered blocks took
-   the time. Its first abstract had an origin 0.5 um off (the ring started at 0.5 um), and metal5's
-   1.6 um width and spacing moved the ring. The top is listed in signoff/pending.
+Precharge boost error hidden by capacitance-only extraction
+   With capacitance-only extraction the first precharge layout held vp within 0.03 to 0.15 mV when
+   hold fell, while an RC extraction of the same layout gave 13.3 to 30.9 mV: the boost switch took
+   vbst from the wiring that carries the replica's 0.3 mA (about 75 Ohm). A separate sense track from
+   the switch to the replica diodes' drain strap, and 1 um straps, brought the RC figure to 0.24 to
+   0.34 mV (one RC run of that layout).
+
+Precharge replica diodes and stale layouts
+   Two replica diodes' sources were left open, because the only via2 into the vss plate was searched
+   on drain-strip positions; the search now takes any point of the gap clear of the source vias.
+   Far-side gate pads of short gates missed metal1's least area and are joined by a bar. A Tcl error
+   once left an old GDS in place, which was then signed off: the script deletes its GDS first, and
+   make deletes it and searches Magic's log for errors.
+
+Precharge replica split across a plate gap
+   With the mirror at L = 2 um the 96-finger replica source no longer fitted under the capacitors,
+   so it became 48 fingers and the replica 24 times the main branch. Its diodes, first drawn as three
+   8-finger units centred on plate gaps, left one source strip of two units open (LVS); they are one
+   24-finger unit across the first gap, as the longer units were. The halved boost leaves vp 3.5 mV
+   from its final value when hold falls at ss -40 C (extracted), against 5 mV.

@@ -399,7 +399,7 @@ pin vbst_s $x_sense [expr {$y_d1 + 2.5}]
 
 # Bottom edge: the vp bus's tap on metal3, the vss tab and the ports on metal2
 # The metal3 island is 1.4 um below the lowest capm (capm.11 and capm.2b ask 1.34 um).
-set x_vp [sd XMbsrc 6]
+set x_vp 56.455
 rect m3 [expr {$x_vp - 1.2}] $bus_y1 [expr {$x_vp + 0.4}] [expr {$y_mim - 1.4}]
 rect via3 [expr {$x_vp - 1.0}] [expr {$bus_y1 + 0.3}] [expr {$x_vp - 0.4}] [expr {$y_mim - 1.7}]
 via2 $x_vp [expr {$bus_y1 + 0.9}]
@@ -408,9 +408,10 @@ rect m4 [expr {$x_vp - 1.0}] 0 [expr {$x_vp + 1.0}] $bus_y1
 set x_vss 70.0
 rect m3 [expr {$x_vss - 1.5}] 0 [expr {$x_vss + 1.5}] [expr {$y_mim}]
 
-# Ports below source strips of the replica source, whose columns stay above the vdd track
+# Ports on the bottom edge, clear of the columns that come down from the PMOS row
 # vdd's column is 1 um wide for the replica's 0.3 mA.
-set port_x [dict create vdd [sd XMbsrc 18] ibias [sd XMbsrc 24] bias_en [sd XMbsrc 30] hold [sd XMbsrc 36]]
+# Fixed places, where the macro's straps meet them
+set port_x [dict create vdd 87.1 ibias 102.895 bias_en 118.375 hold 134.2]
 set port_half [dict create vdd 0.5 ibias 0.25 bias_en 0.25 hold 0.25]
 dict for {net x} $port_x {
     rect m2 [expr {$x - [dict get $port_half $net]}] 0 [expr {$x + [dict get $port_half $net]}] 1.0
