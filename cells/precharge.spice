@@ -2,53 +2,56 @@
 
 .subckt precharge vp ibias bias_en hold vdd vss
 * Reference diode on ibias
-* Four units, each the same as the main source, for a 4:1 mirror.
-* lvt at L = 2 um: the main source's drain conductance set vp's supply rejection below 1 MHz, and
-* L = 2 um halves it; Vsg stays under 0.8 V at ss -40 C, so the bias block's sink keeps its headroom.
+* Four units of two 4 um fingers; the main source is one such finger, so the mirror is 8:1.
+* lvt at L = 1 um keeps Vsg under 0.76 V at ss -40 C, so the bias block's sink keeps 0.86 V of headroom.
 * Every mirror device is 7 um wide or more, because narrower ones fall in another model bin (12% ratio error at ss).
-XMref1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-XMref2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-XMref3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-XMref4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMref1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMref2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMref3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMref4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 
 * Release of the mirror while off
 * L = 0.5 um, because a minimum-length PMOS leaks about 50 nA/um at ff 85 C.
 XMoffp ibias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Main source
-* 5 uA (5.5 uA at tt with its larger Vds), because the diode's shot noise above its pole grows with the current.
-* L = 2 um as the mirror: about 0.9 uA/V of drain conductance at L = 1 um gave 29 dB of vdd rejection at 0.5 MHz.
-XMsrc vp ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+* One finger of the reference's, 2.5 uA (2.75 uA at tt): half the first 5 uA, which halves its drain
+* conductance, through which vdd reached vp (29 dB of vdd rejection at 0.5 MHz at 5 uA), and lowers
+* the diode's shot noise above its pole. A second finger of the same size is drawn as a dummy.
+XMsrc vp ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Quiet gate for the main source
-* The bias generator's noise reaches vp through this gate. About 0.5 MOhm and 10 pF put the filter
-* corner near 30 kHz, far below the 0.5 to 10 MHz band. The resistor is high-po, 0.35 um wide and
+* The bias generator's noise reaches vp through this gate. About 0.5 MOhm and 18 pF put the filter
+* corner near 18 kHz, far below the 0.5 to 10 MHz band. The resistor is high-po, 0.35 um wide and
 * 525 um long (about 0.3 kOhm a square), drawn as a serpentine of 20 fingers of 26.25 um, so l is the PCell's.
-XRfilt ibias ibias_filt vss sky130_fd_pr__res_high_po w=0.35 l=525
-* Four low-threshold PMOS gate capacitors to vdd, inverted at the diode's own Vsg at every corner
-XMcf1 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
-XMcf2 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
-XMcf3 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
-XMcf4 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
+* Its body is the PMOS row's n-well on vdd, so its substrate capacitance does not let vdd move the gate.
+XRfilt ibias ibias_filt vdd sky130_fd_pr__res_high_po w=0.35 l=525
+* Five low-threshold PMOS gate capacitors to vdd, inverted at the diode's own Vsg at every corner
+* About 18 pF: the gate's wiring has about 60 fF to the vss plate above it, and the share of vdd that
+* this divider keeps off the gate set the vdd rejection below 1 MHz with four 30 um capacitors.
+XMcf1 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 as=12.18 pd=42.87 ps=85.74
+XMcf2 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 as=12.18 pd=42.87 ps=85.74
+XMcf3 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 as=12.18 pd=42.87 ps=85.74
+XMcf4 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 as=12.18 pd=42.87 ps=85.74
+XMcf5 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 as=12.18 pd=42.87 ps=85.74
 * Bypass the filter while bias_en and hold are high, so the gate settles within Bias
 * 2 um wide at the shortest low-threshold length: a narrower switch left the 10 pF short of ibias at
 * ss -40 C, and vp then wandered into Active with the filter's 4 us time constant.
 XMfbyp ibias boost_b ibias_filt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Main diode
-* 10 um / 1 um sets vp to 0.51 V at 5.5 uA (0.55 V at ss -40 C, 0.48 V at ff 85 C), high enough that the
-* OTA's pair, whose well is on its tail, stays saturated at ff 85 C; weak inversion gives gm 0.13 mS,
-* so tau = Cdec/gm is 0.6 us.
-XMdio vp vp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+* 5 um / 1 um sets vp to 0.49 V at 2.75 uA (0.55 V at ss -40 C, 0.48 V at ff 85 C), high enough that
+* the OTA's pair, whose well is on its tail, stays saturated at ff 85 C; weak inversion gives gm
+* 65 uS, so tau = Cdec/gm is 1.2 us.
+XMdio vp vp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Boost replica
-* 24 times the main source and diode, so it settles at vp's own value with 25 times the current; at
-* L = 2 um a 48-fold source no longer fit under the capacitors. vp is within 1.8 mV when hold falls at ss -40 C.
-XMbsrc dbst ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=48 ad=55.7 as=55.7 pd=220 ps=224
+* 96 times the main source and diode, so it settles at vp's own value with 97 times the current.
+XMbsrc dbst ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=96 ad=111.4 as=111.4 pd=440 ps=448
 * 8 um passes up to 0.39 mA at ff with the replica source still saturated.
 XMbcut dbst boost_late vbst vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-* 24 fingers of the main diode's finger
-XMbdio vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=24 ad=69.6 as=69.6 pd=253.9 ps=263.9
+* 96 fingers of the main diode's 5 um finger
+XMbdio vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=1 nf=96 ad=139.2 as=139.2 pd=538 ps=566
 
 * Boost switch
 * The replica is cut on its own side, so only this switch's channel charge reaches vp when hold falls.

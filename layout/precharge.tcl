@@ -236,8 +236,9 @@ set y_p [expr {$track_y0 + ([llength $tracks] - 1) * $track_pitch + 1.3}]
 proc track {net} { return [expr {$::track_y0 + [lsearch $::tracks $net] * $::track_pitch}] }
 
 # Place the PMOS row: logic, the mirror release and filter bypass, the mirror, the boost replica source
-# The mirror's fingers run D RR S RR RR S RR D (D dummies, R the reference, S the main source's two
-# halves), interdigitated on one centroid; the replica source is the same finger 96 times.
+# The mirror's fingers run D RR S RR RR D RR D (D dummies, R the reference, S the main source's one
+# finger, a dummy in the other half's place), interdigitated on one centroid; the replica source is
+# the same finger 96 times.
 set cursor 3.0
 row_fet XMeip pfet_01v8 1 0.5 1 bias_en {vdd bias_en_b}
 row_fet XMnap pfet_01v8 1 0.15 1 bias_en {vdd boost_b}
@@ -249,19 +250,19 @@ row_fet XMd2p pfet_01v8 1 1 1 boost_mid {vdd boost_late}
 row_fet XMfbyp pfet_01v8_lvt 2 0.35 1 boost_b {ibias ibias_filt}
 set x_vdd1 [expr {$cursor + 0.1}]
 set cursor [expr {$cursor + 1.0}]
-row_fet XMdum1 pfet_01v8_lvt 4 2 2 vdd {vdd vdd vdd}
-row_fet XMref1 pfet_01v8_lvt 4 2 2 ibias {vdd ibias vdd}
-row_fet XMsrca pfet_01v8_lvt 4 2 1 ibias_filt {vdd vp}
-row_fet XMref2 pfet_01v8_lvt 4 2 2 ibias {vdd ibias vdd}
-row_fet XMref3 pfet_01v8_lvt 4 2 2 ibias {vdd ibias vdd}
-row_fet XMsrcb pfet_01v8_lvt 4 2 1 ibias_filt {vp vdd}
-row_fet XMref4 pfet_01v8_lvt 4 2 2 ibias {vdd ibias vdd}
-row_fet XMdum2 pfet_01v8_lvt 4 2 2 vdd {vdd vdd vdd}
+row_fet XMdum1 pfet_01v8_lvt 4 1 2 vdd {vdd vdd vdd}
+row_fet XMref1 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
+row_fet XMsrca pfet_01v8_lvt 4 1 1 ibias_filt {vdd vp}
+row_fet XMref2 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
+row_fet XMref3 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
+row_fet XMdum3 pfet_01v8_lvt 4 1 1 vdd {vdd vdd}
+row_fet XMref4 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
+row_fet XMdum2 pfet_01v8_lvt 4 1 2 vdd {vdd vdd vdd}
 set x_vdd2 [expr {$cursor + 0.1}]
 set cursor [expr {$cursor + 1.0}]
 set strips {}
-for {set k 0} {$k <= 48} {incr k} { lappend strips [expr {$k % 2 ? "dbst" : "vdd"}] }
-row_fet XMbsrc pfet_01v8_lvt 4 2 48 ibias $strips
+for {set k 0} {$k <= 96} {incr k} { lappend strips [expr {$k % 2 ? "dbst" : "vdd"}] }
+row_fet XMbsrc pfet_01v8_lvt 4 1 96 ibias $strips
 set x_vdd3 [expr {$cursor + 0.1}]
 set p_right [expr {$cursor + 1.0}]
 
@@ -281,7 +282,7 @@ row_fet XMbswa nfet_01v8 4 0.15 1 boost {vp vbst_s}
 row_fet XMbswb nfet_01v8 4 0.15 1 boost {vbst_s vp}
 row_fet XMbcuta nfet_01v8 4 0.15 1 boost_late {vbst dbst}
 row_fet XMbcutb nfet_01v8 4 0.15 1 boost_late {dbst vbst}
-row_fet XMdio nfet_01v8_lvt 10 1 1 vp {vss vp}
+row_fet XMdio nfet_01v8_lvt 5 1 1 vp {vss vp}
 set n_right $cursor
 
 # Tie the substrate under the NMOS row
@@ -292,7 +293,9 @@ pin vss [expr {$n_right + 0.2}] 1.3
 # Well of the PMOS row and the filter capacitors, tied along the row's top
 set y_ntap [expr {$y_p + 5.0}]
 set y_cf [expr {$y_ntap + 2.2}]
-rect nwell 1.0 [expr {$y_p - 1.2}] $p_right [expr {$y_cf + 11.4}]
+# The filter capacitors' fingers are 14 um tall
+set cf_w 14
+rect nwell 1.0 [expr {$y_p - 1.2}] $p_right [expr {$y_cf + $cf_w + 1.65}]
 tap n 2.0 $y_ntap [expr {$p_right - 0.4}] [expr {$y_ntap + 0.6}]
 set y_tap [expr {$y_ntap + 0.3}]
 foreach x [list 2.4 $x_vdd1 $x_vdd2 $x_vdd3] {
@@ -300,15 +303,15 @@ foreach x [list 2.4 $x_vdd1 $x_vdd2 $x_vdd3] {
     pin vdd $x $y_tap
 }
 
-# Filter capacitors: four gate capacitors to vdd
+# Filter capacitors: five gate capacitors to vdd
 # Every strip is vdd and drops to the well tap; the top gate bar carries ibias_filt to the corridor.
 set x_cor_vbst [expr {$p_right + 2.0}]
 set x_cor_filt [expr {$x_cor_vbst + 1.0}]
 set x_cor_ibias [expr {$x_cor_filt + 1.0}]
 set cursor 3.0
-foreach name {XMcf1 XMcf2 XMcf3 XMcf4} {
+foreach name {XMcf1 XMcf2 XMcf3 XMcf4 XMcf5} {
     set dw [diff_w 10 3]
-    fet $name pfet_01v8_lvt 10 10 3 [expr {$cursor + $dw / 2.0}] [expr {$y_cf + 5.0}]
+    fet $name pfet_01v8_lvt $cf_w 10 3 [expr {$cursor + $dw / 2.0}] [expr {$y_cf + $cf_w / 2.0}]
     for {set k 0} {$k <= 3} {incr k} {
         via1 [sd $name $k] [expr {$y_cf + 0.16}]
         rect m2 [expr {[sd $name $k] - 0.1}] $y_tap [expr {[sd $name $k] + 0.1}] [expr {$y_cf + 0.16}]
@@ -317,28 +320,31 @@ foreach name {XMcf1 XMcf2 XMcf3 XMcf4} {
     set cursor [expr {$cursor + $dw + 1.2}]
 }
 gate_bar XMcf1 top [expr {$x_cor_filt + 0.16}]
+# Tap the well above the capacitors too, so no p-diffusion is 15 um from a tap, and join it to the
+# lower tap's vdd at the left edge
+set y_ttap [expr {$y_cf + $cf_w + 0.85}]
+tap n 2.0 $y_ttap [expr {$p_right - 0.4}] [expr {$y_ttap + 0.6}]
+via1 2.4 [expr {$y_ttap + 0.3}]
+rect m2 2.3 $y_tap 2.5 [expr {$y_ttap + 0.3}]
 via1 $x_cor_filt [pad_y XMcf1 top] 1
 pin ibias_filt $x_cor_filt [pad_y XMcf1 top]
 
 # Boost replica diodes: two units side by side, the third above them
 # Sources on the upper strap, drains on the lower; the lower gate bar drops to the drain strap.
-set y_d1 [expr {$y_cf + 15.0}]
-set y_d2 [expr {$y_d1 + 14.0}]
-# One unit of 24 fingers from the left edge, across the first gap of the plate, where its sources
-# reach vss
-set nbd 24
+set y_d1 [expr {$y_cf + $cf_w + 5.0}]
+# One unit of 96 fingers of the main diode's 5 um, across the first two gaps of the plate
 set placed [list XMbdio 3.0 $y_d1]
 foreach {name x y} $placed {
-    fet $name nfet_01v8_lvt 10 1 $nbd [expr {$x + [diff_w 1 $nbd] / 2.0}] [expr {$y + 5.0}]
-    set y_src [expr {$y + 7.5}]
-    set y_drn [expr {$y + 2.5}]
+    fet $name nfet_01v8_lvt 5 1 96 [expr {$x + [diff_w 1 96] / 2.0}] [expr {$y + 5.0}]
+    set y_src [expr {$y + 6.5}]
+    set y_drn [expr {$y + 3.5}]
     set xg [strapped $name bottom $y_src $y_drn]
     rect m2 [expr {$xg - 0.16}] [pad_y $name bottom] [expr {$xg + 0.16}] $y_drn
     rect m2 [expr {[sd $name 1] - 0.13}] [expr {$y_drn - 0.5}] [expr {$x_cor_vbst + 0.13}] [expr {$y_drn + 0.5}]
     # Take the sources into the plate in each gap that the device spans, clear of the source vias
     foreach gap $plate_gaps {
         lassign $gap g1 g2
-        if {$g1 < [sd $name 0] || $g2 > [sd $name $nbd]} continue
+        if {$g1 < [sd $name 0] || $g2 > [sd $name 96]} continue
         for {set x $g1} {$x <= $g2} {set x [expr {$x + 0.05}]} {
             set k [expr {2 * round(([sd $name 0] - $x) / -2.58)}]
             if {abs($x - [sd $name $k]) >= 0.35} {
@@ -348,7 +354,7 @@ foreach {name x y} $placed {
         }
     }
 }
-set y_vbst_top [expr {$y_d1 + 2.5}]
+set y_vbst_top [expr {$y_d1 + 3.5}]
 
 # Tie the substrate below and between the diode rows, into the plate in each wide gap
 foreach y [list [expr {$y_d1 - 2.3}] [expr {$y_d1 + 11.7}]] {
@@ -367,6 +373,10 @@ foreach {key value} {l 26.25 nx 20 snake 1 guard 0} { dict set p $key $value }
 box [um $x_res] [um $y_res] [um $x_res] [um $y_res]
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRfilt {*}$p
 select clear
+# Lay it over the PMOS row's n-well, grown up to it, so its body couples to vdd like the gate
+# capacitors and supply ripple does not reach the source's gate through the substrate
+rect nwell [expr {$p_right - 1.0}] [expr {$y_cf + $cf_w + 0.4}] [expr {$p_right + 1.0}] [expr {$y_cf + $cf_w + 1.65}]
+rect nwell [expr {$p_right + 0.5}] [expr {$y_cf + $cf_w + 0.4}] [expr {$x_res + 17.0}] [expr {$y_res + 29.0}]
 
 # Take each end from its local interconnect pad up to metal2
 proc res_end {x y} {
@@ -393,13 +403,12 @@ pin vbst $x_cor_vbst $y_vbst_top
 # Sense the diodes' drain strap where its voltage is near their mean: the current enters both
 # straps at the corridor, so the point lies towards the far end of the lower row's right unit.
 # The sense column rises between two strips of the replica source and between two filter capacitors.
-set sense_k 30
-set x_sense [expr {[sd XMbsrc $sense_k] + 1.145}]
-pin vbst_s $x_sense [expr {$y_d1 + 2.5}]
+set x_sense [expr {[sd XMbsrc 40] + 0.645}]
+pin vbst_s $x_sense [expr {$y_d1 + 3.5}]
 
 # Bottom edge: the vp bus's tap on metal3, the vss tab and the ports on metal2
 # The metal3 island is 1.4 um below the lowest capm (capm.11 and capm.2b ask 1.34 um).
-set x_vp 56.455
+set x_vp [sd XMbsrc 6]
 rect m3 [expr {$x_vp - 1.2}] $bus_y1 [expr {$x_vp + 0.4}] [expr {$y_mim - 1.4}]
 rect via3 [expr {$x_vp - 1.0}] [expr {$bus_y1 + 0.3}] [expr {$x_vp - 0.4}] [expr {$y_mim - 1.7}]
 via2 $x_vp [expr {$bus_y1 + 0.9}]
@@ -408,10 +417,9 @@ rect m4 [expr {$x_vp - 1.0}] 0 [expr {$x_vp + 1.0}] $bus_y1
 set x_vss 70.0
 rect m3 [expr {$x_vss - 1.5}] 0 [expr {$x_vss + 1.5}] [expr {$y_mim}]
 
-# Ports on the bottom edge, clear of the columns that come down from the PMOS row
+# Ports below source strips of the replica source, whose columns stay above the vdd track
 # vdd's column is 1 um wide for the replica's 0.3 mA.
-# Fixed places, where the macro's straps meet them
-set port_x [dict create vdd 87.1 ibias 102.895 bias_en 118.375 hold 134.2]
+set port_x [dict create vdd [sd XMbsrc 30] ibias [sd XMbsrc 42] bias_en [sd XMbsrc 54] hold [sd XMbsrc 66]]
 set port_half [dict create vdd 0.5 ibias 0.25 bias_en 0.25 hold 0.25]
 dict for {net x} $port_x {
     rect m2 [expr {$x - [dict get $port_half $net]}] 0 [expr {$x + [dict get $port_half $net]}] 1.0

@@ -338,6 +338,19 @@ def run_model(workdir, params_path, stim_path, wave_path, vdd):
     return data[:, 0] * 1e-9, data[:, 1], data[:, 2]
 
 
+def corrected_noise_uv(path):
+    """Input noise with the switch's kit term replaced by 4kT Ron, as the noise bench gives it."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import noise_shares
+    if not path.is_file():
+        raise BenchError(f"{path}: the front end deck wrote no noise terms")
+    try:
+        _, _, fixed = noise_shares.corrected(noise_shares.read_terms(str(path)))
+    except SystemExit as err:
+        raise BenchError(f"{path}: {err}")
+    return fixed ** 0.5 * 1e6
+
+
 def block_runs(workdir, header, netlist):
     """Run the block decks; the comparator's needs vp from the front end's."""
     fig = {}
@@ -348,6 +361,8 @@ def block_runs(workdir, header, netlist):
             params = {"vpre": fig["fe_vp"]}
         text = compose_deck((ROOT / DECKS[name]).read_text(), header, netlist, params)
         found = parse_figures(run_ngspice(name, text, workdir))
+        if name == "frontend":
+            found["fe_in_noise_uv"] = corrected_noise_uv(workdir / "fe_noise_terms.txt")
         require(found, EXPECTED[name], f"the {name} deck")
         fig.update(found)
     if fig["fe_trim_ok"] != 1 or fig["ota_trim_ok"] != 1:

@@ -75,7 +75,8 @@ echo "fe_ac_gain_db = $&fe_ac_gain_db"
 set noise_fstart = 0.5e6
 set noise_fstop = 10e6
 .include benches/meas/noise_switch.ctl
-echo "fe_in_noise_uv = $&in_noise_uv"
+* The model bench takes the switch's term out of these by its model (scripts/noise_shares.py)
+print all > fe_noise_terms.txt
 noise v(out) vs dec 20 100k 100meg
 setplot previous
 wrdata fe_noise.txt inoise_spectrum
