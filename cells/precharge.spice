@@ -2,7 +2,7 @@
 
 .subckt precharge vp ibias bias_en hold vdd vss
 * Reference diode on ibias
-* Four units of two 4 um fingers; the main source is one such finger, so the mirror is 8:1.
+* Four units, each the same current as the main source, for a 4:1 mirror.
 * lvt at L = 1 um keeps Vsg under 0.76 V at ss -40 C, so the bias block's sink keeps 0.86 V of headroom.
 * Every mirror device is 7 um wide or more, because narrower ones fall in another model bin (12% ratio error at ss).
 XMref1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
@@ -15,10 +15,13 @@ XMref4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2
 XMoffp ibias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Main source
-* One finger of the reference's, 2.5 uA (2.75 uA at tt): half the first 5 uA, which halves its drain
-* conductance, through which vdd reached vp (29 dB of vdd rejection at 0.5 MHz at 5 uA), and lowers
-* the diode's shot noise above its pole. A second finger of the same size is drawn as a dummy.
-XMsrc vp ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 5 uA (5.5 uA at tt with its larger Vds), because the diode's shot noise above its pole grows with the current.
+* Two stacked halves with one gate: the upper one, in triode, holds the lower one's source, so the
+* source's drain conductance, through which vdd reached vp (29 dB of vdd rejection at 0.5 MHz with
+* one 8 um device), is about halved, while every finger stays the reference's 4 um x 1 um.
+* 20 um each carry the current of the 8 um reference unit, with the lower device's body effect.
+XMsrct src_mid ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=5.8 as=5.8 pd=22.9 ps=26.9
+XMsrcb vp ibias_filt src_mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=5.8 as=5.8 pd=22.9 ps=26.9
 
 * Quiet gate for the main source
 * The bias generator's noise reaches vp through this gate. About 0.5 MOhm and 18 pF put the filter
@@ -40,18 +43,18 @@ XMcf5 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 
 XMfbyp ibias boost_b ibias_filt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Main diode
-* 5 um / 1 um sets vp to 0.49 V at 2.75 uA (0.55 V at ss -40 C, 0.48 V at ff 85 C), high enough that
+* 10 um / 1 um sets vp to 0.51 V at 5.5 uA (0.55 V at ss -40 C, 0.48 V at ff 85 C), high enough that
 * the OTA's pair, whose well is on its tail, stays saturated at ff 85 C; weak inversion gives gm
-* 65 uS, so tau = Cdec/gm is 1.2 us.
-XMdio vp vp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 0.13 mS, so tau = Cdec/gm is 0.6 us.
+XMdio vp vp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 
 * Boost replica
-* 96 times the main source and diode, so it settles at vp's own value with 97 times the current.
+* 48 times the main source and diode, so it settles at vp's own value with 49 times the current.
 XMbsrc dbst ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=96 ad=111.4 as=111.4 pd=440 ps=448
 * 8 um passes up to 0.39 mA at ff with the replica source still saturated.
 XMbcut dbst boost_late vbst vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-* 96 fingers of the main diode's 5 um finger
-XMbdio vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=1 nf=96 ad=139.2 as=139.2 pd=538 ps=566
+* 48 fingers of the main diode's 10 um finger
+XMbdio vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=1 nf=48 ad=139.2 as=139.2 pd=507.8 ps=527.8
 
 * Boost switch
 * The replica is cut on its own side, so only this switch's channel charge reaches vp when hold falls.

@@ -237,13 +237,11 @@ Supply rejection with a standard-threshold pair (second attempt)
    tail source ran out of headroom: 6.4 dB, a bandwidth of 23.7 MHz and 23.6 uV of noise. Dropped.
 
 Supply rejection with a wider mirror and a raised vp (third attempt, kept)
-   The low-threshold pair on its tail well with the NMOS mirror doubled to 224 um, the precharge's
-   mirror at L = 2 um and its diode narrowed (vp about 50 mV higher) gave 37 to 38 dB at the three
-   corners on the schematic precharge, with the gain at 4 MHz 19.81 dB and the noise 21.6 uV at
-   85 C. A 5 pF gate capacitor on the bias block's ng node and an RC filter on the OTA's
-   current-mirror gates were tried on the schematic as well: 29.1 and 28.2 dB at ff, neither enough
-   alone. Drawn and extracted, the kept change gives 31.0 to 31.9 dB, set at 0.5 MHz by the
-   precharge.
+   The low-threshold pair on its tail well with the NMOS mirror doubled to 224 um, and vp raised by
+   about 50 mV so that the pair stays saturated at ff 85 C, passed on the schematic (37 to 38 dB with
+   the precharge's mirror at L = 2 um). A 5 pF gate capacitor on the bias block's ng node and an RC
+   filter on the OTA's current-mirror gates were tried on the schematic as well: 29.1 and 28.2 dB at
+   ff, neither enough alone. The precharge's part then went through the notes below.
 
 OTA mirror open after widening its fingers
    Drawn with 16 um fingers, the mirror's drains kept their metal1 only on the lower part of each
@@ -289,9 +287,19 @@ Precharge replica diodes and stale layouts
    once left an old GDS in place, which was then signed off: the script deletes its GDS first, and
    make deletes it and searches Magic's log for errors.
 
-Precharge replica split across a plate gap
-   With the mirror at L = 2 um the 96-finger replica source no longer fitted under the capacitors,
-   so it became 48 fingers and the replica 24 times the main branch. Its diodes, first drawn as three
-   8-finger units centred on plate gaps, left one source strip of two units open (LVS); they are one
-   24-finger unit across the first gap, as the longer units were. The halved boost leaves vp 3.5 mV
-   from its final value when hold falls at ss -40 C (extracted), against 5 mV.
+Precharge source at L = 2 um did not fit, or did not boost
+   With the mirror at L = 2 um the 96-finger replica source no longer fitted under the capacitors.
+   Cut to 48 fingers (a 24-fold replica), its own row held (3.5 mV at ss -40 C), but in the whole
+   circuit vp was 40 mV short when hold fell at ss -40 C and the residual offset reached 479 mV: the
+   block bench's 1 um preset switch draws less than the comparator's. 48 fingers of 8 um fell in
+   another model bin than the mirror's 4 um fingers (vp 4.6 to 9.7 mV off), a replica at L = 1 um
+   against a mirror at L = 2 um overshot by 9 mV at tt, and a stacked main source of two 1 um
+   devices fell 8 to 11 mV short. The main source is instead one finger of the mirror's, half the
+   current, which halves its drain conductance; the replica stays 96 fingers, now 96 times it.
+
+Precharge gate moved by its own wiring
+   Extracted, vdd rejection read 29.2 dB at ff against 33.3 dB on the schematic. The source's gate
+   net has about 60 fF to the vss plate above its tracks, against 10 pF of gate capacitors to vdd,
+   so it did not follow vdd exactly; moving that capacitance to vdd in a trial netlist gave 34.0 dB.
+   The gate capacitors are now five of 42 um (about 18 pF) and the filter resistor lies over the vdd
+   well: 31.1 to 32.7 dB. The taller capacitors needed a second well tap above them (LU.3).

@@ -230,15 +230,15 @@ set track_pitch 0.7
 # times the wiring's resistance.
 # Above the NMOS row the PMOS row has only the mirror, whose nets take the four top tracks, so no
 # column from below meets one from above.
-set tracks {vss nand_mid vbst vbst_s dbst bias_en_b boost_late boost_mid boost boost_b hold bias_en vp ibias ibias_filt vdd}
+set tracks {vss nand_mid vbst vbst_s dbst bias_en_b boost_late boost_mid boost boost_b hold bias_en vp ibias ibias_filt src_mid vdd}
 # The vdd track is 0.8 um wide, grown towards the PMOS row.
 set y_p [expr {$track_y0 + ([llength $tracks] - 1) * $track_pitch + 1.3}]
 proc track {net} { return [expr {$::track_y0 + [lsearch $::tracks $net] * $::track_pitch}] }
 
 # Place the PMOS row: logic, the mirror release and filter bypass, the mirror, the boost replica source
-# The mirror's fingers run D RR S RR RR D RR D (D dummies, R the reference, S the main source's one
-# finger, a dummy in the other half's place), interdigitated on one centroid; the replica source is
-# the same finger 96 times.
+# The mirror's fingers run D RR T RR RR B RR D (D dummies, R the reference, T and B the main source's
+# two stacked halves of five fingers), about one centroid; the replica source is the reference's
+# finger 96 times.
 set cursor 3.0
 row_fet XMeip pfet_01v8 1 0.5 1 bias_en {vdd bias_en_b}
 row_fet XMnap pfet_01v8 1 0.15 1 bias_en {vdd boost_b}
@@ -252,10 +252,10 @@ set x_vdd1 [expr {$cursor + 0.1}]
 set cursor [expr {$cursor + 1.0}]
 row_fet XMdum1 pfet_01v8_lvt 4 1 2 vdd {vdd vdd vdd}
 row_fet XMref1 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMsrca pfet_01v8_lvt 4 1 1 ibias_filt {vdd vp}
+row_fet XMsrct pfet_01v8_lvt 4 1 5 ibias_filt {vdd src_mid vdd src_mid vdd src_mid}
 row_fet XMref2 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
 row_fet XMref3 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMdum3 pfet_01v8_lvt 4 1 1 vdd {vdd vdd}
+row_fet XMsrcb pfet_01v8_lvt 4 1 5 ibias_filt {vp src_mid vp src_mid vp src_mid}
 row_fet XMref4 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
 row_fet XMdum2 pfet_01v8_lvt 4 1 2 vdd {vdd vdd vdd}
 set x_vdd2 [expr {$cursor + 0.1}]
@@ -282,7 +282,7 @@ row_fet XMbswa nfet_01v8 4 0.15 1 boost {vp vbst_s}
 row_fet XMbswb nfet_01v8 4 0.15 1 boost {vbst_s vp}
 row_fet XMbcuta nfet_01v8 4 0.15 1 boost_late {vbst dbst}
 row_fet XMbcutb nfet_01v8 4 0.15 1 boost_late {dbst vbst}
-row_fet XMdio nfet_01v8_lvt 5 1 1 vp {vss vp}
+row_fet XMdio nfet_01v8_lvt 10 1 1 vp {vss vp}
 set n_right $cursor
 
 # Tie the substrate under the NMOS row
@@ -332,19 +332,19 @@ pin ibias_filt $x_cor_filt [pad_y XMcf1 top]
 # Boost replica diodes: two units side by side, the third above them
 # Sources on the upper strap, drains on the lower; the lower gate bar drops to the drain strap.
 set y_d1 [expr {$y_cf + $cf_w + 5.0}]
-# One unit of 96 fingers of the main diode's 5 um, across the first two gaps of the plate
+# One unit of 48 fingers of the main diode's 10 um, across the first gap of the plate
 set placed [list XMbdio 3.0 $y_d1]
 foreach {name x y} $placed {
-    fet $name nfet_01v8_lvt 5 1 96 [expr {$x + [diff_w 1 96] / 2.0}] [expr {$y + 5.0}]
-    set y_src [expr {$y + 6.5}]
-    set y_drn [expr {$y + 3.5}]
+    fet $name nfet_01v8_lvt 10 1 48 [expr {$x + [diff_w 1 48] / 2.0}] [expr {$y + 5.0}]
+    set y_src [expr {$y + 7.5}]
+    set y_drn [expr {$y + 2.5}]
     set xg [strapped $name bottom $y_src $y_drn]
     rect m2 [expr {$xg - 0.16}] [pad_y $name bottom] [expr {$xg + 0.16}] $y_drn
     rect m2 [expr {[sd $name 1] - 0.13}] [expr {$y_drn - 0.5}] [expr {$x_cor_vbst + 0.13}] [expr {$y_drn + 0.5}]
     # Take the sources into the plate in each gap that the device spans, clear of the source vias
     foreach gap $plate_gaps {
         lassign $gap g1 g2
-        if {$g1 < [sd $name 0] || $g2 > [sd $name 96]} continue
+        if {$g1 < [sd $name 0] || $g2 > [sd $name 48]} continue
         for {set x $g1} {$x <= $g2} {set x [expr {$x + 0.05}]} {
             set k [expr {2 * round(([sd $name 0] - $x) / -2.58)}]
             if {abs($x - [sd $name $k]) >= 0.35} {
@@ -354,7 +354,7 @@ foreach {name x y} $placed {
         }
     }
 }
-set y_vbst_top [expr {$y_d1 + 3.5}]
+set y_vbst_top [expr {$y_d1 + 2.5}]
 
 # Tie the substrate below and between the diode rows, into the plate in each wide gap
 foreach y [list [expr {$y_d1 - 2.3}] [expr {$y_d1 + 11.7}]] {
@@ -403,12 +403,12 @@ pin vbst $x_cor_vbst $y_vbst_top
 # Sense the diodes' drain strap where its voltage is near their mean: the current enters both
 # straps at the corridor, so the point lies towards the far end of the lower row's right unit.
 # The sense column rises between two strips of the replica source and between two filter capacitors.
-set x_sense [expr {[sd XMbsrc 40] + 0.645}]
-pin vbst_s $x_sense [expr {$y_d1 + 3.5}]
+set x_sense [expr {[sd XMbsrc 32] + 0.645}]
+pin vbst_s $x_sense [expr {$y_d1 + 2.5}]
 
 # Bottom edge: the vp bus's tap on metal3, the vss tab and the ports on metal2
 # The metal3 island is 1.4 um below the lowest capm (capm.11 and capm.2b ask 1.34 um).
-set x_vp [sd XMbsrc 6]
+set x_vp [sd XMbsrc -2]
 rect m3 [expr {$x_vp - 1.2}] $bus_y1 [expr {$x_vp + 0.4}] [expr {$y_mim - 1.4}]
 rect via3 [expr {$x_vp - 1.0}] [expr {$bus_y1 + 0.3}] [expr {$x_vp - 0.4}] [expr {$y_mim - 1.7}]
 via2 $x_vp [expr {$bus_y1 + 0.9}]
@@ -419,7 +419,8 @@ rect m3 [expr {$x_vss - 1.5}] 0 [expr {$x_vss + 1.5}] [expr {$y_mim}]
 
 # Ports below source strips of the replica source, whose columns stay above the vdd track
 # vdd's column is 1 um wide for the replica's 0.3 mA.
-set port_x [dict create vdd [sd XMbsrc 30] ibias [sd XMbsrc 42] bias_en [sd XMbsrc 54] hold [sd XMbsrc 66]]
+# The same places as before the main source grew by eight fingers, where the macro's straps meet them
+set port_x [dict create vdd [sd XMbsrc 22] ibias [sd XMbsrc 34] bias_en [sd XMbsrc 46] hold [sd XMbsrc 58]]
 set port_half [dict create vdd 0.5 ibias 0.25 bias_en 0.25 hold 0.25]
 dict for {net x} $port_x {
     rect m2 [expr {$x - [dict get $port_half $net]}] 0 [expr {$x + [dict get $port_half $net]}] 1.0
