@@ -12,9 +12,9 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 MERGED  := $(LAYOUTS:%=build/merged/%.spice)
 
-.PHONY: all seq seq-bench gds extract flow plots test unit signoff demo datasheet-plots crossings linear-range model-records datasheet-values clean
+.PHONY: all seq seq-bench gds lef extract flow plots test unit signoff demo datasheet-plots crossings linear-range model-records datasheet-values clean
 
-all: seq gds extract
+all: seq gds lef extract
 
 # Compile the sequencer for co-simulation
 seq: $(SEQ_VVP)
@@ -34,6 +34,18 @@ build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null || { tail -20 build/gds/$*.log; exit 1; }
 	test -s $@ || { tail -20 build/gds/$*.log; echo "$@ was not written"; exit 1; }
+
+# The top reads its blocks' GDS, so it is drawn after them
+build/gds/bocrx.gds: $(filter-out build/gds/bocrx.gds,$(GDS))
+
+# Write the macro's abstract from its GDS
+lef: build/lef/bocrx.lef
+
+build/lef/bocrx.lef: build/gds/bocrx.gds
+	mkdir -p build/lef
+	printf 'gds read build/gds/bocrx.gds\nload bocrx\nselect top cell\nlef write build/lef/bocrx.lef -hide\nquit -noprompt\n' > build/lef/bocrx_lef.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) build/lef/bocrx_lef.tcl > build/lef/bocrx.log 2>&1 < /dev/null || { tail -20 build/lef/bocrx.log; exit 1; }
+	test -s $@ || { tail -20 build/lef/bocrx.log; echo "$@ was not written"; exit 1; }
 
 # Extract each drawn block, and merge its parallel fingers for the whole-circuit benches
 # Magic gives every finger its own device; merged, the extracted OTA simulates as fast as its schematic.
@@ -61,7 +73,7 @@ unit:
 	$(PYTHON) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest matplotlib numpy
 	$(PYTHON) -m pytest -v tests
 
-signoff: seq gds extract
+signoff: seq gds lef extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
