@@ -18,15 +18,6 @@ Xpre vp ibias_pre bias_en hold vdd vss precharge
 * Calibration
 Xcmp out vref inn vp clk cal hold ibias_cmp vdd vss comparator
 
-* Estimated wire loads between blocks, until the top is drawn
-* inn is kept short and shielded; its estimate counts toward Cp in the noise gain.
-Cwire_inn inn vss 0.3p
-Cwire_out out vss 0.2p
-Cwire_vp vp vss 0.1p
-Cwire_top top vss 0.2p
-Cwire_ibias_ota ibias_ota vss 50f
-Cwire_ibias_pre ibias_pre vss 50f
-Cwire_ibias_cmp ibias_cmp vss 50f
 .ends bocrx
 
 * Amplifier core with the OTA's output as a port of its own
