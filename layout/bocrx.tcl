@@ -225,9 +225,9 @@ rect m4 85.75 216.75 86.25 $vp_top
 via3 44.2 264.0
 rect m4 43.95 263.75 44.45 $vp_top
 
-# ---- out: CI/CF's out bus, up the right margin on metal5, to the OTA, the comparator and the pin ----
-via4 196.0 40.0
-rect m5 195.2 39.2 204.8 40.8
+# ---- out: the right end of CI/CF's out bus, along under CI/CF and up the right margin on metal5, to the OTA, the comparator and the pin ----
+via4 136.0 40.0
+rect m5 135.2 39.2 204.8 40.8
 rect m5 203.2 39.2 204.8 266.9
 via4 204.0 200.0
 rect m4 171.35 199.7 $W 200.3
