@@ -59,7 +59,7 @@ build/merged/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.py
 # The macro is extracted flat from its own configuration, with its blocks' fingers merged too
 build/merged/bocrx.spice: build/gds/bocrx.gds signoff/macro.toml scripts/merge_fingers.py
 	mkdir -p build/merged
-	$(SIGNOFF) extract signoff/macro.toml bocrx > build/merged/bocrx.log 2>&1 || { cat build/merged/bocrx.log; exit 1; }
+	$(SIGNOFF) extract -D merged= signoff/macro.toml bocrx > build/merged/bocrx.log 2>&1 || { cat build/merged/bocrx.log; exit 1; }
 	$(PYTHON) scripts/merge_fingers.py build/extracted/bocrx.spice $@
 
 # Place and route the sequencer, and print its violations and slacks
