@@ -107,11 +107,11 @@ place comparator 0 $y_cmp
 set pre [place precharge $x_pre $y_pre]
 set H [expr {ceil([lindex $pre 3] + 0.3 + 8.5)}]
 
-# Precharge ports on its bottom edge, metal2 stubs
-set pre_vdd [expr {$x_pre + 87.415}]
+# Precharge ports on its bottom edge, metal2 stubs, at their centres in its own coordinates
+set pre_vdd [expr {$x_pre + 87.1}]
 set pre_ibias [expr {$x_pre + 102.895}]
 set pre_bias_en [expr {$x_pre + 118.375}]
-set pre_hold [expr {$x_pre + 133.855}]
+set pre_hold [expr {$x_pre + 134.2}]
 set pre_vss [expr {$x_pre + 70.0}]
 
 # ---- Supply ring ----
