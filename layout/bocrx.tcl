@@ -15,6 +15,18 @@ drc off
 foreach cell {isolation cicf ota bias comparator precharge} {
     gds read build/gds/$cell.gds
 }
+
+# Read the precharge's ports on its bottom edge, whose stubs the straps meet, in its own um
+proc port_x {cell name} {
+    load $cell
+    box 0 0 0 0
+    findlabel $name
+    set b [box values]
+    return [expr {([lindex $b 0] + [lindex $b 2]) / 400.0}]
+}
+foreach name {vdd ibias bias_en hold vss} {
+    set pre_port($name) [port_x precharge $name]
+}
 load bocrx -force
 units internal
 snap internal
@@ -107,12 +119,10 @@ place comparator 0 $y_cmp
 set pre [place precharge $x_pre $y_pre]
 set H [expr {ceil([lindex $pre 3] + 0.3 + 8.5)}]
 
-# Precharge ports on its bottom edge, metal2 stubs, at their centres in its own coordinates
-set pre_vdd [expr {$x_pre + 87.1}]
-set pre_ibias [expr {$x_pre + 102.895}]
-set pre_bias_en [expr {$x_pre + 118.375}]
-set pre_hold [expr {$x_pre + 134.2}]
-set pre_vss [expr {$x_pre + 70.0}]
+# Precharge ports on its bottom edge: metal2 stubs, and vss on metal3
+foreach name {vdd ibias bias_en hold vss} {
+    set pre_$name [expr {$x_pre + $pre_port($name)}]
+}
 
 # ---- Supply ring ----
 # Sides on metal5, ends on metal4; vss outside, vdd inside
