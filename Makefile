@@ -12,9 +12,9 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 MERGED  := $(LAYOUTS:%=build/merged/%.spice)
 
-.PHONY: all seq seq-bench gds extract flow plots test unit signoff demo echo-plot datasheet-plots crossings linear-range overload model-records datasheet-values clean
+.PHONY: all seq seq-bench gds lef extract flow plots test unit signoff demo echo-plot datasheet-plots crossings linear-range overload model-records datasheet-values clean
 
-all: seq gds extract
+all: seq gds lef extract
 
 # Compile the sequencer for co-simulation
 seq: $(SEQ_VVP)
@@ -38,6 +38,18 @@ build/gds/%.gds: layout/%.tcl
 	! grep -n "^Error\|invalid command name\|can't read" build/gds/$*.log || { echo "$< stopped with an error"; exit 1; }
 	test -s $@ || { tail -20 build/gds/$*.log; echo "$@ was not written"; exit 1; }
 
+# The top reads its blocks' GDS, so it is drawn after them
+build/gds/bocrx.gds: $(filter-out build/gds/bocrx.gds,$(GDS))
+
+# Write the macro's abstract from its GDS
+lef: build/lef/bocrx.lef
+
+build/lef/bocrx.lef: build/gds/bocrx.gds
+	mkdir -p build/lef
+	printf 'gds read build/gds/bocrx.gds\nload bocrx\nselect top cell\nlef write build/lef/bocrx.lef -hide\nquit -noprompt\n' > build/lef/bocrx_lef.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) build/lef/bocrx_lef.tcl > build/lef/bocrx.log 2>&1 < /dev/null || { tail -20 build/lef/bocrx.log; exit 1; }
+	test -s $@ || { tail -20 build/lef/bocrx.log; echo "$@ was not written"; exit 1; }
+
 # Extract each drawn block, and merge its parallel fingers for the whole-circuit benches
 # Magic gives every finger its own device; merged, the extracted OTA simulates as fast as its schematic.
 extract: $(MERGED)
@@ -46,6 +58,12 @@ build/merged/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.py
 	mkdir -p build/merged
 	$(SIGNOFF) extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
+# The macro is extracted flat from its own configuration, with its blocks' fingers merged too
+build/merged/bocrx.spice: build/gds/bocrx.gds signoff/macro.toml scripts/merge_fingers.py
+	mkdir -p build/merged
+	$(SIGNOFF) extract -D merged= signoff/macro.toml bocrx > build/merged/bocrx.log 2>&1 || { cat build/merged/bocrx.log; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py build/extracted/bocrx.spice $@
 
 # Place and route the sequencer, and print its violations and slacks
 flow:
@@ -64,7 +82,7 @@ unit:
 	$(PYTHON) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest matplotlib numpy
 	$(PYTHON) -m pytest -v tests
 
-signoff: seq gds extract
+signoff: seq gds lef extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
