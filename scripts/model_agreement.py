@@ -233,15 +233,6 @@ def disc_c0(path):
     raise BenchError(f"{path} has no C0 line")
 
 
-def wire_cap(path, name):
-    """A wire load's capacitance, from its line in the top cell."""
-    for line in Path(path).read_text().splitlines():
-        match = re.match(rf"^\s*{name}\s+\S+\s+\S+\s+(\S+)\s*$", line)
-        if match:
-            return spice_number(match.group(1))
-    raise BenchError(f"{path} has no {name} line")
-
-
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -384,13 +375,14 @@ def main(argv):
 
         # Derive the parameters
         ac = read_columns(workdir / "ota_ac.txt", 4)
-        cp = (fig["cicf_cinn_vss_pf"] + fig["ota_cinn_pf"]) * 1e-12 + wire_cap(ROOT / "cells/bocrx.spice", "Cwire_inn")
+        # The transistor reference is the core on the extracted blocks, without the top's wiring,
+        # so inn's capacitance is the blocks' alone (the drawn top adds about 19 fF)
+        cp = (fig["cicf_cinn_vss_pf"] + fig["ota_cinn_pf"]) * 1e-12
         noise_gain = (fig["cicf_ci_pf"] * 1e-12 + fig["cicf_cf_pf"] * 1e-12 + cp) / (fig["cicf_cf_pf"] * 1e-12)
         ota = fit_two_pole(ac[:, 0], ac[:, 1], ac[:, 3], noise_gain)
         nz = read_columns(workdir / "fe_noise.txt", 2)
         noise = fit_noise(nz[:, 0], nz[:, 1], 0.5e6, 10e6, fig["fe_in_noise_uv"])
-        params = derive_params(fig, ota, noise, vdd, disc_c0(ROOT / "benches/disc.spice"),
-                               wire_cap(ROOT / "cells/bocrx.spice", "Cwire_inn"))
+        params = derive_params(fig, ota, noise, vdd, disc_c0(ROOT / "benches/disc.spice"), 0.0)
         write_params(workdir / "params.txt", params)
         for name, value in printed_params(params, vdd).items():
             print(f"{name} = {value:.6g}")

@@ -149,11 +149,8 @@ def test_spice_numbers():
         ma.spice_number("1.3nF!")
 
 
-def test_disc_and_wire_values_are_read():
+def test_disc_value_is_read():
     assert ma.disc_c0(ROOT / "benches" / "disc.spice") == pytest.approx(1.30e-9)
-    assert ma.wire_cap(ROOT / "cells" / "bocrx.spice", "Cwire_inn") == pytest.approx(0.3e-12)
-    with pytest.raises(ma.BenchError):
-        ma.wire_cap(ROOT / "cells" / "bocrx.spice", "Cwire_none")
 
 
 def test_deck_is_composed_under_its_title(tmp_path):

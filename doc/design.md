@@ -76,32 +76,45 @@ failing one.
 
 ## Drawn blocks
 
-The OTA, the comparator and the CI/CF array are drawn as Magic scripts in `layout/` that place the
-kit's device generators and wire them. `make gds` writes `build/gds/CELL.gds`. Each block has its own
-configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS against the
-block's schematic, extraction, and one row of its own on the extracted netlist at the three corners.
-The whole-circuit benches in `signoff/bocrx.toml` simulate these three blocks from their extracted
-layouts. Magic gives every finger of a multi-finger device its own transistor, so `make extract`
-merges the parallel fingers back into one device each (`scripts/merge_fingers.py`); signoff checks
-that the merged netlist matches the schematic and keeps Magic's capacitance. On the OTA's own bench
-the merged and unmerged netlists give the same phase margin within 0.07 deg. The isolation switch, the
-bias generator and the precharge are simulated from their schematics with estimated wire loads, and
-so are the wires between blocks.
+Every block is drawn as a Magic script in `layout/` that places the kit's device generators and
+wires them. `make gds` writes `build/gds/CELL.gds`. Each block has its own configuration of kind
+analog in `signoff/`, which checks DRC in KLayout and Magic, LVS against the block's schematic,
+extraction, and one row of its own on the extracted netlist at the three corners. The whole-circuit
+benches in `signoff/bocrx.toml` simulate every block from its extracted layout. Magic gives every
+finger of a multi-finger device its own transistor, so `make extract` merges the parallel fingers
+back into one device each (`scripts/merge_fingers.py`); signoff checks that the merged netlist matches
+the schematic and keeps Magic's capacitance. On the OTA's own bench the merged and unmerged netlists
+give the same phase margin within 0.07 deg. The OTA's and the comparator's own benches take their
+bias current from the drawn bias block.
 
-| Block | Size | Matching | Own row, worst after extraction |
+| Block | Size | Matching | Own row |
 |---|---|---|---|
-| ota | 107.8 x 50.0 um (5,386 um2) | input pair in ABBA units over two rows, NMOS mirror interdigitated, dummies at every end | phase margin in the CI/CF network, at least 65 deg: 65.1 deg at ff_1v98_85C, -40 C |
-| comparator | 220.4 x 47.2 um (10,407 um2) | preamplifier pair ABBA between dummies, latch mirrored about its tail, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV: 7.48 mV up at ss_1v62_m40C, 8.60 mV up at ff_1v98_85C |
-| cicf | 215.9 x 147.0 um (31,731 um2) | 9 x 7 common-centroid core (CF a cross on the centre unit) inside a ring of dummy units tied to vss | ratio error against 52/5, at most 0.5 %, 10 mismatch samples a corner: 0.090 % at ff_1v98_85C |
+| isolation | 62.6 x 28.2 um (1,790 um2) | g5v0d10v5 pass and discharge switches in one thick-oxide area inside a p+ ring to vss and an n-well ring to vdd; R_pin two 5.73 x 34 um legs | on-resistance from pin to top, at most 100 Ohm |
+| bias | 82.8 x 18.9 um (1,561 um2) | Mn1, Mn2a-d and the three sinks in one common-centroid row of two-finger pairs between dummies; Mp1 and Mp2 ABBA with end dummies | reference current, 11 to 33 uA |
+| precharge | 219.5 x 221.7 um (48,663 um2) | 44 MIM units of 30 x 30 um in a 7 x 7 array over the devices, one metal3 plate on vss; mirror fingers interdigitated with end dummies; filter resistor a 20-finger serpentine | vp within 5 mV of its final value when hold falls |
+| ota | 114.7 x 60.0 um (6,524 um2) | input pair in ABBA units over two rows in a well of its own on tail, NMOS mirror interdigitated, dummies at every end | phase margin in the CI/CF network, at least 65 deg |
+| comparator | 220.4 x 47.2 um (10,407 um2) | preamplifier pair ABBA between dummies, latch mirrored about its tail, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV both ways |
+| cicf | 215.9 x 147.0 um (31,731 um2) | 9 x 7 common-centroid core (CF a cross on the centre unit) inside a ring of dummy units tied to vss | CI/CF ratio error against 52/5, at most 0.5 %, 10 mismatch samples a corner |
 
-![OTA layout](doc/plots/layout_ota.png)
+The rows' worst figures are in the README's results, from the CI run it names.
 
-![Comparator layout](doc/plots/layout_comparator.png)
+![Isolation layout](plots/layout_isolation.png)
 
-![CI/CF array](doc/plots/layout_cicf.png)
+![Bias layout](plots/layout_bias.png)
 
-The comparator's figures are from `signoff run signoff/comparator.toml` of commit c6133c1
-(2026-12-22, SIGNOFF PASS). Its load resistors are drawn 0.35 um wide and 38.65 um long (the kit
+![Precharge layout](plots/layout_precharge.png)
+
+![OTA layout](plots/layout_ota.png)
+
+![Comparator layout](plots/layout_comparator.png)
+
+![CI/CF array](plots/layout_cicf.png)
+
+The precharge's own row is taken on a capacitance-only extraction, as every block's is. On one RC
+extraction of an earlier drawing, whose boost current was twice today's, the same row read 0.24 to
+0.34 mV; capacitance-only extraction had once hidden a 31 mV error there (doc/failures.rst).
+
+The comparator's load resistors are drawn 0.35 um wide and 38.65 um long (the kit
 draws no 0.5 um high-resistance poly). Each packet capacitor is a 2 x 2 um MIM, the kit's smallest,
 in series with a 10 x 4 um MIM whose middle node is parked at the driven plate's rest level while
 the injector is parked. Against the small MIM alone, that lowers the extracted step by 10 to 12 %
