@@ -303,3 +303,28 @@ Precharge gate moved by its own wiring
    so it did not follow vdd exactly; moving that capacitance to vdd in a trial netlist gave 34.0 dB.
    The gate capacitors are now five of 42 um (about 18 pF) and the filter resistor lies over the vdd
    well: 31.1 to 32.7 dB. The taller capacitors needed a second well tap above them (LU.3).
+
+Macro top: first placement left unrouted
+   A first pass at the top spent its time reading the blocks' port geometry and drew only the
+   placement and the supply ring. Its first abstract had its origin 0.5 um off, because the ring
+   started at 0.5 um; metal5's 1.6 um least width and spacing then moved the ring.
+
+Macro top: CF plates cut off from out
+   The top's out via went down at x 196, but the CI/CF array's out bus spans only its CF columns
+   (x 96 to 137), so LVS found the five CF bottom plates open. out now leaves the bus at its right
+   end and runs on metal5 to the right margin.
+
+Macro top: estimated wire loads in the schematic
+   LVS of the macro refused the top schematic's estimated wire capacitors, which are ideal elements;
+   they are gone, since the extraction now gives those wires.
+
+Macro top: spacing, extraction and moving ports
+   A comparator vss strap came 0.28 um from a vdd via on metal4 and was shortened by 0.07 um.
+   make extract could not extract the macro from signoff/bocrx.toml, which names the file being
+   built as its extraction; the macro is extracted from signoff/macro.toml. The precharge's ports
+   moved between its revisions, so the top reads their places from the precharge's labels.
+
+Echo gain near its limit during a precharge revision
+   With the half-current precharge of one revision, vp was still rising 24 mV after hold fell at
+   ss -40 C and out drifted through the burst: the macro's echo gain read 21.47 dB against 21.5. The
+   stacked full-current source settles vp within Calibrate again.

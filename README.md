@@ -122,85 +122,31 @@ The plot is the echo bench at tt_1v80_27C with the drawn blocks extracted, from 
 transmitter drives the pin to 4.9 V at 0.3 us and is released at 2 us, start rises at 3 us, out is
 calibrated onto vref by 6.5 us, and the 5 mV burst from 7.5 us comes out at 20.07 dB.
 
-## Ports
-
-| Port | Direction | Meaning |
-|---|---|---|
-| pin | analog in | transducer pin, rests at vss through 1 kOhm, held at vss in Bias; takes the 0 to 5 V transmit edge in Off |
-| out | analog out | amplifier output, about vdd/2 at rest; up to 5 pF of load |
-| vref | analog in | mid-supply reference that calibration steers out onto |
-| clk | in | 50 MHz clock; the comparator uses it during Calibrate, and the sequencer on every edge |
-| bias_en, amp_en, conn, hold, cal | in | controls from the sequencer |
-| vdd, vss | supply | 1.62 to 1.98 V |
-
-The sequencer `rtl/bocrx_seq.sv` takes clk, rst_n (asynchronous stop), start, bias_cycles[7:0],
-cal_cycles[7:0] and active_cycles[15:0], and drives phase[1:0] and the five controls.
-
-| Phase | phase | bias_en | amp_en | conn | hold | cal | Length |
-|---|---|---|---|---|---|---|---|
-| Off | 0 | 0 | 0 | 0 | 1 | 0 | until start, sampled low once since the last window |
-| Bias | 1 | 1 | 0 | 0 | 1 | 0 | bias_cycles, at least 40 |
-| Calibrate | 2 | 1 | 1 | 1 | 0 | 1 | cal_cycles, at least 60 |
-| Active | 3 | 1 | 1 | 1 | 0 | 0 | active_cycles, or while start is high when 0 |
-
-On the way back to Off, conn opens one cycle before hold rises and the enables fall. After a window
-ends, the sequencer waits in Off until start has been sampled low, so one request gives one window.
-The transmitter may fire only in Off. The pin discharge switch closes while bias_en is high and conn
-is low, so it is also closed for the one cycle between conn opening and the enables falling. Off
-begins on the fourth rising clock edge after start falls, so fire the transmitter at least four clock
-cycles (80 ns) after start falls, or once phase reads 0. The datasheet, `doc/datasheet.rst`, gives
-the pins, the timing and the rules for integration in full.
-
 ## Using it
 
 You need the `signoff` command installed on this machine; it is the project's sign-off, and only a
 last line of SIGNOFF PASS is signed off. You also need ngspice with its Icarus co-simulation, Icarus
-Verilog, Magic, Python 3 and the SKY130 kit under `$PDK_ROOT`. The sequencer flow also needs Yosys,
-OpenROAD, OpenSTA, KLayout and the OpenROAD flow scripts under `$FLOW_HOME`. The make targets install the Python
-packages they import (pytest, matplotlib, numpy).
+Verilog, Magic, KLayout's Python module, Python 3 and the SKY130 kit under `$PDK_ROOT`; the
+sequencer's flow also needs Yosys, OpenROAD, OpenSTA and the OpenROAD flow scripts under
+`$FLOW_HOME`. The make targets install the Python packages they import.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the sequencer, the layouts and their merged extractions, runs the tests in `tests/`, and runs `signoff run` on each configuration in `signoff/` |
-| `make gds` | draws each script in `layout/` into `build/gds/` with Magic |
-| `make flow` | places and routes the sequencer in `build/flow/` and prints its violations and slacks |
-| `make extract` | extracts each drawn block and merges its parallel fingers into `build/merged/` |
-| `make plots` | draws each layout into `doc/plots/layout_NAME.png` (needs the klayout module in `$PYTHON_EXE`) |
-| `make seq-bench` | runs the sequencer's self-checking bench around the model and its reset test, and prints failures and unknown_outputs |
-| `make demo` | runs the echo bench at tt_1v80_27C and draws `doc/plots/echo_tt_1v80_27C.png` |
-| `make datasheet-plots` | runs the ac and noise benches at the three corners and the wake bench at tt_1v80_27C, and draws the datasheet's `gain_corners.png`, `noise_density.png` and `wake_tt.png` in `doc/plots/` |
-| `make model-records` | runs the model bench at the three corners and the long records on the model, and writes `doc/model_records.md` and its plots (outside CI) |
-| `make crossings` | runs the blocks' benches at the crossings and writes `doc/crossings.md` (outside CI) |
-| `make linear-range` | runs the echo bench at ss_1v62_m40C with bursts up to 80 mV and writes `doc/linear_range.md` (outside CI) |
+| `make test` | builds the sequencer, every layout, the macro's abstract and the extractions, runs the tests in `tests/`, and runs `signoff run` on each configuration in `signoff/` |
+| `make demo` | runs the echo bench at tt_1v80_27C on the extracted macro and draws `build/demo/echo_tt_1v80_27C.png` |
 
-The datasheet's three plots were made by `make datasheet-plots SIM_FLAGS="-j 6"` on commit b8384a1
-on 2026-12-22 (`SIM_FLAGS` passes options to `signoff sim`, here six runs at a time). The OTA, the comparator and the CI/CF
-array were simulated from their extracted layouts, and the isolation switch, the bias generator and
-the precharge from their schematics. Each corner's curves are taken at that corner's own
-temperature, and the wake run has no mismatch samples. The run took 93 s of wall time.
+The other targets, and the run times of the sign-off's benches, are in the design notes
+(`doc/design.md`, "Make targets and run times").
 
-`.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
-`signoff/pending` lists every row, cell and fault that is not met or not built yet.
+## Where the rest lives
 
-On a clean clone of commit 89dd677 with an empty HOME on 8 cores, `.ci/run` took 657 s of wall
-time: 115 tests passed, and all four configurations ended SIGNOFF PASS (bocrx's spec in 438 s and its
-three faults in 123 s, as signoff's log gives), with `signoff/pending` empty. The whole-circuit runs
-logged these analysis times (ngspice's `rusage time`, eight runs at a time); the model bench took 29
-to 94 s a corner, the sequencer bench (with its block runs for the model's parameters) 114 s and the
-flow 113 s, from their folders' file times and the flow's log:
-
-| Bench | Runs | Seconds a run | Seconds in all |
-|---|---|---|---|
-| wake (3 nominal, 30 mismatch samples) | 33 | 51 to 77 | 2,005 |
-| echo | 3 | 65 to 68 | 199 |
-| rewake | 3 | 68 to 72 | 209 |
-| drift (104.5 us) | 2 | 62 to 68 | 130 |
-
-Each transient has a maximum step, and the bench clock stops low 0.1 us after Calibrate ends, because
-nothing in the front end is clocked in Active and Active holds while start is high. When these changes
-and reltol 1e-3 in place of 1e-4 were made, the wake, echo and rewake benches at tt were run both ways
-on the circuit of that time: the rows' figures moved by at most 0.13 mV, 0.04 us and 0 dB, and each
-run took 2.3 to 2.6 times less CPU time.
+| Document | What it holds |
+|---|---|
+| `doc/datasheet.rst` | pins with their layers and sides, phases and timing, characteristics, supply rejection, vref range, transmit pulse, overload recovery, integration rules, the model's use |
+| `doc/design.md` | the drawn blocks and the macro, the real-number model, the sequencer and its flow, the planted faults, make targets and run times |
+| `doc/design_review.rst` | every fault found in the plans and the landed circuits, and the test or run that covers it |
+| `doc/failures.rst` | each design failure met: what failed, its cause, its fix |
+| `signoff/pending` | every row, cell or fault not met or not built yet, with its reason |
 
 ## Files
 

@@ -68,10 +68,11 @@ failing one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/bias_startup_load_on_enable.patch` | the bias generator's start-up load gated by the wrong polarity of its enable | the bias start-up row |
+| `tests/faults/bias_startup_load_on_enable.patch` | the bias generator's start-up load gated by the wrong polarity of its enable, in its schematic and its layout | the bias start-up row, after the block is drawn and extracted again |
 | `tests/faults/cicf_cf_four_units.patch` | CF netlisted and drawn with four units (CI/CF = 13) | the model's own gain row (LVS still matches) |
 | `tests/faults/cicf_cf_unit_on_top.patch` | one CF unit's bottom plate wired to top in the layout | LVS of the cicf configuration |
 | `tests/faults/seq_conn_with_hold.patch` | conn opening together with hold in the sequencer | the sequencer bench |
+| `tests/faults/top_vp_to_inn_shield.patch` | the pad that grounds inn's shield drawn onto vp's strap in the macro's top | LVS of the macro configuration |
 
 
 ## Drawn blocks
@@ -126,6 +127,51 @@ MIM unit as wiring (about 18.5 fF a unit), so the extracted CI and CF both read 
 their ratio does not move.
 
 
+## The macro
+
+`layout/bocrx.tcl` reads the six blocks' GDS, places them in one column and joins them with
+straight straps on named layers; `make gds` writes `build/gds/bocrx.gds` and `make lef` its abstract
+`build/lef/bocrx.lef` (Magic's `lef write -hide`). From the bottom: the isolation block turned
+180 degrees in the right corner, with the pin on the right edge and conn and bias_en on the bottom
+edge; the CI/CF array with its inn strap up; the bias block beside the OTA; the comparator; the
+precharge on top. vdd and vss form a ring (metal5 up the sides, metal4 across the ends, 3 um wide,
+for 2 mA) with straps into every block. inn runs on metal5 from the array to the OTA and the
+comparator with a 1.6 um metal5 vss shield beside its trunk, grounded on a dummy plate of the array
+and on the comparator's vss strap. Outside the CI/CF array the pin and top nets keep at least 10 um
+from inn and vp (inside it, its own top tracks run 2 um from the inn plates, as that block is drawn).
+inn, vp and top are labelled in the top cell, so benches reach them by name in the extracted macro.
+
+| | Figure | Budget |
+|---|---|---|
+| Size | 221.0 x 536.0 um, 0.1185 mm2 | at most 0.12 mm2 |
+| Wiring capacitance the top adds on inn | 19 fF (1,326 fF on inn in the flat extraction against 1,307 fF in the blocks' own) | at most 0.3 pF |
+
+| Pin | Layer | Side, place (um) |
+|---|---|---|
+| pin | metal3, 3 um wide | right, y 35.6 to 38.6 |
+| out | metal4 | right, y 199.7 to 200.3 |
+| amp_en | metal4 | right, y 193.25 to 193.75 |
+| vref | metal4 | right, y 268.35 to 268.85 |
+| cal | metal4 | right, y 281.95 to 282.45 |
+| hold | metal4 | right, y 284.05 to 284.55 |
+| clk | metal4 | right, y 292.35 to 292.85 |
+| bias_en | metal2 | bottom, x 169.36 to 169.64 |
+| conn | metal2 | bottom, x 170.36 to 170.64 |
+| vdd | metal5 | bottom, x 100 to 110 |
+| vss | metal5 | left, the full height |
+
+The pins' places are from `build/lef/bocrx.lef` as `make lef` writes it. `signoff/macro.toml` checks
+the top: DRC in KLayout and Magic, LVS of the flat macro against `cells/bocrx.spice`, the LEF, the
+extraction, and the echo burst gain on the extracted macro at the three corners; the planted fault
+`tests/faults/top_vp_to_inn_shield.patch` must fail its LVS. `signoff/bocrx.toml` lists the macro's
+layout, so every whole-circuit bench there simulates the extracted macro, its parallel fingers merged
+(`make extract`; on the echo row the merged and unmerged netlists agree within 0.01 dB, and the
+merged one runs about seven times faster). Magic's hierarchical DRC of the CI/CF array alone reports
+overlaps where its inn via4s sit over its MIM subcells; signoff's flat DRC of the array and of the
+macro is clean.
+
+![Macro layout](plots/layout_bocrx.png)
+
 ## Sequencer flow
 
 `make flow` (`flow/run.sh`) takes the sequencer through the PDK's stock OpenROAD flow scripts for
@@ -163,4 +209,58 @@ compare, and at the fast corner the 5 ns bound on start; the worst hold slack at
 check of the synchronised reset. The routed block is 83.7 x 83.7 um with 33 flip-flops and
 3,009 um2 of cells (47 % utilisation). Synthesis keeps one flip-flop for amp_en and phase[1], which
 are equal in every state.
+
+## Make targets and run times
+
+You need the `signoff` command installed on this machine; it is the project's sign-off, and only a
+last line of SIGNOFF PASS is signed off. You also need ngspice with its Icarus co-simulation, Icarus
+Verilog, Magic, Python 3 and the SKY130 kit under `$PDK_ROOT`. The sequencer flow also needs Yosys,
+OpenROAD, OpenSTA, KLayout and the OpenROAD flow scripts under `$FLOW_HOME`. The make targets install the Python
+packages they import (pytest, matplotlib, numpy).
+
+| Command | What it does |
+|---|---|
+| `make test` | builds the sequencer, the layouts and their merged extractions, runs the tests in `tests/`, and runs `signoff run` on each configuration in `signoff/` |
+| `make gds` | draws each script in `layout/` into `build/gds/` with Magic |
+| `make flow` | places and routes the sequencer in `build/flow/` and prints its violations and slacks |
+| `make extract` | extracts each drawn block and the flat macro, and merges their parallel fingers into `build/merged/` |
+| `make plots` | draws each layout into `doc/plots/layout_NAME.png` (needs the klayout module in `$PYTHON_EXE`) |
+| `make seq-bench` | runs the sequencer's self-checking bench around the model and its reset test, and prints failures and unknown_outputs |
+| `make demo` | runs the echo bench at tt_1v80_27C and draws `build/demo/echo_tt_1v80_27C.png` |
+| `make echo-plot` | runs the demo and copies its plot to `doc/plots/echo_tt_1v80_27C.png` |
+| `make lef` | writes the macro's abstract `build/lef/bocrx.lef` with Magic |
+| `make overload` | runs the echo bench at ss_1v62_m40C with 8-cycle bursts of 0.1 to 1 V and writes `doc/overload.md` (outside CI) |
+| `make datasheet-plots` | runs the ac and noise benches at the three corners and the wake bench at tt_1v80_27C, and draws the datasheet's `gain_corners.png`, `noise_density.png` and `wake_tt.png` in `doc/plots/` |
+| `make model-records` | runs the model bench at the three corners and the long records on the model, and writes `doc/model_records.md` and its plots (outside CI) |
+| `make crossings` | runs the blocks' benches at the crossings and writes `doc/crossings.md` (outside CI) |
+| `make linear-range` | runs the echo bench at ss_1v62_m40C with bursts up to 80 mV and writes `doc/linear_range.md` (outside CI) |
+
+The datasheet's three plots were made by `make datasheet-plots SIM_FLAGS="-j 6"` on commit b8384a1
+on 2026-12-22 (`SIM_FLAGS` passes options to `signoff sim`, here six runs at a time). The OTA, the comparator and the CI/CF
+array were simulated from their extracted layouts, and the isolation switch, the bias generator and
+the precharge from their schematics. Each corner's curves are taken at that corner's own
+temperature, and the wake run has no mismatch samples. The run took 93 s of wall time.
+
+`.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
+`signoff/pending` lists every row, cell and fault that is not met or not built yet.
+
+On a clean clone of commit 89dd677 with an empty HOME on 8 cores, `.ci/run` took 657 s of wall
+time: 115 tests passed, and all four configurations ended SIGNOFF PASS (bocrx's spec in 438 s and its
+three faults in 123 s, as signoff's log gives), with `signoff/pending` empty. The whole-circuit runs
+logged these analysis times (ngspice's `rusage time`, eight runs at a time); the model bench took 29
+to 94 s a corner, the sequencer bench (with its block runs for the model's parameters) 114 s and the
+flow 113 s, from their folders' file times and the flow's log:
+
+| Bench | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|
+| wake (3 nominal, 30 mismatch samples) | 33 | 51 to 77 | 2,005 |
+| echo | 3 | 65 to 68 | 199 |
+| rewake | 3 | 68 to 72 | 209 |
+| drift (104.5 us) | 2 | 62 to 68 | 130 |
+
+Each transient has a maximum step, and the bench clock stops low 0.1 us after Calibrate ends, because
+nothing in the front end is clocked in Active and Active holds while start is high. When these changes
+and reltol 1e-3 in place of 1e-4 were made, the wake, echo and rewake benches at tt were run both ways
+on the circuit of that time: the rows' figures moved by at most 0.13 mV, 0.04 us and 0 dB, and each
+run took 2.3 to 2.6 times less CPU time.
 
