@@ -2,13 +2,14 @@
 
 .subckt precharge vp ibias bias_en hold vdd vss
 * Reference diode on ibias
-* Four units, each the same current as the main source, for a 4:1 mirror.
-* lvt at L = 1 um keeps Vsg under 0.76 V at ss -40 C, so the bias block's sink keeps 0.86 V of headroom.
-* Every mirror device is 7 um wide or more, because narrower ones fall in another model bin (12% ratio error at ss).
-XMref1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-XMref2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-XMref3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-XMref4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+* Four units of two 1 um x 1 um fingers, each the current of the main source, for a 4:1 mirror.
+* Strong inversion (Vsg about 1 V) lowers the main source's gm to about a fifth of a weakly
+* inverted one's: its gate, held to vdd by the filter capacitors against about 70 fF of wiring to vss,
+* otherwise let supply ripple into vp (29 dB of vdd rejection at ff with 4 um fingers).
+XMref1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=3.16 ps=5.16
+XMref2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=3.16 ps=5.16
+XMref3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=3.16 ps=5.16
+XMref4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=3.16 ps=5.16
 
 * Release of the mirror while off
 * L = 0.5 um, because a minimum-length PMOS leaks about 50 nA/um at ff 85 C.
@@ -16,27 +17,27 @@ XMoffp ibias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 
 * Main source
 * 5 uA (5.5 uA at tt with its larger Vds), because the diode's shot noise above its pole grows with the current.
-* Two stacked halves with one gate: the upper one, in triode, holds the lower one's source, so the
-* source's drain conductance, through which vdd reached vp (29 dB of vdd rejection at 0.5 MHz with
-* one 8 um device), is about halved, while every finger stays the reference's 4 um x 1 um.
-* 20 um each carry the current of the 8 um reference unit, with the lower device's body effect.
-XMsrct src_mid ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=5.8 as=5.8 pd=22.9 ps=26.9
-XMsrcb vp ibias_filt src_mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=5.8 as=5.8 pd=22.9 ps=26.9
+* Two stacked parts with one gate: the upper one, in triode, holds the lower one's source, so the
+* source's drain conductance, through which vdd reached vp (29 dB of vdd rejection at 0.5 MHz with one
+* device), is about halved, while every finger stays the reference's 1 um x 1 um. Four fingers over six
+* carry the reference unit's current within 2 mV of vp at every corner (five over five: 5 mV).
+XMsrct src_mid ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=4 ad=1.16 as=1.45 pd=6.32 ps=8.9
+XMsrcb vp ibias_filt src_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=6 ad=1.74 as=1.74 pd=9.48 ps=9.48
 
 * Quiet gate for the main source
-* The bias generator's noise reaches vp through this gate. About 0.5 MOhm and 18 pF put the filter
-* corner near 18 kHz, far below the 0.5 to 10 MHz band. The resistor is high-po, 0.35 um wide and
+* The bias generator's noise reaches vp through this gate. About 0.5 MOhm and 12.5 pF put the filter
+* corner near 25 kHz, far below the 0.5 to 10 MHz band. The resistor is high-po, 0.35 um wide and
 * 525 um long (about 0.3 kOhm a square), drawn as a serpentine of 20 fingers of 26.25 um, so l is the PCell's.
 * Its body is the PMOS row's n-well on vdd, so its substrate capacitance does not let vdd move the gate.
 XRfilt ibias ibias_filt vdd sky130_fd_pr__res_high_po w=0.35 l=525
 * Five low-threshold PMOS gate capacitors to vdd, inverted at the diode's own Vsg at every corner
-* About 18 pF: the gate's wiring has about 60 fF to the vss plate above it, and the share of vdd that
-* this divider keeps off the gate set the vdd rejection below 1 MHz with four 30 um capacitors.
-XMcf1 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 as=12.18 pd=42.87 ps=85.74
-XMcf2 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 as=12.18 pd=42.87 ps=85.74
-XMcf3 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 as=12.18 pd=42.87 ps=85.74
-XMcf4 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 as=12.18 pd=42.87 ps=85.74
-XMcf5 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=10 nf=3 ad=6.09 as=12.18 pd=42.87 ps=85.74
+* About 12.5 pF; five, because the wiring's share of the gate against vdd mattered before the source's
+* fingers went to strong inversion.
+XMcf1 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
+XMcf2 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
+XMcf3 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
+XMcf4 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
+XMcf5 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
 * Bypass the filter while bias_en and hold are high, so the gate settles within Bias
 * 2 um wide at the shortest low-threshold length: a narrower switch left the 10 pF short of ibias at
 * ss -40 C, and vp then wandered into Active with the filter's 4 us time constant.
@@ -50,7 +51,7 @@ XMdio vp vp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=1
 
 * Boost replica
 * 48 times the main source and diode, so it settles at vp's own value with 49 times the current.
-XMbsrc dbst ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=96 ad=111.4 as=111.4 pd=440 ps=448
+XMbsrc dbst ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=96 ad=27.8 as=27.8 pd=152 ps=153
 * 8 um passes up to 0.39 mA at ff with the replica source still saturated.
 XMbcut dbst boost_late vbst vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 * 48 fingers of the main diode's 10 um finger

@@ -3,7 +3,8 @@
 # Floorplan, bottom to top, 221 um wide: the isolation at the bottom right, turned so that its pin
 # faces the right edge and its enables the bottom edge; CI/CF with its inn bus up; the bias block
 # beside the OTA; the comparator; the precharge on top.
-# vdd and vss run as a ring, metal5 up the sides and metal4 across the ends, 3 um each for 2 mA.
+# vss runs as a ring, metal5 up the sides and metal4 across the ends, 3 um for 2 mA; vdd runs inside
+# it the same way but stops below the precharge's plates, open at the top.
 # Straps between blocks: metal4 where the blocks below leave it free, metal5 over CI/CF and across
 # other metal4 straps. inn rises on metal5 with a vss shield beside it; vp rises on metal4 into the
 # precharge's plate. Pins leave on metal4 at the right edge and on metal2 at the bottom edge.
@@ -126,25 +127,26 @@ foreach name {vdd ibias bias_en hold vss} {
 
 # ---- Supply ring ----
 # Sides on metal5, ends on metal4; vss outside, vdd inside
+# vss closes round the whole macro. vdd's sides stop below the precharge's decoupling plates, whose
+# metal4 is vp: a vdd rail over them gave 154 fF from vdd to vp, and out rejected vdd by only 27 dB.
+# The precharge takes its vdd from below, so vdd's ring is open at the top.
 rect m5 0.0 0.0 3.5 $H
 rect m5 [expr {$W - 3.5}] 0.0 $W $H
 rect m4 0.0 0.0 $W 3.5
 rect m4 0.0 [expr {$H - 3.5}] $W $H
-rect m5 5.5 5.5 8.5 [expr {$H - 5.5}]
-rect m5 [expr {$W - 8.5}] 5.5 [expr {$W - 5.5}] [expr {$H - 5.5}]
+set y_vdd_top [expr {$y_pre + 1.0}]
+rect m5 5.5 5.5 8.5 $y_vdd_top
+rect m5 [expr {$W - 8.5}] 5.5 [expr {$W - 5.5}] $y_vdd_top
 rect m4 5.5 5.5 [expr {$W - 5.5}] 8.5
-rect m4 5.5 [expr {$H - 8.5}] [expr {$W - 5.5}] [expr {$H - 5.5}]
 foreach {x y} [list 2.0 2.0 [expr {$W - 2.0}] 2.0 2.0 [expr {$H - 2.0}] [expr {$W - 2.0}] [expr {$H - 2.0}] \
-        7.0 7.0 [expr {$W - 7.0}] 7.0 7.0 [expr {$H - 7.0}] [expr {$W - 7.0}] [expr {$H - 7.0}]] {
+        7.0 7.0 [expr {$W - 7.0}] 7.0] {
     via4 $x $y
 }
 
-# Bring vdd to the bottom and top edges on metal5 over the vss ends
-foreach y0 [list 0.0 [expr {$H - 8.5}]] {
-    rect m5 100.0 $y0 110.0 [expr {$y0 + 8.5}]
-    foreach x {101.5 105.0 108.5} {
-        via4 $x [expr {$y0 < 1.0 ? 7.0 : $H - 7.0}]
-    }
+# Bring vdd to the bottom edge on metal5 over the vss end
+rect m5 100.0 0.0 110.0 8.5
+foreach x {101.5 105.0 108.5} {
+    via4 $x 7.0
 }
 
 # Tie CI/CF's vss dummies on the left column to the ring's vss side

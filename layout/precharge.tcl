@@ -237,8 +237,8 @@ proc track {net} { return [expr {$::track_y0 + [lsearch $::tracks $net] * $::tra
 
 # Place the PMOS row: logic, the mirror release and filter bypass, the mirror, the boost replica source
 # The mirror's fingers run D RR T RR RR B RR D (D dummies, R the reference, T and B the main source's
-# two stacked halves of five fingers), about one centroid; the replica source is the reference's
-# finger 96 times.
+# stacked halves of four and six fingers), about one centroid; the replica source is the reference's
+# 1 um finger 96 times.
 set cursor 3.0
 row_fet XMeip pfet_01v8 1 0.5 1 bias_en {vdd bias_en_b}
 row_fet XMnap pfet_01v8 1 0.15 1 bias_en {vdd boost_b}
@@ -250,19 +250,19 @@ row_fet XMd2p pfet_01v8 1 1 1 boost_mid {vdd boost_late}
 row_fet XMfbyp pfet_01v8_lvt 2 0.35 1 boost_b {ibias ibias_filt}
 set x_vdd1 [expr {$cursor + 0.1}]
 set cursor [expr {$cursor + 1.0}]
-row_fet XMdum1 pfet_01v8_lvt 4 1 2 vdd {vdd vdd vdd}
-row_fet XMref1 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMsrct pfet_01v8_lvt 4 1 5 ibias_filt {vdd src_mid vdd src_mid vdd src_mid}
-row_fet XMref2 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMref3 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMsrcb pfet_01v8_lvt 4 1 5 ibias_filt {vp src_mid vp src_mid vp src_mid}
-row_fet XMref4 pfet_01v8_lvt 4 1 2 ibias {vdd ibias vdd}
-row_fet XMdum2 pfet_01v8_lvt 4 1 2 vdd {vdd vdd vdd}
+row_fet XMdum1 pfet_01v8_lvt 1 1 2 vdd {vdd vdd vdd}
+row_fet XMref1 pfet_01v8_lvt 1 1 2 ibias {vdd ibias vdd}
+row_fet XMsrct pfet_01v8_lvt 1 1 4 ibias_filt {vdd src_mid vdd src_mid vdd}
+row_fet XMref2 pfet_01v8_lvt 1 1 2 ibias {vdd ibias vdd}
+row_fet XMref3 pfet_01v8_lvt 1 1 2 ibias {vdd ibias vdd}
+row_fet XMsrcb pfet_01v8_lvt 1 1 6 ibias_filt {vp src_mid vp src_mid vp src_mid vp}
+row_fet XMref4 pfet_01v8_lvt 1 1 2 ibias {vdd ibias vdd}
+row_fet XMdum2 pfet_01v8_lvt 1 1 2 vdd {vdd vdd vdd}
 set x_vdd2 [expr {$cursor + 0.1}]
 set cursor [expr {$cursor + 1.0}]
 set strips {}
 for {set k 0} {$k <= 96} {incr k} { lappend strips [expr {$k % 2 ? "dbst" : "vdd"}] }
-row_fet XMbsrc pfet_01v8_lvt 4 1 96 ibias $strips
+row_fet XMbsrc pfet_01v8_lvt 1 1 96 ibias $strips
 set x_vdd3 [expr {$cursor + 0.1}]
 set p_right [expr {$cursor + 1.0}]
 
@@ -293,8 +293,8 @@ pin vss [expr {$n_right + 0.2}] 1.3
 # Well of the PMOS row and the filter capacitors, tied along the row's top
 set y_ntap [expr {$y_p + 5.0}]
 set y_cf [expr {$y_ntap + 2.2}]
-# The filter capacitors' fingers are 14 um tall
-set cf_w 14
+# The filter capacitors' fingers are 10 um tall
+set cf_w 10
 rect nwell 1.0 [expr {$y_p - 1.2}] $p_right [expr {$y_cf + $cf_w + 1.65}]
 tap n 2.0 $y_ntap [expr {$p_right - 0.4}] [expr {$y_ntap + 0.6}]
 set y_tap [expr {$y_ntap + 0.3}]
