@@ -66,16 +66,16 @@ let burst_end = @vburst_end[dc]
 if burst_end > 7.6u
   let tfin0 = echo_stop - 1u
   meas tran out_fin avg v(out) from=$&tfin0 to=$&echo_stop
-  meas tran out_before avg v(out) from=6.5u to=7.5u
+  meas tran vref_fin avg v(vref) from=$&tfin0 to=$&echo_stop
   let settle_sig = v(out)
   set settle_final = "$&out_fin"
   set settle_band = 0.01
   set settle_t0 = "$&burst_end"
   .include benches/meas/settle.ctl
   let recovery_us = settle_us
-  let lasting_mv = (out_fin - out_before)*1e3
+  let offset_after_mv = (out_fin - vref_fin)*1e3
   echo "recovery_us = $&recovery_us"
-  echo "lasting_mv = $&lasting_mv"
+  echo "offset_after_mv = $&offset_after_mv"
 end
 
 * Waveforms for the datasheet plot

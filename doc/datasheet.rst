@@ -14,8 +14,9 @@ end through its phases from a 50 MHz clock.
 Block diagram
 -------------
 
-The OTA, the comparator and the CI/CF array are drawn. The isolation switch, the bias generator and
-the precharge are schematics.
+Every block is drawn, and the top joins them into one hard macro of 221.0 x 536.0 um (0.1185 mm2)
+with its abstract, ``build/lef/bocrx.lef`` from ``make lef``. The figures below come from the
+extracted macro unless they say otherwise.
 
 ::
 
@@ -47,7 +48,8 @@ the precharge are schematics.
 Pins
 ----
 
-The top is the subcircuit ``bocrx`` in ``cells/bocrx.spice``.
+The top is the subcircuit ``bocrx`` in ``cells/bocrx.spice``; the last two columns give each pin's
+place on the macro, from its abstract.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +91,49 @@ The top is the subcircuit ``bocrx`` in ``cells/bocrx.spice``.
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V.
+
+Pin places on the macro (origin at its lower left corner):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Pin
+     - Layer
+     - Side and place (um)
+   * - pin
+     - metal3
+     - right edge, y 35.6 to 38.6 (3 um wide for the transmit pulse)
+   * - out
+     - metal4
+     - right edge, y 199.7 to 200.3
+   * - amp_en
+     - metal4
+     - right edge, y 193.25 to 193.75
+   * - vref
+     - metal4
+     - right edge, y 268.35 to 268.85
+   * - cal
+     - metal4
+     - right edge, y 281.95 to 282.45
+   * - hold
+     - metal4
+     - right edge, y 284.05 to 284.55
+   * - clk
+     - metal4
+     - right edge, y 292.35 to 292.85
+   * - bias_en
+     - metal2
+     - bottom edge, x 169.36 to 169.64
+   * - conn
+     - metal2
+     - bottom edge, x 170.36 to 170.64
+   * - vdd
+     - metal5
+     - bottom edge, x 100 to 110
+   * - vss
+     - metal5
+     - left edge, the full height
 
 The sequencer is the module ``bocrx_seq`` in ``rtl/bocrx_seq.sv``. Its five controls drive the
 pins of the same names on the top.
@@ -231,18 +276,72 @@ Supply current and energy
    measurement of 1 us Bias, 2.5 us Calibrate and 20 us Active, 3.8 nC of it for the wake, so
    100 measurements a second draw 3.0 uA on average.
 
+Supply rejection
+   Out rejects ripple on vdd by at least 33.7 dB from 0.5 to 10 MHz on the extracted macro in
+   Active, with the controls driven from the same supply (``benches/psrr.sp``, the CI run named in
+   the README; project row at least 30 dB):
+
+   ============== ========== ========= ========= ========= ========= =========
+   Corner         0.1 MHz    0.5 to 10 1 MHz     4 MHz     10 MHz    50 MHz
+                             MHz, least
+   ============== ========== ========= ========= ========= ========= =========
+   tt_1v80_27C    25.2 dB    35.2 dB   39.7 dB   41.1 dB   36.7 dB   29.0 dB
+   ss_1v62_m40C   23.4 dB    35.1 dB   39.3 dB   39.8 dB   35.3 dB   29.6 dB
+   ff_1v98_85C    25.4 dB    33.7 dB   38.0 dB   39.7 dB   37.4 dB   36.8 dB
+   ============== ========== ========= ========= ========= ========= =========
+
+   So 1 mV of supply ripple in the band moves out by at most 21 uV, about 2 uV at the input. Below
+   0.5 MHz the precharge's source sets the figure. Out follows vss within 0.2 dB, because it is
+   referred to the macro's vss while the bench's vref source and load sit on the board's ground:
+   keep vref's divider and the load on the macro's vss.
+
+vref range
+   Drive vref between 0.45 vdd and 0.55 vdd. The residual offset there is at most 12.6 mV at
+   0.45 vdd and 10.3 mV at 0.55 vdd over the three corners (project rows, one run each, no mismatch
+   samples, extracted macro). Far below that range the comparator's NMOS preamplifier turns off at
+   ss -40 C: with vref at 0.55 V there the latch decides one way on every edge and out is walked
+   into vss (a review's stress run on the extracted blocks at 1.62 V).
+
+Transmit pulse
+   R_pin is two 5.73 x 34 um high-resistance poly legs in parallel (994 Ohm at tt). Each 0 to 5 V
+   transmit pulse of 125 ns through 50 Ohm drives at most 4.97 mA through it (0.43 mA per um of
+   width in each leg) and dissipates 2.85 to 2.89 nJ in it, from the echo bench's pin voltage and
+   R_pin's typical value, at the three corners.
+
+Overload recovery
+   An echo beyond the linear input range clamps the pin's negative half-cycles, and the rectified
+   charge drains through R_pin (C0 + Cm), about 1.7 us; out stays near a rail meanwhile. The table
+   is ``make overload`` on the extracted macro at ss_1v62_m40C (doc/overload.md): 8-cycle 4 MHz
+   bursts, recovery from the burst's end until out stays within 10 mV of its final level.
+
+   ================ ============== =================
+   Burst amplitude  Recovery       Offset afterwards
+   ================ ============== =================
+   0.1 V            2.44 us        -0.11 mV
+   0.3 V            3.85 us        -0.10 mV
+   0.5 V            4.63 us        -0.08 mV
+   1.0 V            10.41 us       -1.63 mV
+   ================ ============== =================
+
+   No overload leaves a lasting offset: the offset afterwards is out less vref at the end of each
+   24 us run.
+
 Drawn cells
    ============ ================= ========== =================================================
    Cell         Size              Area       Matching
    ============ ================= ========== =================================================
-   ota          107.8 x 50.0 um   5,386 um2  input pair ABBA over two rows, mirror interdigitated
+   bocrx        221.0 x 536.0 um  118,456    the six cells in one column, vss ring and vdd
+                                  um2        straps, inn shielded on metal5
+   isolation    62.6 x 28.2 um    1,790 um2  thick-oxide switches in a p+ ring and an n-well ring
+   bias         82.8 x 18.9 um    1,561 um2  common-centroid NMOS row, PMOS mirror ABBA
+   precharge    219.5 x 221.7 um  48,663 um2 44 MIM units over the devices, mirror interdigitated
+   ota          114.7 x 60.0 um   6,524 um2  input pair ABBA over two rows in a tail well
    comparator   220.4 x 47.2 um   10,407 um2 preamplifier pair ABBA, latch mirrored about its tail
    cicf         215.9 x 147.0 um  31,731 um2 9 x 7 common-centroid core in a ring of dummies
    bocrx_seq    83.7 x 83.7 um    7,005 um2  routed on sky130hd, 33 flip-flops, 3,009 um2 of cells
    ============ ================= ========== =================================================
 
-   The isolation switch, the bias generator and the precharge are not drawn yet; their results
-   come from their schematics with estimated wire loads.
+   The sequencer is not part of the macro; the chip places it beside it.
 
 Integration
 -----------

@@ -271,9 +271,10 @@ The landed design with the OTA, the comparator and CI/CF drawn was read netlist 
    * - R4-6
      - Supply rejection from vdd to out of about 20 dB, through the OTA's pair wells on vdd.
      - serious
-     - The pair's well on tail, its NMOS mirror twice as wide for the pair's drain headroom at
-       ff 85 C; below 1 MHz the precharge's source conductance then set the figure, so its mirror
-       is 2 um long and vp about 50 mV higher.
+     - The pair's well on tail, its NMOS mirror twice as wide and vp about 50 mV higher for the
+       pair's drain headroom at ff 85 C; below 1 MHz the precharge's source then set the figure, so
+       it is two stacked parts in strong inversion; the macro's vdd ring stays off the precharge's
+       vp plates.
      - The project row psrr_vdd (benches/psrr.sp), at least 30 dB from 0.5 to 10 MHz at every
        corner; the vss figure is printed.
    * - R4-7

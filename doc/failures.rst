@@ -292,17 +292,24 @@ Precharge source at L = 2 um did not fit, or did not boost
    Cut to 48 fingers (a 24-fold replica), its own row held (3.5 mV at ss -40 C), but in the whole
    circuit vp was 40 mV short when hold fell at ss -40 C and the residual offset reached 479 mV: the
    block bench's 1 um preset switch draws less than the comparator's. 48 fingers of 8 um fell in
-   another model bin than the mirror's 4 um fingers (vp 4.6 to 9.7 mV off), a replica at L = 1 um
-   against a mirror at L = 2 um overshot by 9 mV at tt, and a stacked main source of two 1 um
-   devices fell 8 to 11 mV short. The main source is instead one finger of the mirror's, half the
-   current, which halves its drain conductance; the replica stays 96 fingers, now 96 times it.
+   another model bin than the mirror's 4 um fingers (vp 4.6 to 9.7 mV off), and a replica at L = 1 um
+   against a mirror at L = 2 um overshot by 9 mV at tt.
+
+Half-current precharge left vp moving after Calibrate
+   A main source of one finger (half the current) halved its drain conductance but also the diode's
+   gm: vp was still 1 to 2.7 mV from its final value when cal fell at ss -40 C, which out carries
+   twelve times, so the residual offset reached 33 mV in a mismatch sample and the drift 11.7 mV.
+   The source is now two stacked parts with one gate at full current. Five fingers over five fell
+   8 to 11 mV short of the replica at 4 um and 4 to 5 mV at 1 um; four over six is within 2 mV.
 
 Precharge gate moved by its own wiring
    Extracted, vdd rejection read 29.2 dB at ff against 33.3 dB on the schematic. The source's gate
-   net has about 60 fF to the vss plate above its tracks, against 10 pF of gate capacitors to vdd,
-   so it did not follow vdd exactly; moving that capacitance to vdd in a trial netlist gave 34.0 dB.
-   The gate capacitors are now five of 42 um (about 18 pF) and the filter resistor lies over the vdd
-   well: 31.1 to 32.7 dB. The taller capacitors needed a second well tap above them (LU.3).
+   net has 60 to 90 fF to the vss plate above its tracks, against the filter's gate capacitors to
+   vdd, so it did not follow vdd exactly; moving that capacitance to vdd in a trial netlist gave
+   34.0 dB. Larger gate capacitors helped little, because their own poly edges add capacitance to
+   vss with their size (18 pF: 28.4 dB, 31 pF: 29.4 dB at ff on the macro), and 62 pF could no longer
+   be charged within Bias. The mirror's fingers are now 1 um x 1 um, in strong inversion, which cuts
+   the source's gm about five times: 33.7 to 35.2 dB on the extracted macro.
 
 Macro top: first placement left unrouted
    A first pass at the top spent its time reading the blocks' port geometry and drew only the
@@ -328,3 +335,9 @@ Echo gain near its limit during a precharge revision
    With the half-current precharge of one revision, vp was still rising 24 mV after hold fell at
    ss -40 C and out drifted through the burst: the macro's echo gain read 21.47 dB against 21.5. The
    stacked full-current source settles vp within Calibrate again.
+
+vdd ring over the precharge's plates
+   On the first assembled macro out rejected vdd by only 27 dB at ff, although the blocks alone gave
+   31 dB: the vdd ring's metal5 sides ran over the precharge's metal4 top plates, which are vp, and
+   the extraction put 154 fF between vdd and vp. vdd's ring now stops below the precharge, which
+   takes vdd from below; 9 fF remain.

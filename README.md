@@ -4,7 +4,8 @@ bocrx is a receive front end for a single-element piezo transducer in battery-po
 and density meters, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). A capacitively coupled
 amplifier with an inverting gain of CI/CF = 52/5 wakes for each echo window, cancels its own offset
 in its first microseconds by comparator feedback and charge packets, and keeps its input noise under
-30 uV rms.
+30 uV rms. It comes as one hard macro with its abstract (`layout/bocrx.tcl`, `make lef`) and a
+synthesisable sequencer.
 
 ```
                                               CF 2.0 pF
@@ -31,96 +32,79 @@ vref. In Active the amplifier runs open of any clock.
 
 ## Results
 
-Every row of the specification is met at every corner, temperature and mismatch sample, the four
-configurations end SIGNOFF PASS, and `signoff/pending` is empty. The Extracted column is the
-`signoff run signoff/bocrx.toml` of the CI run below (`.ci/run` on a clean clone of commit 89dd677,
-2026-12-22), with the OTA, the comparator and the CI/CF array simulated from their extracted layouts
-and the other blocks from their schematics. The Schematic column is `signoff sim signoff/bocrx.toml
-BENCH --schematic` of the older commit 46270ba, with every block from its schematic and estimated
-wire loads; that revision had neither the start synchroniser (its windows begin 40 ns earlier) nor
-the divided packet, so it is kept only for comparison. Worst means the worst over the three corners
-and, where the row asks, the temperatures -40, 27 and 85 C or the ten fixed-seed mismatch samples per
-corner. Noise is an estimate from .noise, with the input switch's term replaced by 4kT times its
-on-resistance. The datasheet, `doc/datasheet.rst`, gives the least, typical and greatest of the same
-run.
+bocrx is one hard macro of 221.0 x 536.0 um (0.1185 mm2) with its abstract: every block is drawn,
+and the top joins them with straight straps. Every row of the specification is met on the extracted
+macro at every corner, temperature and mismatch sample, all eight configurations end SIGNOFF PASS,
+and `signoff/pending` holds one item, the margin budget below. The figures are the `signoff run
+signoff/bocrx.toml` of the CI run named under "Run time" below, on the fully extracted macro (its
+parallel fingers merged), except the phase margin, whose bench breaks the loop at the OTA's output
+and so runs the core of the six extracted blocks without the top's wiring. Worst means the worst
+over the three corners and, where the row asks, the temperatures -40, 27 and 85 C or the ten
+fixed-seed mismatch samples per corner. Noise is an estimate from .noise, with the input switch's
+kit term replaced by 4kT times its on-resistance. The Before column is the same row in the CI run of
+commit 89dd677, whose circuit commit 53189a3 kept (OTA, comparator and CI/CF extracted, the other
+blocks and the wires between blocks from schematics with estimated loads).
 
-| Row | Limit | Extracted | Where (extracted) | Margin | Schematic (46270ba) |
+| Row | Limit | Worst, extracted macro | Where | Margin | Before |
 |---|---|---|---|---|---|
 | Echo burst gain, typical | 18.5 to 21.5 dB | 20.07 dB | tt_1v80_27C | 1.43 dB | 20.07 dB |
-| Echo burst gain, every corner | 18.5 to 21.5 dB | 20.00 to 20.08 dB | ss_1v62_m40C (high) | 1.42 dB | 20.00 to 20.08 dB |
-| Gain at 4 MHz | 18.5 to 21.5 dB | 20.00 to 20.08 dB | tt_1v80_27C, -40 C (high) | 1.42 dB | 20.00 to 20.08 dB |
-| -3 dB bandwidth | at least 8 MHz (stretch 10) | 41.8 MHz | ss_1v62_m40C, 85 C | 33.8 MHz | 43.9 MHz |
-| Input noise, 0.5 to 10 MHz | at most 30 uV (stretch 22) | 19.9 uV | ss_1v62_m40C, 85 C | 10.1 uV (2.1 to stretch) | 19.8 uV |
-| Phase margin | at least 60 deg | 68.9 deg | ff_1v98_85C, -40 C | 8.9 deg | 69.2 deg |
-| Bias start-up | at most 1.0 us | 0.035 us | ss_1v62_m40C, -40 C | 0.96 us | 0.036 us |
-| Enable to settled output | at most 5 us | 3.56 us | tt_1v80_27C | 1.44 us | 3.51 us |
-| Residual offset, mismatch | at most 40 mV | 11.5 mV | tt_1v80_27C, sample 1 | 28.5 mV | 10.3 mV |
-| Drift over 100 us at 85 C | at most 25 mV | 2.05 mV | ff_1v98_85C | 23.0 mV | 1.43 mV |
-| Active supply current | at most 3.0 mA | 1.32 mA | tt_1v80_27C | 1.68 mA | 1.32 mA |
-| Model against transistors, gain at 4 MHz | at most 0.3 dB | 0.0094 dB | ff_1v98_85C | 0.29 dB | |
-| Model's own gain at 4 MHz | 18.5 to 21.5 dB | 20.05 to 20.09 dB | tt_1v80_27C (high) | 1.41 dB | |
-| Sequencer bench around the model | 0 failed checks | 0 of 2,767 | tt_1v80_27C | | |
-| Reset test | 0 unknown outputs | 0 of 2,449 instants | tt_1v80_27C | | |
-| Routed sequencer, violations | 0 | 0 | | | |
-| Routed sequencer, setup and hold slack, slow | at least 0 ns | 3.366 and 0.243 ns | ss_n40C_1v60 | 0.243 ns | |
-| Routed sequencer, setup and hold slack, fast | at least 0 ns | 4.832 and 0.163 ns | ff_n40C_1v95 | 0.163 ns | |
-| Pin reached by the transmitter | at least 4.9 V | 4.92 V | ff_1v98_85C | 0.02 V | 4.92 V |
-| Core node during transmit | at most 1.98 V | 38 uV | ss_1v62_m40C | 1.98 V | 38 uV |
-| Window 1 us after a transmit pulse | at most 40 mV | 6.1 mV | ff_1v98_85C | 33.9 mV | 7.0 mV |
+| Echo burst gain, every corner | 18.5 to 21.5 dB | 19.82 to 20.30 dB | ss_1v62_m40C (high) | 1.20 dB | 20.00 to 20.08 dB |
+| Gain at 4 MHz | 18.5 to 21.5 dB | 19.82 to 20.07 dB | ff_1v98_85C, 85 C (low) | 1.32 dB | 20.00 to 20.08 dB |
+| -3 dB bandwidth | at least 8 MHz (stretch 10) | 38.7 MHz | ss_1v62_m40C, 85 C | 30.7 MHz | 41.8 MHz |
+| Input noise, 0.5 to 10 MHz | at most 30 uV (stretch 22) | 21.4 uV | ss_1v62_m40C, 85 C | 8.6 uV (0.6 to stretch) | 19.9 uV |
+| Phase margin (six extracted blocks) | at least 60 deg | 70.1 deg | ff_1v98_85C, -40 C | 10.1 deg | 68.9 deg |
+| Bias start-up | at most 1.0 us | 0.068 us | ss_1v62_m40C, -40 C | 0.93 us | 0.035 us |
+| Enable to settled output | at most 5 us | 3.56 us | ss_1v62_m40C | 1.44 us | 3.56 us |
+| Residual offset, mismatch | at most 40 mV | 15.2 mV | ss_1v62_m40C, sample 1 | 24.8 mV | 11.5 mV |
+| Drift over 100 us at 85 C | at most 25 mV | 1.67 mV | ff_1v98_85C | 23.3 mV | 2.05 mV |
+| Active supply current | at most 3.0 mA | 1.40 mA | tt_1v80_27C | 1.60 mA | 1.32 mA |
+| Model against transistors, gain at 4 MHz | at most 0.3 dB | 0.0115 dB | ff_1v98_85C | 0.29 dB | 0.0094 dB |
+| Sequencer bench around the model | 0 failed checks | 0 | tt_1v80_27C | | 0 |
+| Reset test | 0 unknown outputs | 0 | tt_1v80_27C | | 0 |
+| Routed sequencer, violations | 0 | 0 | | | 0 |
+| Routed sequencer, setup and hold slack, slow | at least 0 ns | 3.366 and 0.243 ns | ss_n40C_1v60 | 0.243 ns | the same |
+| Routed sequencer, setup and hold slack, fast | at least 0 ns | 4.832 and 0.163 ns | ff_n40C_1v95 | 0.163 ns | the same |
 
-The model's own gain, the transmitter's pin, the core node and the window after a transmit pulse are
-the project's own rows: the model must stay in the specification's gain range at every corner, the
-transmitter must reach 4.9 V on the pin, the core side of the isolation switch must stay under 1.98 V
-while it does, and a window started 1 us after the transmitter releases a still ringing disc must
-calibrate within the residual offset limit. A goal holds the gain at 4 MHz within 19.5 to 20.5 dB.
+The project's own rows, on the same run:
 
-The drift figure follows the last packets of Calibrate: each packet is drawn from vp, so vp ends
-Calibrate up to about 0.5 mV from its final value and recovers through the precharge's filter in the
-first microseconds of Active, which moves out by twelve times as much. At ff_1v98_85C it has read
-0.83, 2.79 and 2.05 mV in the last three extracted runs, as the last dither steps differ.
+| Row | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| Supply rejection, vdd to out, 0.5 to 10 MHz | at least 30 dB | 33.7 dB | ff_1v98_85C | 3.7 dB |
+| Residual offset with vref at 0.45 vdd | at most 40 mV | 12.6 mV | tt_1v80_27C | 27.4 mV |
+| Residual offset with vref at 0.55 vdd | at most 40 mV | 10.3 mV | ss_1v62_m40C | 29.7 mV |
+| Window 1 us after a transmit pulse | at most 40 mV | 9.2 mV | ss_1v62_m40C | 30.8 mV |
+| Pin reached by the transmitter | at least 4.9 V | 4.92 V | ff_1v98_85C | 0.02 V |
+| Core node during transmit | at most 1.98 V | 0.62 mV | ff_1v98_85C | 1.98 V |
+| Model's own gain at 4 MHz | 18.5 to 21.5 dB | 19.88 to 20.07 dB | ff_1v98_85C (low) | 1.38 dB |
+| Echo burst gain, the macro's own configuration | 18.5 to 21.5 dB | 19.82 to 20.30 dB | ss_1v62_m40C (high) | 1.20 dB |
 
-The extracted run also reports, without a limit:
+A goal holds the gain at 4 MHz within 19.5 to 20.5 dB. Each drawn block's own row, from its own
+configuration of the same run:
 
-| Figure | Range over corners and samples |
-|---|---|
-| Wake step, out - vref when the first decision is taken | -4.1 to 171 mV |
-| Last packet, read 39 ns after its clock edge | -9.8 to 10.5 mV |
-| vp error when hold falls, and when cal falls | -4.0 to 2.8 mV, and -0.30 to 0.22 mV |
-| Off current from the supply, clock stopped (bias bench) | 0.001 to 0.025 uA |
-| Pin when a window starts 1 us after a transmit pulse, and when it is connected | 511 to 586 mV, and 1.0 to 1.3 mV |
+| Block | Row | Worst, extracted | Where |
+|---|---|---|---|
+| isolation | on-resistance from pin to top, at most 100 Ohm | 48.3 Ohm | ss_1v62_m40C, 85 C |
+| bias | reference current, 11 to 33 uA | 13.08 to 28.47 uA | ss_1v62_m40C, -40 C (low) |
+| precharge | vp from its final value when hold falls, at most 5 mV | 1.83 mV | ff_1v98_85C |
+| ota | phase margin in its CI/CF network, at least 65 deg (bias from the drawn bias block) | 68.6 deg | ff_1v98_85C, -40 C |
+| comparator | packet step, 5.6 to 10.4 mV (bias from the drawn bias block) | 7.48 to 8.59 mV | ff_1v98_85C (high) |
+| cicf | CI/CF ratio error, at most 0.5 % over 10 mismatch samples | 0.090 % | ff_1v98_85C, sample 3 |
 
-The wake step is the error that the first decision sees. It holds the OTA's offset and its wake
-transient, so it is not the offset before calibration. Out dithers by about one packet around vref
-through Calibrate, so the settling time of most runs is the end of Calibrate.
+### Budgets
 
-The input noise splits as follows in the extracted run (shares of the noise power at 85 C, from the
-noise bench's post script):
+| Budget | Figure | Met |
+|---|---|---|
+| Macro area, at most 0.12 mm2 | 0.1185 mm2 (221.0 x 536.0 um) | yes |
+| Wiring capacitance on inn, at most 0.3 pF | 19 fF added by the top (1,326 fF on inn in the flat extraction against 1,307 fF in the blocks' own) | yes |
+| No locked row's worst figure worse by more than a tenth of its margin than before | echo gain every corner 0.22 dB worse (allowed 0.14), noise 1.53 uV worse (allowed 1.01), residual offset 3.7 mV worse (allowed 2.9); every other row within it | no |
 
-| Corner | OTA | Precharge | Bias | Input switch | Other |
-|---|---|---|---|---|---|
-| tt_1v80_27C | 82.4 % | 10.8 % | 4.6 % | 1.9 % | 0.3 % |
-| ss_1v62_m40C | 88.2 % | 6.7 % | 2.6 % | 2.3 % | 0.3 % |
-| ff_1v98_85C | 72.1 % | 16.3 % | 9.7 % | 1.5 % | 0.3 % |
-
-The echo bench at ss_1v62_m40C with larger bursts (`make linear-range`, table in
-`doc/linear_range.md`) gives the same gain within 0.01 dB up to 60 mV and 0.4 dB less at 80 mV, where
-out swings 1.54 V peak to peak on the 1.62 V supply. Echoes up to 60 mV are linear at the lowest
-supply.
-
-`make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond the
-three corners: ff at 1.62 V and 85 C, ss with low resistors and capacitors, and ff with high ones. Its
-table is `doc/crossings.md`, and every row holds there. The comparator's packet step, which once
-reached 10.6 mV down and 10.8 mV up at ff 1.98 V 85 C with high capacitors, is 9.41 mV down and
-9.47 mV up there and 6.97 to 7.02 mV at the other two crossings (`signoff sim
-signoff/crossings/crossings.toml comparator_step` at the three crossings, commit c6133c1), since each
-packet capacitor has a larger one in series.
-
-![Echo bench at tt_1v80_27C: transmit pulse on the pin, calibration of out onto vref and the
-amplified 4 MHz burst](doc/plots/echo_tt_1v80_27C.png)
-
-The plot is the echo bench at tt_1v80_27C with the drawn blocks extracted, from `make demo`. The
-transmitter drives the pin to 4.9 V at 0.3 us and is released at 2 us, start rises at 3 us, out is
-calibrated onto vref by 6.5 us, and the 5 mV burst from 7.5 us comes out at 20.07 dB.
+The three misses came with the changes for supply rejection, which rose from about 19 to 33.7 dB.
+The OTA's input pair lost the body effect that had kept it saturated at ff 85 C when its well moved
+from vdd to its tail, so its mirror doubled and vp rose by about 50 mV; the noise at 85 C rose with
+these changes on the schematic as well. The residual offset and the echo gain at ss -40 C moved when
+the precharge's source became two stacked parts in strong inversion and the top was drawn; which of
+the two accounts for how much was not measured. The failure notes give the attempts that led
+there. `signoff/pending` keeps the budget open.
 
 ## Using it
 

@@ -25,7 +25,7 @@ in Active on the model's own source, vp, the input offset, the leakage of inn, t
 each phase and the input noise density. It then drives the transistors and the model with the same
 5 mV, 4 MHz burst, and prints gain_error_db, the model's own gain_4mhz_db and bw_mhz (from 40 tones
 of 2 to 120 MHz) and every parameter. A project row holds the model's own gain at 4 MHz to 18.5 to
-21.5 dB. In the CI run below (commit 89dd677) the model's gain at 4 MHz was 20.05 to 20.09 dB against the
+21.5 dB. In the CI run of commit 89dd677 the model's gain at 4 MHz was 20.05 to 20.09 dB against the
 transistors' 20.04 to 20.08 dB on the same burst (error 0.0088 to 0.0094 dB), and its bandwidth 44 to
 62 MHz from the source in series with C0.
 
@@ -195,7 +195,7 @@ because the comparator takes cal while clk is low, so the outputs carry a 10 ns 
 50 fF. A sky130_fd_sc_hd__buf_2 drives every input. The SPEF comes from OpenRCX with the platform's
 nominal rules and serves both corners.
 
-The flow bench of the CI run below (commit 89dd677) gave these figures in 113 s of wall time on 2
+The flow bench of the CI run of commit 89dd677 gave these figures in 113 s of wall time on 2
 cores, as its log gives:
 
 | Figure | Slow | Fast |
@@ -235,11 +235,9 @@ packages they import (pytest, matplotlib, numpy).
 | `make crossings` | runs the blocks' benches at the crossings and writes `doc/crossings.md` (outside CI) |
 | `make linear-range` | runs the echo bench at ss_1v62_m40C with bursts up to 80 mV and writes `doc/linear_range.md` (outside CI) |
 
-The datasheet's three plots were made by `make datasheet-plots SIM_FLAGS="-j 6"` on commit b8384a1
-on 2026-12-22 (`SIM_FLAGS` passes options to `signoff sim`, here six runs at a time). The OTA, the comparator and the CI/CF
-array were simulated from their extracted layouts, and the isolation switch, the bias generator and
-the precharge from their schematics. Each corner's curves are taken at that corner's own
-temperature, and the wake run has no mismatch samples. The run took 93 s of wall time.
+The datasheet's three plots and the echo plot were made by `make datasheet-plots SIM_FLAGS="-j 3"`
+and `make echo-plot` on the extracted macro of this revision on 2026-12-22. Each corner's curves are
+taken at that corner's own temperature, and the wake run has no mismatch samples.
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
