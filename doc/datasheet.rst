@@ -258,8 +258,12 @@ Electrical characteristics
 
 Gain is taken from the transducer source in series with the disc's clamped capacitance C0 to out.
 The noise is an estimate from .noise in Active: ngspice has no periodic noise analysis, and its
-devices are silent in a transient. The OTA dominates it at every corner; the precharge source and
-the bias generator reach the input through vp.
+devices are silent in a transient. On the six blocks extracted apart, whose device names keep their
+blocks, the OTA gave 73 to 92 % of it at 85 C, the precharge and the bias generator most of the rest
+through vp (signoff sim of the noise bench at the three corners at commit 6853c61, with the
+precharge still a schematic); the flat macro splits off only the input switch's share. The phase margin comes from the
+six blocks extracted apart, because its bench opens the loop at the OTA's output inside the macro,
+and the bias start-up from the bias bench, which joins the extracted blocks without the top.
 
 Input range
    At the lowest supply (ss_1v62_m40C) the echo bench gives the same gain within 0.01 dB for bursts

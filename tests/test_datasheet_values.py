@@ -66,3 +66,28 @@ def test_missing_or_garbled_values_fail(tmp_path):
     (spec / "values.csv").write_text("row,where,value,unit,netlist\ngain_4mhz,tt_1v80_27C,x,dB,schematic\n")
     with pytest.raises(dv.DatasheetError):
         dv.build(spec, "a run")
+
+
+def flat_noise_copy(tmp_path, said):
+    """A copy of the known run whose noise runs at 85 C give only the switch's share."""
+    spec = tmp_path / "spec"
+    shutil.copytree(SPEC, spec)
+    for log in spec.glob("noise/*_temp_85/post.log"):
+        lines = ["noise_switch_pct = 4"]
+        if said:
+            lines.insert(0, "noise split by block: not made, the devices' names carry no block (a flat netlist)")
+        log.write_text("\n".join(lines) + "\n")
+    return spec
+
+
+def test_flat_noise_runs_give_the_switch_share_alone(tmp_path):
+    text = dv.build(flat_noise_copy(tmp_path, True), "the known run")
+    rows = [l for l in text.splitlines() if l.startswith(("tt_1v80_27C", "ss_1v62_m40C", "ff_1v98_85C"))]
+    assert len(rows) == 3
+    assert re.match(r"tt_1v80_27C +4\.0 % +96\.0 %", next(r for r in rows if r.startswith("tt_")))
+    assert "only the input" in text
+
+
+def test_missing_shares_without_the_flat_note_fail(tmp_path):
+    with pytest.raises(dv.DatasheetError):
+        dv.build(flat_noise_copy(tmp_path, False), "the known run")

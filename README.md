@@ -36,7 +36,7 @@ bocrx is one hard macro of 221.0 x 536.0 um (0.1185 mm2) with its abstract: ever
 and the top joins them with straight straps. Every row of the specification is met on the extracted
 macro at every corner, temperature and mismatch sample, all eight configurations end SIGNOFF PASS,
 and `signoff/pending` holds one item, the margin budget below. The figures are the `signoff run
-signoff/bocrx.toml` of the CI run named under "Run time" below, on the fully extracted macro (its
+signoff/bocrx.toml` of the CI run below, on the fully extracted macro (its
 parallel fingers merged), except the phase margin, whose bench breaks the loop at the OTA's output
 and so runs the core of the six extracted blocks without the top's wiring. Worst means the worst
 over the three corners and, where the row asks, the temperatures -40, 27 and 85 C or the ten
@@ -121,6 +121,13 @@ sequencer's flow also needs Yosys, OpenROAD, OpenSTA and the OpenROAD flow scrip
 
 The other targets, and the run times of the sign-off's benches, are in the design notes
 (`doc/design.md`, "Make targets and run times").
+
+## CI run
+
+`.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
+On a clean clone of commit 59d3e0f with an empty HOME on 8 cores (2026-12-22) it took 1,009 s of wall
+time: 117 tests passed, all eight configurations ended SIGNOFF PASS, and `signoff/pending` held the
+margin budget alone. The results above are that run's; the commits after it change only documents.
 
 ## Where the rest lives
 
