@@ -429,46 +429,67 @@ a tenth of its open-loop gain, with a hard limit there.
 Plots
 -----
 
-The plots come from ``make datasheet-plots``, run on commit b8384a1 on 2026-12-22. It runs ``signoff sim`` of the ac
-and noise benches at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (each at its own temperature) and of
-the wake bench at tt_1v80_27C without mismatch samples, then ``scripts/plot_datasheet.py``. The
-OTA, the comparator and the CI/CF array are simulated from their extracted layouts, and the isolation
-switch, the bias generator and the precharge from their schematics with estimated wire loads.
+The plots come from ``make datasheet-plots SIM_FLAGS="-j 3"`` and ``make echo-plot``, run on the
+revision of commit 59d3e0f on 2026-12-22 with every block drawn and the macro extracted. It runs
+``signoff sim`` of the ac and noise benches at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (each at
+its own temperature) and of the wake bench at tt_1v80_27C without mismatch samples, then
+``scripts/plot_datasheet.py``.
 
 .. figure:: plots/gain_corners.png
 
-   Gain from the transducer source to out at the three corners, from the ac bench (extracted OTA,
-   comparator and CI/CF array, schematic isolation, bias and precharge). The bench holds the front
-   end in Active and sets out at vref through a 1 GOhm path on inn. The gain falls below about
-   100 kHz, where R_pin meets the disc's capacitance, and dips near 4.6 MHz at the disc model's
-   parallel resonance.
+   Gain from the transducer source to out at the three corners, from the ac bench on the extracted
+   macro. The bench holds the front end in Active and sets out at vref through a 1 GOhm path on inn.
+   The gain falls below about 100 kHz, where R_pin meets the disc's capacitance, and dips near
+   4.6 MHz at the disc model's parallel resonance.
 
 .. figure:: plots/noise_density.png
 
-   Input-referred noise density at the three corners, from the noise bench (extracted OTA,
-   comparator and CI/CF array, schematic isolation, bias and precharge). The density is ngspice's
-   .noise output, which keeps the isolation switch's term as the kit's model gives it. Only the
-   integrated figure of the noise row replaces that term by 4kT times the switch's on-resistance.
+   Input-referred noise density at the three corners, from the noise bench on the extracted macro.
+   The density is ngspice's .noise output, which keeps the isolation switch's term as the kit's model
+   gives it. Only the integrated figure of the noise row replaces that term by 4kT times the switch's
+   on-resistance.
 
 .. figure:: plots/wake_tt.png
 
-   Wake and calibration at tt_1v80_27C, from the wake bench (extracted OTA, comparator and CI/CF
-   array, schematic isolation, bias and precharge). start rises at 0.5 us with the bench's counts
-   and the transducer at rest. The left panels show out, vref and vp with hold and cal below, and
-   the right panel shows out - vref over the last 0.3 us of Calibrate and the first 0.2 us of
-   Active.
+   Wake and calibration at tt_1v80_27C, from the wake bench on the extracted macro. start rises at
+   0.5 us with the bench's counts and the transducer at rest. The left panels show out, vref and vp
+   with hold and cal below, and the right panel shows out - vref over the last 0.3 us of Calibrate
+   and the first 0.2 us of Active.
+
+.. figure:: plots/echo_tt_1v80_27C.png
+
+   The echo bench at tt_1v80_27C on the extracted macro: the transmit pulse on the pin, the
+   calibration of out onto vref and the amplified 4 MHz burst.
+
+.. figure:: plots/layout_bocrx.png
+
+   The macro (221.0 x 536.0 um), from ``make plots`` on the GDS that ``make gds`` draws: the
+   isolation block at the lower right, the CI/CF array, the bias block beside the OTA, the
+   comparator and the precharge's capacitor array on top.
+
+.. figure:: plots/layout_isolation.png
+
+   The isolation block (62.6 x 28.2 um).
+
+.. figure:: plots/layout_bias.png
+
+   The bias block (82.8 x 18.9 um).
+
+.. figure:: plots/layout_precharge.png
+
+   The precharge (219.5 x 221.7 um): 44 MIM units over the devices.
 
 .. figure:: plots/layout_ota.png
 
-   The drawn OTA (107.8 x 50.0 um), from ``make plots`` on the GDS that ``make gds`` draws.
+   The OTA (114.7 x 60.0 um).
 
 .. figure:: plots/layout_comparator.png
 
-   The drawn comparator (220.4 x 47.2 um).
+   The comparator (220.4 x 47.2 um).
 
 .. figure:: plots/layout_cicf.png
 
-   The drawn CI/CF array (215.9 x 147.0 um): CF a cross on the centre unit of a 9 x 7
+   The CI/CF array (215.9 x 147.0 um): CF a cross on the centre unit of a 9 x 7
    common-centroid core, inside a ring of dummy units tied to vss.
 
 .. figure:: plots/model_window.png
