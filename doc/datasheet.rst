@@ -282,8 +282,8 @@ Supply current and energy
 
 Supply rejection
    Out rejects ripple on vdd by at least 33.7 dB from 0.5 to 10 MHz on the extracted macro in
-   Active, with the controls driven from the same supply (``benches/psrr.sp``, the CI run named in
-   the README; project row at least 30 dB):
+   Active, with the controls driven from the same supply (``benches/psrr.sp``, the CI run of commit 764237b;
+   project row at least 30 dB):
 
    ============== ========== ========= ========= ========= ========= =========
    Corner         0.1 MHz    0.5 to 10 1 MHz     4 MHz     10 MHz    50 MHz
@@ -430,7 +430,8 @@ Plots
 -----
 
 The plots come from ``make datasheet-plots SIM_FLAGS="-j 3"`` and ``make echo-plot``, run on the
-revision of commit 59d3e0f on 2026-12-22 with every block drawn and the macro extracted. It runs
+circuit of commit 764237b (unchanged since commit 2decd7d) on 2026-12-22, with every block drawn and the
+macro extracted. It runs
 ``signoff sim`` of the ac and noise benches at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (each at
 its own temperature) and of the wake bench at tt_1v80_27C without mismatch samples, then
 ``scripts/plot_datasheet.py``.

@@ -125,8 +125,8 @@ The other targets, and the run times of the sign-off's benches, are in the desig
 ## CI run
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
-On a clean clone of commit 59d3e0f with an empty HOME on 8 cores (2026-12-22) it took 1,009 s of wall
-time: 117 tests passed, all eight configurations ended SIGNOFF PASS, and `signoff/pending` held the
+On a clean clone of commit 764237b with an empty HOME on 8 cores (2026-12-22) it took 1,030 s of wall
+time: 119 tests passed, all eight configurations ended SIGNOFF PASS, and `signoff/pending` held the
 margin budget alone. The results above are that run's; the commits after it change only documents.
 
 ## Where the rest lives

@@ -242,18 +242,18 @@ taken at that corner's own temperature, and the wake run has no mismatch samples
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
-On a clean clone of commit 59d3e0f with an empty HOME on 8 cores, `.ci/run` took 1,009 s of wall
-time: 117 tests passed, and all eight configurations ended SIGNOFF PASS (bocrx's spec in 621 s and
-its three faults in 132 s, the macro's spec in 89 s, as signoff's log gives). The whole-circuit runs
-on the extracted macro logged these analysis times (ngspice's `rusage time`, several runs at a time):
+On a clean clone of commit 764237b with an empty HOME on 8 cores, `.ci/run` took 1,030 s of wall
+time: 119 tests passed, and all eight configurations ended SIGNOFF PASS (bocrx's spec in 602 s and
+its three faults in 131 s, as signoff's log gives). The whole-circuit runs on the extracted macro
+logged these analysis times (ngspice's `rusage time`, several runs at a time):
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| wake (3 nominal, 30 mismatch samples, 6 at the ends of the vref range) | 39 | 67 to 91 | 3,034 |
-| echo | 3 | 90 to 92 | 272 |
-| echo, the macro's own configuration | 3 | 74 to 79 | 231 |
-| rewake | 3 | 81 to 87 | 251 |
-| drift (104.5 us) | 2 | 87 to 95 | 182 |
+| wake (3 nominal, 30 mismatch samples, 6 at the ends of the vref range) | 39 | 65 to 89 | 2,921 |
+| echo | 3 | 95 to 119 | 315 |
+| echo, the macro's own configuration | 3 | 83 to 90 | 256 |
+| rewake | 3 | 80 to 83 | 245 |
+| drift (104.5 us) | 2 | 66 to 70 | 136 |
 
 Each transient has a maximum step, and the bench clock stops low 0.1 us after Calibrate ends, because
 nothing in the front end is clocked in Active and Active holds while start is high. When these changes
