@@ -341,3 +341,12 @@ vdd ring over the precharge's plates
    31 dB: the vdd ring's metal5 sides ran over the precharge's metal4 top plates, which are vp, and
    the extraction put 154 fF between vdd and vp. vdd's ring now stops below the precharge, which
    takes vdd from below; 9 fF remain.
+
+Echo gain read high at ss -40 C (open)
+   On the extracted macro the echo burst gain reads 20.30 dB at ss -40 C against 20.00 to 20.08 dB
+   before, which misses the margin budget. Out rises about 1.6 mV/us through the burst window, and
+   the burst gain is taken from peak to peak; each 0.5 us slice of the burst has 101.2 mV peak to
+   peak, 20.1 dB. The wake run at that corner shows vp creeping up by about 0.1 mV/us in Active,
+   likely the precharge source's filtered gate still settling after Bias, not verified. A filter
+   resistor of 80 kOhm in place of 0.5 MOhm, tried on the schematic, cost 6 dB of supply rejection
+   and was not taken. Not mended.
