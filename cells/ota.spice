@@ -43,8 +43,9 @@ XMsw2 src2_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=1
 XMdrv out stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 nf=22 ad=31.9 as=31.9 pd=122.8 ps=132.8
 
 * Miller compensation
-* About 0.85 pF, for a phase margin of 68 deg at its worst corner (ff -40 C) and enough loop gain
-* at 4 MHz that the gain there is within 0.1 dB of its value with an ideal amplifier
+* About 0.94 pF (21 x 21 um; 20 x 20 um left the OTA's own phase margin 0.08 deg above its 65 deg
+* budget): 68.6 deg in its block bench and 70.1 deg in the whole circuit at ff -40 C, with the gain at
+* 4 MHz still 19.8 to 20.1 dB
 XCc comp out sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * Triode nulling resistor, 300 Ohm at tt and 200 to 1150 Ohm over the corners, zero in the left half-plane
 * Its gate sits at vss and its own well at stage1, because an NMOS gated by vdd turns off at ss 1.62 V.

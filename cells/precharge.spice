@@ -39,8 +39,8 @@ XMcf3 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 
 XMcf4 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
 XMcf5 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
 * Bypass the filter while bias_en and hold are high, so the gate settles within Bias
-* 2 um wide at the shortest low-threshold length: a narrower switch left the 10 pF short of ibias at
-* ss -40 C, and vp then wandered into Active with the filter's 4 us time constant.
+* 2 um wide at the shortest low-threshold length: a narrower switch once left the filter's capacitors
+* short of ibias at ss -40 C, and vp then wandered into Active with the filter's time constant.
 XMfbyp ibias boost_b ibias_filt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Main diode
