@@ -38,10 +38,13 @@ XMcf2 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 
 XMcf3 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
 XMcf4 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
 XMcf5 vdd ibias_filt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 nf=3 ad=4.35 as=8.7 pd=33.48 ps=66.96
-* Bypass the filter while bias_en and hold are high, so the gate settles within Bias
-* 2 um wide at the shortest low-threshold length: a narrower switch once left the filter's capacitors
-* short of ibias at ss -40 C, and vp then wandered into Active with the filter's time constant.
+* Bypass the filter while the boost runs, so the gate settles within Bias
+* A transmission gate: the PMOS alone has about 0.2 V of overdrive at ibias's 0.78 V at ss -40 C
+* (about 20 kOhm), and left the gate 7 mV short when hold fell, which then crept in over 6 us of Active.
+* The 4 um low-threshold NMOS settles it within 0.1 mV by the end of Bias; the PMOS takes the first
+* part of the swing down from vdd, where the NMOS is off.
 XMfbyp ibias boost_b ibias_filt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfbypn ibias boost ibias_filt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Main diode
 * 10 um / 1 um sets vp to 0.51 V at 5.5 uA (0.55 V at ss -40 C, 0.48 V at ff 85 C), high enough that
@@ -67,12 +70,25 @@ XMbsw vbst boost vp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 
 * Takes vp and the preset load to 10% within 0.11 us of bias_en falling.
 XMclamp vp bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Boost enable, bias_en and hold
+* Delay hold's fall
+* The boost stays on for 0.18 to 0.38 us after hold falls, so it takes up the charge that the OTA's
+* pair puts on vp as it turns on and the reaction of the first packets of Calibrate (together about
+* 5 mV at ss -40 C), which the main diode alone returned with its 0.9 us time constant past the end
+* of Calibrate. A 0.42 um x 8 um PMOS charges a 10 um x 10 um gate capacitor; the NMOS resets it at once
+* when hold rises.
+XMdl1p dly hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdl1n dly hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdcap vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=10.58 ps=10.58
+* L = 0.5 um PMOS against leakage, as for the mirror release
+XMdl2p hold_late dly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdl2n hold_late dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Boost enable, bias_en and the delayed hold
 * Minimum size, since each gate drives only the next one
 XMnap boost_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnbp boost_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnbp boost_b hold_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnan boost_b bias_en nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnbn nand_mid hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnbn nand_mid hold_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Drive the boost switch
 * L = 0.5 um PMOS against leakage, as for the mirror release

@@ -230,7 +230,7 @@ set track_pitch 0.7
 # times the wiring's resistance.
 # Above the NMOS row the PMOS row has only the mirror, whose nets take the four top tracks, so no
 # column from below meets one from above.
-set tracks {vss nand_mid vbst vbst_s dbst bias_en_b boost_late boost_mid boost boost_b hold bias_en vp ibias ibias_filt src_mid vdd}
+set tracks {vss nand_mid dly hold_late vbst vbst_s dbst bias_en_b boost_late boost_mid boost boost_b hold bias_en vp ibias ibias_filt src_mid vdd}
 # The vdd track is 0.8 um wide, grown towards the PMOS row.
 set y_p [expr {$track_y0 + ([llength $tracks] - 1) * $track_pitch + 1.3}]
 proc track {net} { return [expr {$::track_y0 + [lsearch $::tracks $net] * $::track_pitch}] }
@@ -242,7 +242,7 @@ proc track {net} { return [expr {$::track_y0 + [lsearch $::tracks $net] * $::tra
 set cursor 3.0
 row_fet XMeip pfet_01v8 1 0.5 1 bias_en {vdd bias_en_b}
 row_fet XMnap pfet_01v8 1 0.15 1 bias_en {vdd boost_b}
-row_fet XMnbp pfet_01v8 1 0.15 1 hold {boost_b vdd}
+row_fet XMnbp pfet_01v8 1 0.15 1 hold_late {boost_b vdd}
 row_fet XMoffp pfet_01v8 1 0.5 1 bias_en {vdd ibias}
 row_fet XMbip pfet_01v8 2 0.5 1 boost_b {vdd boost}
 row_fet XMd1p pfet_01v8 1 1 1 boost {vdd boost_mid}
@@ -264,6 +264,10 @@ set strips {}
 for {set k 0} {$k <= 96} {incr k} { lappend strips [expr {$k % 2 ? "dbst" : "vdd"}] }
 row_fet XMbsrc pfet_01v8_lvt 1 1 96 ibias $strips
 set x_vdd3 [expr {$cursor + 0.1}]
+set cursor [expr {$cursor + 1.0}]
+row_fet XMdl1p pfet_01v8 0.42 8 1 hold {vdd dly}
+row_fet XMdl2p pfet_01v8 1 0.5 1 dly {vdd hold_late}
+set x_vdd4 [expr {$cursor + 0.1}]
 set p_right [expr {$cursor + 1.0}]
 
 # Place the NMOS row under the mirror, where the PMOS row's columns stay on the upper tracks
@@ -272,7 +276,7 @@ set p_right [expr {$cursor + 1.0}]
 set cursor 19.5
 set n_left $cursor
 row_fet XMein nfet_01v8 0.42 0.15 1 bias_en {vss bias_en_b}
-row_fet XMnbn nfet_01v8 1 0.15 1 hold {vss nand_mid}
+row_fet XMnbn nfet_01v8 1 0.15 1 hold_late {vss nand_mid}
 row_fet XMnan nfet_01v8 1 0.15 1 bias_en {nand_mid boost_b}
 row_fet XMbin nfet_01v8 1 0.15 1 boost_b {vss boost}
 row_fet XMd1n nfet_01v8 0.42 1 1 boost {vss boost_mid}
@@ -283,6 +287,15 @@ row_fet XMbswb nfet_01v8 4 0.15 1 boost {vbst_s vp}
 row_fet XMbcuta nfet_01v8 4 0.15 1 boost_late {vbst dbst}
 row_fet XMbcutb nfet_01v8 4 0.15 1 boost_late {dbst vbst}
 row_fet XMdio nfet_01v8_lvt 10 1 1 vp {vss vp}
+# The bypass's NMOS half, then the delay of hold's fall: a weak pull-up onto a gate capacitor
+set cursor [expr {$cursor + 0.6}]
+row_fet XMfbypn nfet_01v8_lvt 4 0.15 1 boost {ibias ibias_filt}
+set cursor [expr {$cursor + 0.6}]
+row_fet XMdl1n nfet_01v8 1 0.15 1 hold {vss dly}
+set cursor [expr {$cursor + 0.6}]
+row_fet XMdl2n nfet_01v8 0.42 0.15 1 dly {vss hold_late}
+set cursor [expr {$cursor + 0.6}]
+row_fet XMdcap nfet_01v8 10 10 1 dly {vss vss}
 set n_right $cursor
 
 # Tie the substrate under the NMOS row
@@ -298,7 +311,7 @@ set cf_w 10
 rect nwell 1.0 [expr {$y_p - 1.2}] $p_right [expr {$y_cf + $cf_w + 1.65}]
 tap n 2.0 $y_ntap [expr {$p_right - 0.4}] [expr {$y_ntap + 0.6}]
 set y_tap [expr {$y_ntap + 0.3}]
-foreach x [list 2.4 $x_vdd1 $x_vdd2 $x_vdd3] {
+foreach x [list 2.4 $x_vdd1 $x_vdd2 $x_vdd3 $x_vdd4] {
     via1 $x $y_tap
     pin vdd $x $y_tap
 }
