@@ -37,11 +37,12 @@ meas tran pin_start find v(pin) at=$&tstart
 let pin_sq = v(pin)*v(pin)
 meas tran pin_sq_int integ pin_sq from=250n to=2u
 
-* Gain over the middle cycles of the burst
+* Gain over the middle eight cycles of the burst
 let burst_out = v(out)
 let burst_in = v(src)
 set burst_from = 8.5e-6
 set burst_to = 10.5e-6
+set burst_freq = 4e6
 .include benches/meas/burst_gain.ctl
 meas tran out_mean avg v(out) from=8.5u to=10.5u
 meas tran out_max max v(out) from=8.5u to=10.5u
@@ -54,6 +55,7 @@ let rpin_peak_ma = pin_peak/994*1e3
 let rpin_energy_nj = pin_sq_int/994*1e9
 let out_mean_v = out_mean
 echo "gain_db = $&gain_db"
+echo "gain_pp_db = $&gain_pp_db"
 echo "pin_peak_v = $&pin_peak_v"
 echo "core_peak_v = $&core_peak_v"
 echo "pin_start_mv = $&pin_start_mv"

@@ -136,6 +136,23 @@ def test_burst_gain_without_input_gives_no_gain():
     assert "gain_db" not in figures
 
 
+def test_burst_gain_ignores_a_drifting_output():
+    figures = run_deck("burst_gain_drifting.sp")
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.05)
+    # The ramp between the first trough and the last crest, about 1.9 us, adds 3.8 mV to 100 mV
+    assert figures["gain_pp_db"] == pytest.approx(20.28, abs=0.02)
+
+
+def test_burst_gain_of_half_the_output_is_6_db_less():
+    figures = run_deck("burst_gain_half_out.sp")
+    assert figures["gain_db"] == pytest.approx(13.98, abs=0.05)
+
+
+def test_burst_gain_over_part_cycles_gives_no_gain():
+    figures = run_deck("burst_gain_part_cycle.sp")
+    assert "gain_db" not in figures
+
+
 # Start-up
 def test_start_takes_the_settling_time():
     figures = run_deck("start_known.sp")

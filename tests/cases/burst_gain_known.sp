@@ -12,6 +12,7 @@ let burst_out = v(out)
 let burst_in = v(in)
 set burst_from = 2e-6
 set burst_to = 4e-6
+set burst_freq = 4e6
 .include ../../benches/meas/burst_gain.ctl
 echo "gain_db = $&gain_db"
 .endc
