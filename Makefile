@@ -8,7 +8,7 @@ SEQ_VVP := build/seq/seq_cosim.vvp
 CORNER  ?= tt_1v80_27C
 SIM_FLAGS ?=
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(filter-out paint,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 MERGED  := $(LAYOUTS:%=build/merged/%.spice)
 
@@ -27,11 +27,11 @@ $(SEQ_VVP): rtl/bocrx_seq.sv benches/seq_cosim.sv
 seq-bench:
 	bash tb/run_seq.sh tests/cases/model/params_tt.txt
 
-# Draw each layout script into build/gds
+# Draw each layout script into build/gds; layout/paint.tcl holds the painting procedures they share
 gds: $(GDS)
 
 # Magic exits 0 on a Tcl error, so the old GDS goes first and the log is searched for errors.
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/paint.tcl
 	mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null || { tail -20 build/gds/$*.log; exit 1; }

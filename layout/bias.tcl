@@ -5,26 +5,8 @@ load bias
 set cursor 0.0
 set pins [dict create]
 
-# Paint in microns on the 5 nm grid
-proc um {v} { return "[expr {round($v * 200.0) / 200.0}]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y {wide 0}} {
-    if {$wide} { set hx 0.16; set hy 0.13 } else { set hx 0.13; set hy 0.16 }
-    rect m1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    rect m2 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+# Read the painting procedures beside this script
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 # Record a pin whose column starts on metal2 at x, y
 proc pin {net x y} {

@@ -32,13 +32,8 @@ load bocrx -force
 units internal
 snap internal
 
-# Paint in microns on the 5 nm grid
-proc um {v} { return "[expr {round($v * 200.0) / 200.0}]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+# Read the painting procedures beside this script
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 # Place a block with its own origin at x, y, turned by angle; return its outline in um
 proc place {cell x y {angle 0}} {
@@ -53,23 +48,11 @@ proc place {cell x y {angle 0}} {
     return $outline
 }
 
-# Vias centred at x, y, with their metal pads
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
+# Keep the top's own via3, with a wider metal3 pad and a 0.5 um metal4 pad
 proc via3 {x y} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
     rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via4 {x y} {
-    rect m4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
 }
 
 # Stacked via2 and via3 from metal4 down to a metal2 stub

@@ -39,11 +39,8 @@ set out_x1 16.66
 set top_x0 17.01
 set top_x1 17.51
 
-# Paint a rectangle given in um
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
+# Read the painting procedures beside this script
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 # Return a unit's kind in ring coordinates, where the ring is all dummies
 proc kind {column row} {

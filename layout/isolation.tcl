@@ -9,25 +9,8 @@ units internal
 snap internal
 set pins [dict create]
 
-# Paint in microns on the 5 nm grid
-proc um {v} { return "[expr {round($v * 200.0) / 200.0}]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+# Read the painting procedures beside this script
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 # Record a pin of a net on metal2 at x, y; it rises on metal2 to the net's metal3 track
 proc pin {net x y} {
@@ -35,21 +18,12 @@ proc pin {net x y} {
     dict lappend pins $net [list $x $y]
 }
 
-# Tap strip with li and metal1 over it, contacts along its middle
-proc tap {diff cont x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect li [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    rect m1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    rect $cont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-}
-
 # Closed ring of tap, outer edges x1 y1 x2 y2, sides t wide
-proc ring {diff cont x1 y1 x2 y2 t} {
-    tap $diff $cont $x1 $y1 $x2 [expr {$y1 + $t}]
-    tap $diff $cont $x1 [expr {$y2 - $t}] $x2 $y2
-    tap $diff $cont $x1 $y1 [expr {$x1 + $t}] $y2
-    tap $diff $cont [expr {$x2 - $t}] $y1 $x2 $y2
+proc ring {diff x1 y1 x2 y2 t} {
+    tap $diff $x1 $y1 $x2 [expr {$y1 + $t}]
+    tap $diff $x1 [expr {$y2 - $t}] $x2 $y2
+    tap $diff $x1 $y1 [expr {$x1 + $t}] $y2
+    tap $diff [expr {$x2 - $t}] $y1 $x2 $y2
 }
 
 # Place a generated device or resistor with its centre at cx, cy, turned by angle
@@ -98,12 +72,12 @@ place XMdis nfet_g5v0d10v5 {w 15 l 0.5 nf 4 guard 0} $xd $yd
 place XMpass nfet_g5v0d10v5 {w 15 l 0.5 nf 8 guard 0} $xp $yd
 
 # Draw the p+ ring to vss and the n-well ring to vdd
-ring mvpsubdiff mvpsubdiffcont $pr_x1 $pr_y1 $pr_x2 $pr_y2 0.7
+ring mvpsubdiff $pr_x1 $pr_y1 $pr_x2 $pr_y2 0.7
 rect nwell $nw_x1 $nw_y1 $nw_x2 [expr {$nw_y1 + 1.6}]
 rect nwell $nw_x1 [expr {$nw_y2 - 1.6}] $nw_x2 $nw_y2
 rect nwell $nw_x1 $nw_y1 [expr {$nw_x1 + 1.6}] $nw_y2
 rect nwell [expr {$nw_x2 - 1.6}] $nw_y1 $nw_x2 $nw_y2
-ring nsubdiff nsubdiffcont [expr {$nw_x1 + 0.5}] [expr {$nw_y1 + 0.5}] [expr {$nw_x2 - 0.5}] [expr {$nw_y2 - 0.5}] 0.6
+ring nsubdiff [expr {$nw_x1 + 0.5}] [expr {$nw_y1 + 0.5}] [expr {$nw_x2 - 0.5}] [expr {$nw_y2 - 0.5}] 0.6
 
 # Mark the whole inside of the p+ ring, ring included, as one thick-oxide (HVI) area
 # Magic's own HVI would be an island round each switch and a band round the ring.

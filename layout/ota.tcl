@@ -4,52 +4,33 @@ load ota -force
 units internal
 snap internal
 
-# Paint and via helpers, in um
-proc um {value} { return [format %.3fum $value] }
+# Read the painting procedures beside this script
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {half 0.3}} { paint_box $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
-proc vwire {layer x y1 y2 {half 0.3}} { paint_box $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
-
+# Keep this block's own vias, whose metal2, metal3 and metal4 pads are square
 proc via1 {x y} {
-    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint_box metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
-    paint_box metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    paint_box metal3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 proc via3 {x y} {
-    paint_box metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    paint_box metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    paint_box via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# Tap strip on metal1: nsd for the n-well, psd for the substrate
-proc tap {kind x1 y1 x2 y2 {cuts 1}} {
-    paint_box [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}] $x1 $y1 $x2 $y2
-    paint_box locali [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    paint_box metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    if {$cuts} { tap_cuts $kind $x1 $y1 $x2 $y2 }
-}
-proc tap_cuts {kind x1 y1 x2 y2} {
-    paint_box [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    paint_box mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # Ring side, with contacts only between the strips, clear of the strips' own
-proc ring_side {kind x strips} {
-    tap $kind $x [lindex $strips end] [expr {$x + 0.6}] [lindex $strips 0] 0
+proc ring_side {diff x strips} {
+    tap $diff $x [lindex $strips end] [expr {$x + 0.6}] [lindex $strips 0] 0
     foreach upper [lrange $strips 0 end-1] lower [lrange $strips 1 end] {
-        tap_cuts $kind $x [expr {$lower + 0.8}] [expr {$x + 0.6}] [expr {$upper - 0.8}]
+        tap_cuts $diff $x [expr {$lower + 0.8}] [expr {$x + 0.6}] [expr {$upper - 0.8}]
     }
 }
 
@@ -102,13 +83,13 @@ proc gate_bar {name side {x1 ""} {x2 ""}} {
     if {$x1 eq ""} { set x1 [expr {[gate_x $name 0] - $half}] }
     if {$x2 eq ""} { set x2 [expr {[gate_x $name [expr {$nf - 1}]] + $half}] }
     set y [pad_y $name $side]
-    paint_box metal1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+    rect metal1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
 }
 
 # Short source, drain and gate of a dummy on one metal1 block
 proc dummy_block {name} {
     lassign $::dev($name) cx cy w l nf
-    paint_box metal1 [expr {[sd $name 0] - 0.115}] [expr {$cy - $w / 2.0 - 0.435}] [expr {[sd $name $nf] + 0.115}] [expr {$cy + $w / 2.0 + 0.435}]
+    rect metal1 [expr {[sd $name 0] - 0.115}] [expr {$cy - $w / 2.0 - 0.435}] [expr {[sd $name $nf] + 0.115}] [expr {$cy + $w / 2.0 + 0.435}]
 }
 
 # Floorplan: rows A and B in one n-well on vdd, the pair's rows C and D in a well of their own on
@@ -181,18 +162,18 @@ fet Mzero pfet_01v8_lvt 10 0.35 10 $zx $yz
 
 # Draw wells and taps
 # The pair's well is tied to tail, so supply ripple does not reach the pair through its body.
-paint_box nwell -1.6 [expr {[lindex $tapn end] - 0.6}] [expr {$ringr + 0.4}] 0.6
-paint_box nwell -1.6 [expr {[lindex $tapt end] - 0.6}] [expr {$ringr + 0.4}] [expr {[lindex $tapn end] - 1.9}]
-foreach y [concat $tapn $tapt] { tap n $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
+rect nwell -1.6 [expr {[lindex $tapn end] - 0.6}] [expr {$ringr + 0.4}] 0.6
+rect nwell -1.6 [expr {[lindex $tapt end] - 0.6}] [expr {$ringr + 0.4}] [expr {[lindex $tapn end] - 1.9}]
+foreach y [concat $tapn $tapt] { tap nsubdiff $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
 foreach strips [list $tapn $tapt] {
-    ring_side n $ringl $strips
-    ring_side n [expr {$ringr - 0.6}] $strips
+    ring_side nsubdiff $ringl $strips
+    ring_side nsubdiff [expr {$ringr - 0.6}] $strips
 }
-foreach y $tapp { tap p $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
-ring_side p $ringl $tapp
-ring_side p [expr {$ringr - 0.6}] $tapp
-paint_box nwell [expr {$zx - 4.0}] [expr {$yz - 7.1}] [expr {$zx + 4.0}] [expr {$yz + 5.9}]
-tap n [expr {$zx - 3.6}] [expr {$yz - 6.7}] [expr {$zx + 3.6}] [expr {$yz - 6.1}]
+foreach y $tapp { tap psubdiff $ringl [expr {$y - 0.3}] $ringr [expr {$y + 0.3}] }
+ring_side psubdiff $ringl $tapp
+ring_side psubdiff [expr {$ringr - 0.6}] $tapp
+rect nwell [expr {$zx - 4.0}] [expr {$yz - 7.1}] [expr {$zx + 4.0}] [expr {$yz + 5.9}]
+tap nsubdiff [expr {$zx - 3.6}] [expr {$yz - 6.7}] [expr {$zx + 3.6}] [expr {$yz - 6.1}]
 
 # Wire a half of the enable inverter: both gate bars, joined to the amp_en column from the left
 proc enable_gate {name} {
@@ -351,7 +332,7 @@ gate_bar Moff top
 set yo [pad_y Moff bottom]
 via1 [gate_x Moff 0] $yo
 hwire metal2 $yo $col_enb [gate_x Moff 0] 0.16
-paint_box metal2 [expr {[sd Minvn 1] - 0.16}] $yo [expr {[sd Minvn 1] + 0.16}] [expr {$yf - 0.6}]
+rect metal2 [expr {[sd Minvn 1] - 0.16}] $yo [expr {[sd Minvn 1] + 0.16}] [expr {$yf - 0.6}]
 via2 $col_enb $yo
 
 # Wire the Miller capacitor and the nulling device
@@ -359,7 +340,7 @@ hwire metal2 $ccy $col_out [expr {$ccx + 11.1}]
 via2 $col_out $ccy
 via2 [expr {$ccx + 11.1}] $ccy
 set xc 81.5
-paint_box metal4 [expr {$xc - 0.7}] [expr {$ccy - 9.5}] [expr {$xc + 0.7}] [expr {$ccy - 12.2}]
+rect metal4 [expr {$xc - 0.7}] [expr {$ccy - 9.5}] [expr {$xc + 0.7}] [expr {$ccy - 12.2}]
 via3 $xc [expr {$ccy - 11.8}]
 set hi [expr {$yz + 3.5}]
 set lo [expr {$yz - 3.5}]

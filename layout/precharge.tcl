@@ -13,27 +13,8 @@ units internal
 snap internal
 set pins [dict create]
 
-# Paint in microns on the 5 nm grid
-proc um {v} { return "[expr {round($v * 200.0) / 200.0}]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Vias; a wide via1 is wider than tall, for gate bars
-proc via1 {x y {wide 0}} {
-    if {$wide} { set hx 0.16; set hy 0.13 } else { set hx 0.13; set hy 0.16 }
-    rect m1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    rect m2 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+# Read the painting procedures beside this script
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 # Tie a metal1 point to the vss plate above: via1, then via2 into the MIM bottom plate
 proc to_plate {x y} {
@@ -45,15 +26,6 @@ proc to_plate {x y} {
 proc pin {net x y} {
     global pins
     dict lappend pins $net [list $x $y]
-}
-
-# Tap strip on metal1: nsd for the n-well, psd for the substrate
-proc tap {kind x1 y1 x2 y2} {
-    rect [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}] $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    rect [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
 
 # Place a generated transistor centred at (cx, cy), gates contacted at both ends, no guard ring
@@ -286,7 +258,7 @@ row_fet XMdio nfet_01v8_lvt 10 1 1 vp {vss vp}
 set n_right $cursor
 
 # Tie the substrate under the NMOS row
-tap p [expr {$n_left - 1.0}] 1.0 [expr {$n_right + 0.6}] 1.6
+tap psubdiff [expr {$n_left - 1.0}] 1.0 [expr {$n_right + 0.6}] 1.6
 via1 [expr {$n_right + 0.2}] 1.3
 pin vss [expr {$n_right + 0.2}] 1.3
 
@@ -296,7 +268,7 @@ set y_cf [expr {$y_ntap + 2.2}]
 # The filter capacitors' fingers are 10 um tall
 set cf_w 10
 rect nwell 1.0 [expr {$y_p - 1.2}] $p_right [expr {$y_cf + $cf_w + 1.65}]
-tap n 2.0 $y_ntap [expr {$p_right - 0.4}] [expr {$y_ntap + 0.6}]
+tap nsubdiff 2.0 $y_ntap [expr {$p_right - 0.4}] [expr {$y_ntap + 0.6}]
 set y_tap [expr {$y_ntap + 0.3}]
 foreach x [list 2.4 $x_vdd1 $x_vdd2 $x_vdd3] {
     via1 $x $y_tap
@@ -323,7 +295,7 @@ gate_bar XMcf1 top [expr {$x_cor_filt + 0.16}]
 # Tap the well above the capacitors too, so no p-diffusion is 15 um from a tap, and join it to the
 # lower tap's vdd at the left edge
 set y_ttap [expr {$y_cf + $cf_w + 0.85}]
-tap n 2.0 $y_ttap [expr {$p_right - 0.4}] [expr {$y_ttap + 0.6}]
+tap nsubdiff 2.0 $y_ttap [expr {$p_right - 0.4}] [expr {$y_ttap + 0.6}]
 via1 2.4 [expr {$y_ttap + 0.3}]
 rect m2 2.3 $y_tap 2.5 [expr {$y_ttap + 0.3}]
 via1 $x_cor_filt [pad_y XMcf1 top] 1
@@ -358,7 +330,7 @@ set y_vbst_top [expr {$y_d1 + 2.5}]
 
 # Tie the substrate below and between the diode rows, into the plate in each wide gap
 foreach y [list [expr {$y_d1 - 2.3}] [expr {$y_d1 + 11.7}]] {
-    tap p 2.0 $y [expr {$p_right - 0.4}] [expr {$y + 0.6}]
+    tap psubdiff 2.0 $y [expr {$p_right - 0.4}] [expr {$y + 0.6}]
     foreach gap $plate_gaps {
         lassign $gap g1 g2
         if {$g2 < $p_right - 1.0} { to_plate [expr {($g1 + $g2) / 2.0}] [expr {$y + 0.3}] }

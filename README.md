@@ -144,7 +144,7 @@ margin budget alone. The results above are that run's; the commits after it chan
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, and the top `bocrx.spice` |
-| `layout/` | Magic scripts of the six drawn blocks and of the macro's top |
+| `layout/` | Magic scripts of the six drawn blocks and of the macro's top, and `paint.tcl` with the painting procedures they share |
 | `benches/` | ngspice benches of the sign-off, the disc model, the bench transmitter, the co-simulated sequencer, `model/` with the model bench's block decks, and `meas/` with the measurement steps they share |
 | `rtl/` | the sequencer |
 | `model/` | the real-number model |

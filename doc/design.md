@@ -78,8 +78,9 @@ failing one.
 ## Drawn blocks
 
 Every block is drawn as a Magic script in `layout/` that places the kit's device generators and
-wires them. `make gds` writes `build/gds/CELL.gds`. Each block has its own configuration of kind
-analog in `signoff/`, which checks DRC in KLayout and Magic, LVS against the block's schematic,
+wires them; each reads its rectangles, wires, vias and taps from `layout/paint.tcl`, beside it.
+`make gds` writes `build/gds/CELL.gds`. Each block has its own configuration of kind analog in
+`signoff/`, which checks DRC in KLayout and Magic, LVS against the block's schematic,
 extraction, and one row of its own on the extracted netlist at the three corners. The whole-circuit
 benches in `signoff/bocrx.toml` simulate every block from its extracted layout. Magic gives every
 finger of a multi-finger device its own transistor, so `make extract` merges the parallel fingers
