@@ -1,6 +1,9 @@
 * Whole front end with its sequencer, for transient benches
 * The deck sets tstart and drives src with its own Vs.
 
+* Solve with KLU, about a fifth faster than the default sparse solver on the flat macro
+.option klu
+
 * Supply and reference
 Vdd vdd 0 {vdd}
 * vref at vref_frac of vdd, half unless a run sets it

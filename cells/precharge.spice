@@ -74,11 +74,11 @@ XMclamp vp bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * The boost stays on for 0.18 to 0.38 us after hold falls, so it takes up the charge that the OTA's
 * pair puts on vp as it turns on and the reaction of the first packets of Calibrate (together about
 * 5 mV at ss -40 C), which the main diode alone returned with its 0.9 us time constant past the end
-* of Calibrate. A 0.42 um x 8 um PMOS charges a 10 um x 10 um gate capacitor; the NMOS resets it at once
+* of Calibrate. A 0.42 um x 6 um PMOS charges a 10 um x 13 um gate capacitor; the NMOS resets it at once
 * when hold rises.
-XMdl1p dly hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdl1p dly hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdl1n dly hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdcap vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=10.58 ps=10.58
+XMdcap vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=13 ad=2.9 as=2.9 pd=10.58 ps=10.58
 * L = 0.5 um PMOS against leakage, as for the mirror release
 XMdl2p hold_late dly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdl2n hold_late dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

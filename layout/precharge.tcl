@@ -236,8 +236,7 @@ set strips {}
 for {set k 0} {$k <= 96} {incr k} { lappend strips [expr {$k % 2 ? "dbst" : "vdd"}] }
 row_fet XMbsrc pfet_01v8_lvt 1 1 96 ibias $strips
 set x_vdd3 [expr {$cursor + 0.1}]
-set cursor [expr {$cursor + 1.0}]
-row_fet XMdl1p pfet_01v8 0.42 8 1 hold {vdd dly}
+row_fet XMdl1p pfet_01v8 0.42 6 1 hold {vdd dly}
 row_fet XMdl2p pfet_01v8 1 0.5 1 dly {vdd hold_late}
 set x_vdd4 [expr {$cursor + 0.1}]
 set p_right [expr {$cursor + 1.0}]
@@ -267,7 +266,7 @@ row_fet XMdl1n nfet_01v8 1 0.15 1 hold {vss dly}
 set cursor [expr {$cursor + 0.6}]
 row_fet XMdl2n nfet_01v8 0.42 0.15 1 dly {vss hold_late}
 set cursor [expr {$cursor + 0.6}]
-row_fet XMdcap nfet_01v8 10 10 1 dly {vss vss}
+row_fet XMdcap nfet_01v8 10 13 1 dly {vss vss}
 set n_right $cursor
 
 # Tie the substrate under the NMOS row
