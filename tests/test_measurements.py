@@ -169,3 +169,106 @@ def test_packet_steps_without_weighing_give_no_step():
     figures = run_deck("packet_step_missing_weight.sp")
     assert "step_down_mv" not in figures
     assert "step_up_mv" not in figures
+
+
+# Step overshoot and the implied phase margin
+def second_order_rise(zeta, wn):
+    """10-90 rise time of a second-order step, by bisection before its first peak."""
+    wd = wn * math.sqrt(1 - zeta**2)
+
+    def response(t):
+        return 1 - math.exp(-zeta * wn * t) / math.sqrt(1 - zeta**2) * math.sin(wd * t + math.acos(zeta))
+
+    def crossing(level):
+        lo, hi = 0.0, math.pi / wd
+        for _ in range(100):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if response(mid) < level else (lo, mid)
+        return lo
+
+    return crossing(0.9) - crossing(0.1)
+
+
+WN = 1 / math.sqrt(1e-6 * 1e-9)
+NO_FIGURES = ("overshoot_pct", "pm_step_deg", "rise_ns", "step_mv")
+
+
+def test_overshoot_of_zeta_06():
+    figures = run_deck("overshoot_zeta06.sp")
+    assert figures["overshoot_pct"] == pytest.approx(9.478, abs=0.02)
+    assert figures["zeta_step"] == pytest.approx(0.6, abs=0.001)
+    assert figures["pm_step_deg"] == pytest.approx(59.19, abs=0.05)
+    assert figures["pm_step_bound"] == 0
+    assert figures["rise_ns"] == pytest.approx(second_order_rise(0.6, WN) * 1e9, rel=0.005)
+    assert figures["step_mv"] == pytest.approx(1000, rel=1e-3)
+
+
+def test_overshoot_of_downward_step_reads_the_same():
+    figures = run_deck("overshoot_zeta06_down.sp")
+    assert figures["overshoot_pct"] == pytest.approx(9.478, abs=0.02)
+    assert figures["pm_step_deg"] == pytest.approx(59.19, abs=0.05)
+    assert figures["rise_ns"] == pytest.approx(second_order_rise(0.6, WN) * 1e9, rel=0.005)
+    assert figures["step_mv"] == pytest.approx(-1000, rel=1e-3)
+
+
+def test_overshoot_of_zeta_03():
+    figures = run_deck("overshoot_zeta03.sp")
+    assert figures["overshoot_pct"] == pytest.approx(37.23, abs=0.05)
+    assert figures["pm_step_deg"] == pytest.approx(33.27, abs=0.05)
+    assert figures["rise_ns"] == pytest.approx(second_order_rise(0.3, WN) * 1e9, rel=0.005)
+
+
+def test_overshoot_at_twice_the_natural_frequency_halves_the_rise():
+    slow = run_deck("overshoot_zeta06.sp")
+    fast = run_deck("overshoot_zeta06_fast.sp")
+    assert fast["rise_ns"] == pytest.approx(second_order_rise(0.6, 2 * WN) * 1e9, rel=0.005)
+    assert slow["rise_ns"] / fast["rise_ns"] == pytest.approx(2.0, rel=0.01)
+    assert fast["pm_step_deg"] == pytest.approx(slow["pm_step_deg"], abs=0.05)
+
+
+def test_overshoot_picks_the_worse_second_step():
+    figures = run_deck("overshoot_two_edges.sp")
+    assert figures["overshoot_pct"] == pytest.approx(37.23, abs=0.05)
+    assert figures["pm_step_deg"] == pytest.approx(33.27, abs=0.05)
+    assert figures["step_mv"] == pytest.approx(-1000, rel=1e-3)
+    assert figures["rise_ns"] == pytest.approx(second_order_rise(0.3, WN) * 1e9, rel=0.005)
+
+
+def test_overshoot_picks_the_worse_first_step():
+    figures = run_deck("overshoot_two_edges_swapped.sp")
+    assert figures["overshoot_pct"] == pytest.approx(37.23, abs=0.05)
+    assert figures["pm_step_deg"] == pytest.approx(33.27, abs=0.05)
+    assert figures["step_mv"] == pytest.approx(1000, rel=1e-3)
+    assert figures["rise_ns"] == pytest.approx(second_order_rise(0.3, WN) * 1e9, rel=0.005)
+
+
+def test_no_overshoot_gives_the_critically_damped_bound():
+    figures = run_deck("overshoot_overdamped.sp")
+    assert figures["overshoot_pct"] == 0
+    assert figures["pm_step_bound"] == 1
+    assert figures["pm_step_deg"] == pytest.approx(76.35, abs=0.01)
+    assert "zeta_step" not in figures
+    assert figures["rise_ns"] == pytest.approx(100 * math.log(9), rel=0.005)
+
+
+def test_overshoot_under_the_floor_gives_the_floor_bound():
+    figures = run_deck("overshoot_under_floor.sp")
+    assert figures["overshoot_pct"] == pytest.approx(9.478, abs=0.02)
+    assert figures["pm_step_bound"] == 1
+    assert figures["pm_step_deg"] == pytest.approx(48.15, abs=0.05)
+    assert "zeta_step" not in figures
+
+
+def test_overshoot_over_the_floor_reads_as_without_one():
+    figures = run_deck("overshoot_over_floor.sp")
+    assert figures["overshoot_pct"] == pytest.approx(37.23, abs=0.05)
+    assert figures["pm_step_bound"] == 0
+    assert figures["pm_step_deg"] == pytest.approx(33.27, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["overshoot_missing_input.sp", "overshoot_no_step.sp",
+                                  "overshoot_short_run.sp"])
+def test_overshoot_without_a_step_gives_no_figures(name):
+    figures = run_deck(name)
+    for figure in NO_FIGURES:
+        assert figure not in figures
