@@ -57,8 +57,10 @@ XMdio vp vp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=1
 XMbsrc dbst ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=96 ad=27.8 as=27.8 pd=152 ps=153
 * 8 um passes up to 0.39 mA at ff with the replica source still saturated.
 XMbcut dbst boost_late vbst vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-* 48 fingers of the main diode's 10 um finger
-XMbdio vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=1 nf=48 ad=139.2 as=139.2 pd=507.8 ps=527.8
+* 47 fingers of the main diode's 10 um finger: one fewer than the source's 48 raises the replica's
+* current density by 2 %, which centres its error against the main diode over temperature (with 48,
+* vp was 1.9 mV low when the boost let go at 85 C and 0.2 mV high at -40 C).
+XMbdio vbst vbst vss vss sky130_fd_pr__nfet_01v8_lvt w=470 l=1 nf=47 ad=136.3 as=136.3 pd=497.2 ps=516.8
 
 * Boost switch
 * The replica is cut on its own side, so only this switch's channel charge reaches vp when hold falls.

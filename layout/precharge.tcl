@@ -316,10 +316,10 @@ pin ibias_filt $x_cor_filt [pad_y XMcf1 top]
 # Boost replica diodes: two units side by side, the third above them
 # Sources on the upper strap, drains on the lower; the lower gate bar drops to the drain strap.
 set y_d1 [expr {$y_cf + $cf_w + 5.0}]
-# One unit of 48 fingers of the main diode's 10 um, across the first gap of the plate
+# One unit of 47 fingers of the main diode's 10 um, across the first gap of the plate
 set placed [list XMbdio 3.0 $y_d1]
 foreach {name x y} $placed {
-    fet $name nfet_01v8_lvt 10 1 48 [expr {$x + [diff_w 1 48] / 2.0}] [expr {$y + 5.0}]
+    fet $name nfet_01v8_lvt 10 1 47 [expr {$x + [diff_w 1 47] / 2.0}] [expr {$y + 5.0}]
     set y_src [expr {$y + 7.5}]
     set y_drn [expr {$y + 2.5}]
     set xg [strapped $name bottom $y_src $y_drn]
@@ -328,7 +328,7 @@ foreach {name x y} $placed {
     # Take the sources into the plate in each gap that the device spans, clear of the source vias
     foreach gap $plate_gaps {
         lassign $gap g1 g2
-        if {$g1 < [sd $name 0] || $g2 > [sd $name 48]} continue
+        if {$g1 < [sd $name 0] || $g2 > [sd $name [nf $name]]} continue
         for {set x $g1} {$x <= $g2} {set x [expr {$x + 0.05}]} {
             set k [expr {2 * round(([sd $name 0] - $x) / -2.58)}]
             if {abs($x - [sd $name $k]) >= 0.35} {
