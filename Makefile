@@ -99,15 +99,17 @@ demo: seq gds extract
 echo-plot: demo
 	cp build/demo/echo_$(CORNER).png doc/plots/echo_$(CORNER).png
 
-# Gain and noise at the three corners, the wake bench at tt, and the datasheet's plots
+# Gain, noise and supply rejection at the three corners, the wake bench at tt, and the datasheet's plots
 # Each corner's curve is taken at that corner's own temperature.
 AC_RUNS    := build/signoff/bocrx.sim.ac/spec/ac
 NOISE_RUNS := build/signoff/bocrx.sim.noise/spec/noise
 WAKE_RUNS  := build/signoff/bocrx.sim.wake/spec/wake
+PSRR_RUNS  := build/signoff/bocrx.sim.psrr/spec/psrr
 datasheet-plots: seq gds extract
 	$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
 	$(SIGNOFF) sim $(SIM_FLAGS) signoff/bocrx.toml ac --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
 	$(SIGNOFF) sim $(SIM_FLAGS) signoff/bocrx.toml noise --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
+	$(SIGNOFF) sim $(SIM_FLAGS) signoff/bocrx.toml psrr --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
 	$(SIGNOFF) sim $(SIM_FLAGS) signoff/bocrx.toml wake --corner tt_1v80_27C --samples 0
 	$(PYTHON) scripts/plot_datasheet.py --out doc/plots \
 	  --gain tt_1v80_27C=$(AC_RUNS)/tt_1v80_27C_temp_27/gain_curve.txt \
@@ -116,6 +118,9 @@ datasheet-plots: seq gds extract
 	  --noise tt_1v80_27C=$(NOISE_RUNS)/tt_1v80_27C_temp_27/noise_density.txt \
 	  --noise ss_1v62_m40C=$(NOISE_RUNS)/ss_1v62_m40C_temp_-40/noise_density.txt \
 	  --noise ff_1v98_85C=$(NOISE_RUNS)/ff_1v98_85C_temp_85/noise_density.txt \
+	  --psrr tt_1v80_27C=$(PSRR_RUNS)/tt_1v80_27C_temp_27/psrr_curve.txt \
+	  --psrr ss_1v62_m40C=$(PSRR_RUNS)/ss_1v62_m40C_temp_-40/psrr_curve.txt \
+	  --psrr ff_1v98_85C=$(PSRR_RUNS)/ff_1v98_85C_temp_85/psrr_curve.txt \
 	  --wake tt_1v80_27C=$(WAKE_RUNS)/tt_1v80_27C/wake_wave.txt
 
 # Each block's shortest bench at the crossings, outside CI; the table is kept with the run's log line

@@ -30,6 +30,9 @@ set vdd_1m = "$&rej_vdd_1m"
 set vdd_4m = "$&rej_vdd_4m"
 set vdd_10m = "$&rej_vdd_10m"
 set vdd_50m = "$&rej_vdd_50m"
+if $trim_ok = 1
+  wrdata psrr_curve.txt rej_vdd
+end
 
 * Rejection from vss to out
 alter vdd acmag = 0

@@ -1,7 +1,7 @@
 """Datasheet plots.
 
-Generates the datasheet's PNGs from the files that the ac, noise and wake benches write:
-gain_corners.png, noise_density.png and wake_tt.png.
+Generates the datasheet's PNGs from the files that the ac, noise, psrr and wake benches write:
+gain_corners.png, noise_density.png, psrr_corners.png and wake_tt.png.
 """
 
 import argparse
@@ -110,6 +110,27 @@ def plot_gain(curves, path):
     save(figure, path)
 
 
+def plot_psrr(curves, path):
+    """Rejection from vdd to out, one line a corner, with the row's band and limit."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for (label, (frequency, rejection)), colour in zip(curves, COLOURS):
+        axes.semilogx(frequency, rejection, color=colour, label=label)
+        band = (frequency >= 0.5e6) & (frequency <= 10e6)
+        if not np.any(band):
+            raise BadInput(f"{label}: no point between 0.5 and 10 MHz")
+        print(f"psrr {label}: {len(rejection)} points from {frequency[0] / 1e6:.4g} to {frequency[-1] / 1e6:.4g} MHz, "
+              f"{rejection.min():.2f} to {rejection.max():.2f} dB, least {rejection[band].min():.2f} dB in 0.5 to 10 MHz")
+    axes.hlines(30, 0.5e6, 10e6, color="gray", linestyle="--", linewidth=1)
+    axes.text(0.5e6, 30.5, "row: at least 30 dB, 0.5 to 10 MHz", color="gray", fontsize=8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection from vdd to out (dB)")
+    axes.set_title("Supply rejection in Active, controls on the same vdd")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower center")
+    figure.tight_layout()
+    save(figure, path)
+
+
 def plot_noise(curves, path):
     """Input-referred noise density, one line a corner."""
     figure, axes = plt.subplots(figsize=SIZE)
@@ -186,20 +207,26 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from the benches' files.")
     parser.add_argument("--gain", action="append", default=[], metavar="LABEL=FILE", help="gain_curve.txt of one corner")
     parser.add_argument("--noise", action="append", default=[], metavar="LABEL=FILE", help="noise_density.txt of one corner")
+    parser.add_argument("--psrr", action="append", default=[], metavar="LABEL=FILE", help="psrr_curve.txt of one corner")
     parser.add_argument("--wake", metavar="LABEL=FILE", help="wake_wave.txt at the typical corner")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNGs")
     args = parser.parse_args(argv)
-    if not (args.gain or args.noise or args.wake):
-        parser.error("give --gain, --noise or --wake")
+    if not (args.gain or args.noise or args.psrr or args.wake):
+        parser.error("give --gain, --noise, --psrr or --wake")
 
     # Read every input before drawing anything
     try:
         gain = [(label, read_curve(path, "ac")) for label, path in labelled(args.gain, "--gain")]
         noise = [(label, read_noise(path)) for label, path in labelled(args.noise, "--noise")]
+        psrr = [(label, read_curve(path, "ac")) for label, path in labelled(args.psrr, "--psrr")]
+        for label, (frequency, _) in psrr:
+            if frequency[0] > 0.5e6 or frequency[-1] < 10e6:
+                raise BadInput(f"{label}: the supply rejection curve must span 0.5 to 10 MHz")
         wake = [(label, read_wake(path)) for label, path in labelled([args.wake] if args.wake else [], "--wake")]
     except BadInput as error:
         sys.exit(f"plot_datasheet.py: {error}")
-    print(f"read gain curves: {len(gain)}, noise curves: {len(noise)}, wake waveforms: {len(wake)}")
+    print(f"read gain curves: {len(gain)}, noise curves: {len(noise)}, supply rejection curves: {len(psrr)}, "
+          f"wake waveforms: {len(wake)}")
 
     # Draw
     out = Path(args.out)
@@ -208,6 +235,8 @@ def main(argv):
         plot_gain(gain, out / "gain_corners.png")
     if noise:
         plot_noise(noise, out / "noise_density.png")
+    if psrr:
+        plot_psrr(psrr, out / "psrr_corners.png")
     for label, wave in wake:
         plot_wake(label, wave, out / "wake_tt.png")
 

@@ -145,3 +145,19 @@ def test_datasheet_refuses_a_wake_with_a_vector_missing(tmp_path):
     assert done.returncode != 0
     assert "8 columns, expected 10" in done.stderr
     assert not (tmp_path / "wake_tt.png").exists()
+
+
+def test_datasheet_psrr_of_a_known_curve(tmp_path):
+    done = run_datasheet(tmp_path, "--psrr", f"ff_1v98_85C={CASES / 'datasheet_psrr_known.txt'}")
+    assert done.returncode == 0, done.stderr
+    # The least in band is 33 dB at 0.5 MHz, not the 25 dB at 0.1 MHz or 29 dB at 50 MHz outside it
+    assert ("psrr ff_1v98_85C: 6 points from 0.1 to 50 MHz, 25.00 to 40.00 dB, least 33.00 dB in 0.5 to 10 MHz"
+            in done.stdout)
+    assert_small_png(tmp_path / "psrr_corners.png")
+
+
+def test_datasheet_refuses_a_psrr_curve_short_of_the_band(tmp_path):
+    done = run_datasheet(tmp_path, "--psrr", f"tt_1v80_27C={CASES / 'datasheet_psrr_narrow.txt'}")
+    assert done.returncode != 0
+    assert "must span 0.5 to 10 MHz" in done.stderr
+    assert not (tmp_path / "psrr_corners.png").exists()
