@@ -31,8 +31,16 @@ XMinp stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=116 
 * L of 1 um gives 30 mV less Vgs than 0.5 um at the same gm, for the pair's drain headroom at ff 85 C
 * 224 um, twice the first width: with the pair's well on tail its Vsg no longer rises by the body
 * effect, and the lower Vgs keeps the pair out of triode at ff 85 C (gain at 4 MHz 19.4 dB at 112 um).
-XMmira mir mir vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=14 ad=64.96 as=64.96 pd=232.1 ps=248.1
-XMmirb stage1 mir vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=14 ad=64.96 as=64.96 pd=232.1 ps=248.1
+XMmira mir mir mira_s vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=14 ad=32.48 as=37.12 pd=254.06 ps=290.32
+XMmirb stage1 mir mirb_s vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=14 ad=32.48 as=37.12 pd=254.06 ps=290.32
+* Degenerate each half, so the mirror's current noise falls
+* The mirror runs in weak inversion, where a longer channel leaves its gm, and so its noise, as it
+* is (2 um: 21.4 uV at ss 85 C, as with 1 um). About 20 Ohm of generic poly, 4 um wide and 1.65 um
+* long, takes the input noise from 21.4 to about 20.5 uV. 50 Ohm gave 19.7 uV, but it lowered the
+* mirror's pole, so the tail's supply ripple no longer cancelled at 10 MHz and the rejection fell
+* to 30.7 dB; 100 Ohm put the pair in triode at ff 85 C.
+XRdega mira_s vss sky130_fd_pr__res_generic_po w=4 l=1.65
+XRdegb mirb_s vss sky130_fd_pr__res_generic_po w=4 l=1.65
 
 * Second stage, 560 uA
 * 56 fingers, scaled with the tail so the driver keeps the mirror's Vgs

@@ -350,3 +350,57 @@ Echo gain read high at ss -40 C (open)
    likely the precharge source's filtered gate still settling after Bias, not verified. A filter
    resistor of 80 kOhm in place of 0.5 MOhm, tried on the schematic, cost 6 dB of supply rejection
    and was not taken. Not mended.
+
+Precharge gate short of its value when Bias ended
+   At ss -40 C on the extracted macro vp jumped 5 mV when hold fell, came back below its final value
+   and then crept up over tens of microseconds, so out drifted 10.5 mV in 100 us of Active and rose
+   through the echo burst. Probing the macro's nets showed two causes. The filter's gate was 7 mV
+   above the diode's when the bypass opened: the 2 um PMOS bypass had about 0.2 V of overdrive at
+   ibias's 0.78 V there (about 20 kOhm), so the 12.5 pF settled with 0.3 us after slewing from vdd,
+   and the rest crept in through the 0.5 MOhm filter in Active. A 4 um low-threshold NMOS beside it,
+   gated by boost, settles the gate within 0.1 mV before hold falls.
+
+Precharge vp kicked by the OTA and the first packets (three attempts)
+   With the bypass mended, vp was still 0.77 mV from its final value when cal fell at ss -40 C,
+   because the OTA's pair put about 3.4 mV on vp as its tail rose with amp_en, and each packet of the
+   first run of Calibrate took its charge back out of vp when the injector was parked there (about
+   2 mV over 16 packets). The main diode returns vp with about 0.9 us alone. The boost now stays on
+   after hold falls through a delay in the precharge: 0.22 us (a 0.42 x 8 um PMOS on a 10 x 5 um gate)
+   left 0.3 mV at ss -40 C; 0.42 us (10 x 10 um) left 0.02 mV there, but at 85 C the replica's own
+   error, 1.9 mV low, now had less of Calibrate to decay in, and vp was 0.52 mV off with vref at 0.45
+   vdd at ss 85 C. With one replica diode finger fewer (47 of 48) the replica's error spans -0.8 to
+   +1.3 mV over the corners at -40 and 85 C, and vp is within 0.38 mV of its final value when cal
+   falls at every corner at -40, 27 and 85 C (wake bench, extracted macro). The drift at -40 C fell to
+   0.001 mV at ss and 0.34 mV at tt. Over mismatch samples the replica's error reaches 3.4 mV, and vp
+   is then up to 0.63 mV off when cal falls at ss -40 C (sample 2); the residual offset there is
+   12.4 mV. The delay's first drawing put its PMOS at the end of the row, which widened the macro by
+   1.2 um; a 6 um channel on a 10 x 13 um gate gives the same delay within the old width.
+
+Wake runs slowed by ngspice's trtol beside XSPICE
+   ngspice sets trtol to 1 whenever an XSPICE device is present, here the co-simulated sequencer, so
+   the whole-circuit benches took twice the time points of a plain analog run. With trtol at its
+   default of 7 (set xtrtol) and the KLU solver, a wake run at ss -40 C took 21 CPU-s in place of 51,
+   and its figures agreed with a reltol of 1e-4 as closely as the trtol 1 run's (vp when cal fell
+   0.11 against 0.12 mV; trtol 1 gave 0.30 mV; a discrete last packet decides the residual offset).
+
+Step overshoot read from the disc's ring
+   The first small-step bench on the extracted macro read an overshoot of 0.007 to 0.02 % at every
+   corner where the loop's margin is above 76 deg, a second-order margin of about 74.7 deg. The
+   waveform had no loop overshoot there: the edge's jump on inn rings the disc at about 4.4 MHz
+   through CI, and out carries that ring times CI/CF, 2 to 4 uV, crossing beyond its final value
+   100 to 200 ns after the edge, inside the 130 ns peak window. The peak is now sought over the
+   100 ns after each edge, the final value is the mean over the next 250 ns, about one period of the
+   ring, and an overshoot under 0.05 % of the step, the ring's size, reads as a margin of at least
+   74.3 deg.
+
+OTA mirror noise after its widening (three attempts)
+   On the extracted macro the OTA's NMOS mirror gave two thirds of the input noise power at ss 85 C
+   (21.4 uV), the input pair a quarter. The attempts were made on the macro's flat netlist, its mirror
+   edited in place. A 2 um channel left the noise at 21.4 uV, because the mirror runs in weak
+   inversion, where gm is set by the current alone, and cost 5 deg of step-implied phase margin at ff
+   -40 C. Source degeneration of 100 Ohm gave 19.0 uV but put the pair in triode at ff 85 C (18.9 dB,
+   19 MHz), and with vp raised by 40 mV still 19.5 dB and 28 MHz. 50 Ohm gave 19.9 uV with the gain
+   and margin intact, but the drawn version rejected vdd by only 30.7 dB: the lower mirror pole let the
+   tail's supply ripple through at 10 MHz. About 20 Ohm (generic poly, 4 um x 1.65 um, a resistor a
+   half) keeps 33.4 dB and gives 20.5 uV. The mirror's halves now have their own sources, so the row is
+   drawn as two 14-finger devices, diode half left of output half, in place of the interdigitated 28.

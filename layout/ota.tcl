@@ -140,11 +140,26 @@ foreach row {c d} y [list $yc $yd] {
     fet Mpdr$row pfet_01v8_lvt 5 0.5 2 68.195 $y
 }
 
-# Place row E: NMOS mirror, dummies at both ends
-# Rows E and F sit at the right, next to the columns, to keep stage1 short.
-fet Mmirror nfet_01v8_lvt 16 1 28 47.275 $ye {viasrc +30}
-fet Mmdl nfet_01v8_lvt 16 1 2 26.935 $ye
-fet Mmdr nfet_01v8_lvt 16 1 2 67.615 $ye
+# Place row E: NMOS mirror, its diode half left of its output half, dummies at both ends
+# Rows E and F sit at the right, next to the columns, to keep stage1 short. Each half has its own
+# sources, for its degeneration resistor, so the halves no longer share strips.
+fet MmirA nfet_01v8_lvt 16 1 14 37.745 $ye {viasrc +30}
+fet MmirB nfet_01v8_lvt 16 1 14 56.795 $ye {viasrc +30}
+fet Mmdl nfet_01v8_lvt 16 1 2 26.435 $ye
+fet Mmdr nfet_01v8_lvt 16 1 2 68.115 $ye
+
+# Place the degeneration resistors left of the mirror, in generic poly, 4 um wide and 1.65 um long
+set xra 9.0
+set xrb 2.5
+# Each upper end's metal1 spans 3.86 to 5.9 um above its origin, under its source track
+set yra [expr {$ye + 3.15 - 4.8775}]
+set yrb [expr {$ye + 5.0 - 4.8775}]
+foreach {name x y} [list RdegA $xra $yra RdegB $xrb $yrb] {
+    set p [sky130::sky130_fd_pr__res_generic_po_defaults]
+    foreach {key value} {w 4 l 1.65 guard 0} { dict set p $key $value }
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__res_generic_po $name {*}$p
+}
 
 # Place row F: enable inverter NMOS, driver, off clamp
 fet Minvn nfet_01v8 2 0.15 1 0.865 $yf
@@ -279,31 +294,39 @@ foreach row {c d} y [list $yc $yd] first {0 1} {
     hwire metal1 $y [sd Mpdr$row 2] [expr {$ringr - 0.3}] 0.3
 }
 
-# Wire row E: ABBAABBAABBAAB units, A the diode side
-# The drains' metal1 covers the lower part of the 16 um fingers, so their tracks run low.
+# Wire row E: each half's sources to its resistor, the diode half's drains to mir, the output's to stage1
+# The drains' metal1 covers the lower part of the 16 um fingers, so their tracks run low; the
+# sources' covers the upper part, where the two source tracks run.
 set hi [expr {$ye + 3.15}]
+set hib [expr {$ye + 5.0}]
 set mid [expr {$ye - 5.0}]
 set lo [expr {$ye - 6.05}]
-foreach unit {0 1 2 3 4 5 6 7 8 9 10 11 12 13} {
-    set a [expr {($unit % 4) in {0 3}}]
-    via1 [sd Mmirror [expr {2 * $unit + 1}]] [expr {$a ? $mid : $lo}]
-}
-strap Mmirror $hi 0 28
+strap MmirA $mid 1 13
+strap MmirB $lo 1 13
+strap MmirA $hi 0 14
+strap MmirB $hib 0 14
+hwire metal2 $hi [expr {$xra + 2.0}] [sd MmirA 14]
+via1 [expr {$xra + 2.0}] $hi
+hwire metal2 $hib [expr {$xrb + 2.0}] [sd MmirB 14]
+via1 [expr {$xrb + 2.0}] $hib
+hwire metal2 $mid [sd MmirA 1] $col_mir 0.18
+via2 $col_mir $mid
+hwire metal2 $lo [sd MmirB 1] $col_stage1 0.18
+via2 $col_stage1 $lo
+set half [expr {1 / 2.0 - 0.02}]
+gate_bar MmirA top [expr {[gate_x MmirA 0] - $half}] [expr {[gate_x MmirB 13] + $half}]
+set yg [pad_y MmirA top]
+via1 [gate_x MmirB 13] $yg
+hwire metal2 $yg [gate_x MmirB 13] $col_mir 0.16
+via2 $col_mir $yg
+
+# Take the resistors' lower ends and the dummies to the vss ring on metal1
+hwire metal1 [expr {$yra + 1.0}] [expr {$ringl + 0.3}] [expr {$xra + 3.98}] 0.3
+hwire metal1 [expr {$yrb + 1.0}] [expr {$ringl + 0.3}] [expr {$xrb + 3.98}] 0.3
 dummy_block Mmdl
 dummy_block Mmdr
-via1 [sd Mmdl 1] $hi
-hwire metal2 $hi [expr {$ringl + 0.3}] [sd Mmdr 2]
-via1 [expr {$ringl + 0.3}] $hi
-via1 [sd Mmdr 1] $hi
-hwire metal2 $mid [sd Mmirror 1] $col_mir 0.18
-via2 $col_mir $mid
-hwire metal2 $lo [sd Mmirror 1] $col_stage1 0.18
-via2 $col_stage1 $lo
-gate_bar Mmirror top
-set yg [pad_y Mmirror top]
-via1 [gate_x Mmirror 27] $yg
-hwire metal2 $yg [gate_x Mmirror 27] $col_mir 0.16
-via2 $col_mir $yg
+hwire metal1 [expr {$ye - 7.0}] [expr {$ringl + 0.3}] [sd Mmdl 0] 0.3
+hwire metal1 [expr {$ye - 7.0}] [sd Mmdr 2] [expr {$ringr - 0.3}] 0.3
 
 # Wire row F
 set hi [expr {$yf + 1.65}]
