@@ -342,14 +342,13 @@ vdd ring over the precharge's plates
    the extraction put 154 fF between vdd and vp. vdd's ring now stops below the precharge, which
    takes vdd from below; 9 fF remain.
 
-Echo gain read high at ss -40 C (open)
-   On the extracted macro the echo burst gain reads 20.30 dB at ss -40 C against 20.00 to 20.08 dB
-   before, which misses the margin budget. Out rises about 1.6 mV/us through the burst window, and
-   the burst gain is taken from peak to peak; each 0.5 us slice of the burst has 101.2 mV peak to
-   peak, 20.1 dB. The wake run at that corner shows vp creeping up by about 0.1 mV/us in Active,
-   likely the precharge source's filtered gate still settling after Bias, not verified. A filter
-   resistor of 80 kOhm in place of 0.5 MOhm, tried on the schematic, cost 6 dB of supply rejection
-   and was not taken. Not mended.
+Echo gain read high at ss -40 C
+   On the extracted macro the echo burst gain read 20.30 dB at ss -40 C against 20.00 to 20.08 dB
+   before, which missed the margin budget. Out rose about 1.6 mV/us through the burst window, and the
+   burst gain was taken from peak to peak. A filter resistor of 80 kOhm in place of 0.5 MOhm, tried on
+   the schematic, cost 6 dB of supply rejection and was not taken. The rise was vp's slow tail (the
+   two notes below): with it removed, and the burst gain taken from the 4 MHz component over whole
+   cycles with the peak-to-peak gain printed beside it, the echo rows read within the budget.
 
 Precharge gate short of its value when Bias ended
    At ss -40 C on the extracted macro vp jumped 5 mV when hold fell, came back below its final value
