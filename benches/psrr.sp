@@ -18,7 +18,11 @@ Vs src vss dc 0 ac 0
 alter vdd acmag = 1
 ac dec 20 100k 51meg
 let rej_vdd = -db(v(out))
-meas ac rej_vdd_min min rej_vdd from=0.5meg to=10meg
+let band_db = rej_vdd
+set band_from = 0.5meg
+set band_to = 10meg
+.include benches/meas/band_min.ctl
+let rej_vdd_min = band_min_db
 meas ac rej_vdd_100k find rej_vdd at=100k
 meas ac rej_vdd_1m find rej_vdd at=1meg
 meas ac rej_vdd_4m find rej_vdd at=4meg
@@ -39,7 +43,9 @@ alter vdd acmag = 0
 alter vss acmag = 1
 ac dec 20 100k 51meg
 let rej_vss = -db(v(out))
-meas ac rej_vss_min min rej_vss from=0.5meg to=10meg
+let band_db = rej_vss
+.include benches/meas/band_min.ctl
+let rej_vss_min = band_min_db
 meas ac rej_vss_4m find rej_vss at=4meg
 
 if $trim_ok = 1

@@ -403,3 +403,17 @@ OTA mirror noise after its widening (three attempts)
    tail's supply ripple through at 10 MHz. About 20 Ohm (generic poly, 4 um x 1.65 um, a resistor a
    half) keeps 33.4 dB and gives 20.5 uV. The mirror's halves now have their own sources, so the row is
    drawn as two 14-finger devices, diode half left of output half, in place of the interdigitated 28.
+
+Supply rejection read between the sweep's points
+   The supply rejection row took meas's least value over 0.5 to 10 MHz, which uses only the sweep's
+   points inside the band. ngspice's decade sweep of 20 points from 100 kHz puts its points at
+   9.03 and 10.13 MHz, so the band's upper end was never read, and at ss 27 C, where the rejection
+   falls towards 10 MHz, the row read 33.4 dB against 32.8 dB at 10 MHz itself: 2.8 dB to spare
+   where 3 dB were asked. ``benches/meas/band_min.ctl`` now takes both ends of the band, interpolated,
+   beside the points inside it, with tests of a response whose least value lies at either end or
+   inside. Probing the extracted macro at ss 27 C showed the OTA's bias gate (ibias) moving by a
+   tenth of the ripple against vdd at 10 MHz, where its 2 pF of gate load, partly towards nodes that
+   do not follow vdd, outweighs the diode's gm; out carried the resulting current of the tail and the
+   second stage. A 1.6 pF low-threshold PMOS from ibias to vdd, drawn below the Miller capacitor in
+   a well of its own, raised the rejection at 10 MHz to 34.4 dB there; the least over the band at
+   every corner and temperature is now 33.6 dB, at 0.5 MHz at ff -40 C, where vp sets it.

@@ -175,6 +175,13 @@ set yz -31.5
 set zx 77.4
 fet Mzero pfet_01v8_lvt 10 0.35 10 $zx $yz
 
+# Place the bias gate's bypass to vdd below the Miller capacitor, in a well of its own on vdd
+# Four 12 x 4 um fingers, so no diffusion lies 15 um or more from the tap below; the well keeps
+# 1.6 um from the nulling device's, which is on stage1.
+set bx 92.8
+set by -33.6
+fet Mbyp pfet_01v8_lvt 12 4 4 $bx $by
+
 # Draw wells and taps
 # The pair's well is tied to tail, so supply ripple does not reach the pair through its body.
 rect nwell -1.6 [expr {[lindex $tapn end] - 0.6}] [expr {$ringr + 0.4}] 0.6
@@ -189,6 +196,9 @@ ring_side psubdiff $ringl $tapp
 ring_side psubdiff [expr {$ringr - 0.6}] $tapp
 rect nwell [expr {$zx - 4.0}] [expr {$yz - 7.1}] [expr {$zx + 4.0}] [expr {$yz + 5.9}]
 tap nsubdiff [expr {$zx - 3.6}] [expr {$yz - 6.7}] [expr {$zx + 3.6}] [expr {$yz - 6.1}]
+
+rect nwell 83.0 -42.7 102.4 -27.0
+tap nsubdiff 83.6 -42.3 101.8 -41.7
 
 # Wire a half of the enable inverter: both gate bars, joined to the amp_en column from the left
 proc enable_gate {name} {
@@ -385,6 +395,33 @@ via1 [expr {$col_stage1 + 0.6}] $yt
 hwire metal2 $yt $col_stage1 [expr {$col_stage1 + 0.6}] 0.18
 via2 $col_stage1 $yt
 
+# Wire the bypass: its gate to the ibias column, its strips and well to the PMOS ring's vdd
+# vdd leaves the ring's top strip on metal4 and comes down beside the Miller capacitor, with its
+# metal3 kept 1.34 um or more from the capacitor's plate.
+gate_bar Mbyp top
+set yg [pad_y Mbyp top]
+set yi -24.6
+set xg [gate_x Mbyp 0]
+via2 $col_ibias $yi
+hwire metal2 $yi $col_ibias $xg 0.15
+via1 $xg $yi
+vwire metal1 $xg $yg $yi 0.15
+set xv 79.0
+set xr 70.5
+via1 $xr 0.0
+via2 $xr 0.0
+via3 $xr 0.0
+rect metal3 [expr {$xr - 0.25}] -0.25 [expr {$xr + 0.25}] 0.25
+hwire metal4 0.0 [expr {$xr - 0.2}] [expr {$xv + 0.3}] 0.3
+vwire metal4 $xv 0.0 $by 0.3
+via3 $xv $by
+via2 $xv $by
+rect metal3 [expr {$xv - 0.25}] [expr {$by - 0.25}] [expr {$xv + 0.25}] [expr {$by + 0.25}]
+hwire metal2 $by $xv [sd Mbyp 4] 0.15
+strap Mbyp $by 0 4 1
+vwire metal2 [sd Mbyp 0] -42.0 $by 0.15
+via1 [sd Mbyp 0] -42.0
+
 # Join the pair's well ring to the tail column
 set yw [lindex $tapt 0]
 hwire metal2 $yw [expr {$ringr - 0.3}] $col_tail
@@ -406,7 +443,7 @@ vwire metal3 $col_tail [expr {$yd + 1.65}] [expr {$yb - 1.15}]
 vwire metal3 $col_mir [expr {$ye - 5.0}] [expr {$yc - 0.6}]
 vwire metal3 $col_stage1 $yf [expr {$yc - 1.65}]
 vwire metal3 $col_out [expr {$yf - 1.65}] [expr {$ya + 1.15}]
-vwire metal3 $col_ibias [pad_y Mtail top] [pad_y Msrc2 top]
+vwire metal3 $col_ibias $yi [pad_y Msrc2 top]
 vwire metal3 $col_vss $yp [pad_y Mswd bottom]
 
 # Label the ports in the subcircuit's order

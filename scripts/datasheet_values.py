@@ -25,11 +25,14 @@ ROWS = [
     ("settling", "Start to output within 10 mV of its settled value", "us", "extracted macro"),
     ("residual_offset", "Output offset after calibration, ten mismatch samples a corner", "mV", "extracted macro"),
     ("drift", "Output drift over 100 us of Active at 85 C", "mV", "extracted macro"),
+    ("drift_cold", "Output drift over 100 us of Active at -40 C (tt and ss)", "mV", "extracted macro"),
     ("supply_current", "Supply current in Active", "mA", "extracted macro"),
     ("rewake_offset", "Offset of a window started 1 us after a transmit pulse", "mV", "extracted macro"),
     ("core_peak", "Core side of the isolation switch during a 5 V transmit pulse", "V", "extracted macro"),
     ("model_agreement", "Model against transistors, gain at 4 MHz", "dB", "model and extracted core"),
     ("model_gain", "Model's own gain at 4 MHz", "dB", "model"),
+    ("psrr_vdd", "Supply rejection from vdd to out, 0.5 to 10 MHz", "dB", "extracted macro"),
+    ("phase_margin_step", "Phase margin implied by a small step's overshoot", "deg", "extracted macro"),
 ]
 
 # Figures that benches print without a row: bench, figure, parameter, unit, scale
@@ -45,6 +48,8 @@ REPORTED = [
     ("model", "param_ron_ohm", "Isolation switch on-resistance", "Ohm", 1.0),
     ("model", "bw_mhz", "Model's -3 dB bandwidth from the source in series with C0", "MHz", 1.0),
     ("wake", "wake_step_mv", "Wake step, out - vref at the first decision", "mV", 1.0),
+    ("wake", "vp_err_cal_mv", "vp from its final value when cal falls, with the samples", "mV", 1.0),
+    ("echo", "gain_pp_db", "Gain of a 5 mV echo burst, peak to peak", "dB", 1.0),
 ]
 
 SHARES = [("noise_ota_pct", "OTA"), ("noise_precharge_pct", "Precharge"), ("noise_bias_pct", "Bias"),

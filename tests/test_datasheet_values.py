@@ -91,3 +91,28 @@ def test_flat_noise_runs_give_the_switch_share_alone(tmp_path):
 def test_missing_shares_without_the_flat_note_fail(tmp_path):
     with pytest.raises(dv.DatasheetError):
         dv.build(flat_noise_copy(tmp_path, False), "the known run")
+
+
+def test_cold_drift_supply_rejection_and_step_rows():
+    text = dv.build(SPEC, "the known run")
+    assert re.match(r"Output drift over 100 us of Active at -40 C .* 15\.00 +- +16\.00 +mV ",
+                    line_of(text, "Output drift over 100 us of Active at -40"))
+    assert re.match(r"Supply rejection from vdd .* 16\.00 +17\.00 +18\.00 +dB ", line_of(text, "Supply rejection"))
+    assert re.match(r"Phase margin implied .* 17\.00 +18\.00 +19\.00 +deg ", line_of(text, "Phase margin implied"))
+
+
+def test_vp_error_and_peak_to_peak_gain():
+    # vp's error is -1 at ss, -2 at tt and -3 at ff; the peak-to-peak gain 31, 32 and 33 dB
+    text = dv.build(SPEC, "the known run")
+    assert re.match(r"vp from its final value .* -3\.000 +-2\.000 +-1\.000 +mV", line_of(text, "vp from its final"))
+    assert re.match(r"Gain of a 5 mV echo burst, peak to peak +31\.00 +32\.00 +33\.00 +dB",
+                    line_of(text, "Gain of a 5 mV echo burst, peak"))
+
+
+def test_missing_peak_to_peak_gain_fails(tmp_path):
+    spec = tmp_path / "spec"
+    shutil.copytree(SPEC, spec)
+    for log in (spec / "echo").glob("*/run.log"):
+        log.write_text("gain_db = 20.0\n")
+    with pytest.raises(dv.DatasheetError):
+        dv.build(spec, "a run")

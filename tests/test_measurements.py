@@ -120,6 +120,29 @@ def test_trim_reports_out_of_range():
     assert figures["out_op_err_mv"] == pytest.approx(-400, abs=1)
 
 
+# Least of a response over a band
+def test_band_min_takes_the_upper_end_between_points():
+    # 20.04 dB at 10 MHz; the last sweep point inside the band reads 20.93 dB
+    figures = run_deck("band_min_high_edge.sp")
+    assert figures["band_min_db"] == pytest.approx(10 * math.log10(101), abs=0.02)
+
+
+def test_band_min_takes_the_lower_end():
+    figures = run_deck("band_min_low_edge.sp")
+    assert figures["band_min_db"] == pytest.approx(10 * math.log10(1.25), abs=0.02)
+
+
+def test_band_min_finds_a_dip_inside_the_band():
+    figures = run_deck("band_min_mid.sp")
+    assert figures["band_min_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["at_lo_db"] == pytest.approx(7.47, abs=0.02)
+    assert figures["at_hi_db"] == pytest.approx(7.36, abs=0.02)
+
+
+def test_band_min_without_a_response_gives_no_figure():
+    assert "band_min_db" not in run_deck("band_min_missing_input.sp")
+
+
 # Burst gain
 def test_burst_gain_of_ten_is_20_db():
     figures = run_deck("burst_gain_known.sp")
