@@ -417,3 +417,18 @@ Supply rejection read between the sweep's points
    second stage. A 1.6 pF low-threshold PMOS from ibias to vdd, drawn below the Miller capacitor in
    a well of its own, raised the rejection at 10 MHz to 34.4 dB there; the least over the band at
    every corner and temperature is now 33.6 dB, at 0.5 MHz at ff -40 C, where vp sets it.
+
+vp off when cal fell in a mismatch sample (three attempts)
+   With the bias gate's bypass added to the OTA, the mismatch samples drew new values, and in
+   ss -40 C sample 6 vp was 0.90 mV from its final value when cal fell; out then moved 17 mV in
+   Active and the residual offset read 19.1 mV, beyond the margin budget's 14.35 mV. vp sat 3.3 mV
+   off at the end of the boost, the boost replica's own error over mismatch, and the main diode
+   returned it with a time constant of 1.1 to 1.5 us. The attempts were made on the macro's flat
+   netlist, edited in place. The main diode at 20 x 2 um, four times the area at the same W/L, gave
+   a 25 mV error from the replica's 1 um channel; with the replica at 2 um as well, vp was still
+   0.71 mV off in sample 6. A shorter hold-fall delay gives the main diode more of Calibrate: over the
+   39 wake runs the gate capacitor's 13, 9, 7, 5 and 3 um lengths gave a worst residual offset of
+   19.1, 18.2, 14.2, 14.0 and (over four runs) 17.4 mV, 3 um leaving too much of the OTA's turn-on
+   charge. 5 um was drawn: the boost now stays on 0.09 to 0.23 us after hold falls, vp is within
+   0.62 mV when cal falls over the samples and 0.32 mV at the three corners, and the worst residual
+   offset is 9.7 mV (wake bench, extracted macro).
