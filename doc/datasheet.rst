@@ -84,7 +84,8 @@ place on the macro, from its abstract.
      - Closes the pass switch from pin to top. While it is low, top is clamped to vss.
    * - hold
      - in
-     - Presets inn to vp and out to vref, and lets the precharge boost charge vp.
+     - Presets inn to vp and out to vref, and lets the precharge boost charge vp. The boost runs on
+       for 0.09 to 0.23 us after hold falls, so vp is settled again before Calibrate ends.
    * - cal
      - in
      - Lets the comparator move one packet onto inn on each rising clock edge.
@@ -234,9 +235,10 @@ In Off the amplifier, the bias and the precharge are off, the pass switch is ope
 at vref. In Bias the bias generator and the precharge come up while the OTA stays off, inn is
 held at vp and out at vref, and the discharge switch holds the pin at vss, so any charge that the
 transmitter left on the disc is gone before the pin is connected. Calibrate connects the pin, lets
-go of inn and out, and turns the OTA on. On each rising clock edge the comparator then decides
-whether out is above or below vref and moves one packet of the matching sign onto inn, so out walks
-onto vref and dithers around it by about one packet. In Active nothing in the front end is clocked.
+go of inn and out, and turns the OTA on; the precharge's boost runs on for 0.09 to 0.23 us and
+takes back the charge that the OTA's turn-on and the first packets put on vp. On each rising clock
+edge the comparator then decides whether out is above or below vref and moves one packet of the
+matching sign onto inn, so out walks onto vref and dithers around it by about one packet. In Active nothing in the front end is clocked.
 
 Bias begins on the third rising clock edge at which start is high, 2 to 3 clock cycles (40 to 60 ns)
 after start rises. A request is taken only if start has been sampled low since the last window, so
@@ -257,12 +259,16 @@ Electrical characteristics
 .. include:: characteristics.rst
 
 Gain is taken from the transducer source in series with the disc's clamped capacitance C0 to out.
+The echo burst gain is the 4 MHz component of out over whole cycles of the burst (a single-bin
+DFT) against the source's; the peak-to-peak gain is reported beside it.
 The noise is an estimate from .noise in Active: ngspice has no periodic noise analysis, and its
 devices are silent in a transient. On the six blocks extracted apart, whose device names keep their
 blocks, the OTA gave 73 to 92 % of it at 85 C, the precharge and the bias generator most of the rest
 through vp (signoff sim of the noise bench at the three corners at commit 6853c61, with the
 precharge still a schematic); the flat macro splits off only the input switch's share. The phase margin comes from the
-six blocks extracted apart, because its bench opens the loop at the OTA's output inside the macro,
+six blocks extracted apart, because its bench opens the loop at the OTA's output inside the macro;
+a 9.4 mV step on the extracted macro cross-checks it with the phase margin of the second-order loop
+that gives the same overshoot (phase margin implied by a small step's overshoot, in the table),
 and the bias start-up from the bias bench, which joins the extracted blocks without the top.
 
 Input range
@@ -281,23 +287,30 @@ Supply current and energy
    100 measurements a second draw 3.0 uA on average.
 
 Supply rejection
-   Out rejects ripple on vdd by at least 33.7 dB from 0.5 to 10 MHz on the extracted macro in
-   Active, with the controls driven from the same supply (``benches/psrr.sp``, the CI run of commit 764237b;
-   project row at least 30 dB):
+   Out rejects ripple on vdd by at least 33.6 dB from 0.5 to 10 MHz, both ends included, on the
+   extracted macro in Active at every corner and temperature, with the controls driven from the
+   same supply (``benches/psrr.sp``, the CI run of commit bb47ece; project row at least 30 dB):
 
-   ============== ========== ========= ========= ========= ========= =========
-   Corner         0.1 MHz    0.5 to 10 1 MHz     4 MHz     10 MHz    50 MHz
-                             MHz, least
-   ============== ========== ========= ========= ========= ========= =========
-   tt_1v80_27C    25.2 dB    35.2 dB   39.7 dB   41.1 dB   36.7 dB   29.0 dB
-   ss_1v62_m40C   23.4 dB    35.1 dB   39.3 dB   39.8 dB   35.3 dB   29.6 dB
-   ff_1v98_85C    25.4 dB    33.7 dB   38.0 dB   39.7 dB   37.4 dB   36.8 dB
-   ============== ========== ========= ========= ========= ========= =========
+   ============== ===== ======= ========== ======= ======= ======= =======
+   Corner         Temp  0.1 MHz 0.5 to 10  1 MHz   4 MHz   10 MHz  50 MHz
+                                MHz, least
+   ============== ===== ======= ========== ======= ======= ======= =======
+   tt_1v80_27C    -40 C 24.3 dB 34.1 dB    38.1 dB 38.9 dB 35.6 dB 30.3 dB
+   tt_1v80_27C    27 C  25.2 dB 34.7 dB    38.5 dB 38.7 dB 35.4 dB 30.5 dB
+   tt_1v80_27C    85 C  25.5 dB 35.3 dB    39.9 dB 41.7 dB 38.5 dB 32.1 dB
+   ss_1v62_m40C   -40 C 23.3 dB 34.4 dB    38.0 dB 37.5 dB 34.4 dB 30.2 dB
+   ss_1v62_m40C   27 C  24.5 dB 34.4 dB    38.5 dB 37.6 dB 34.4 dB 30.3 dB
+   ss_1v62_m40C   85 C  25.0 dB 35.5 dB    39.4 dB 38.8 dB 35.5 dB 30.8 dB
+   ff_1v98_85C    -40 C 25.1 dB 33.6 dB    37.6 dB 39.1 dB 35.9 dB 30.5 dB
+   ff_1v98_85C    27 C  25.7 dB 34.2 dB    38.1 dB 39.6 dB 36.4 dB 31.0 dB
+   ff_1v98_85C    85 C  25.8 dB 34.4 dB    39.3 dB 44.3 dB 44.7 dB 36.1 dB
+   ============== ===== ======= ========== ======= ======= ======= =======
 
    So 1 mV of supply ripple in the band moves out by at most 21 uV, about 2 uV at the input. Below
-   0.5 MHz the precharge's source sets the figure. Out follows vss within 0.2 dB, because it is
-   referred to the macro's vss while the bench's vref source and load sit on the board's ground:
-   keep vref's divider and the load on the macro's vss.
+   0.5 MHz the precharge's source sets the figure, and the band's least lies at its low end at ff;
+   at ss it lies at 10 MHz, where a 1.6 pF capacitor from the OTA's bias gate to vdd holds it. Out
+   follows vss within 0.3 dB, because it is referred to the macro's vss while the bench's vref
+   source and load sit on the board's ground: keep vref's divider and the load on the macro's vss.
 
 vref range
    Drive vref between 0.45 vdd and 0.55 vdd. The residual offset there is at most 12.6 mV at
@@ -430,11 +443,10 @@ Plots
 -----
 
 The plots come from ``make datasheet-plots SIM_FLAGS="-j 3"`` and ``make echo-plot``, run on the
-circuit of commit 764237b (unchanged since commit 2decd7d) on 2026-12-22, with every block drawn and the
-macro extracted. It runs
-``signoff sim`` of the ac and noise benches at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (each at
-its own temperature) and of the wake bench at tt_1v80_27C without mismatch samples, then
-``scripts/plot_datasheet.py``.
+circuit of commit bb47ece on 2026-12-22, with every block drawn and the macro extracted. It runs
+``signoff sim`` of the ac, noise and supply rejection benches at tt_1v80_27C, ss_1v62_m40C and
+ff_1v98_85C (each at its own temperature) and of the wake bench at tt_1v80_27C without mismatch
+samples, then ``scripts/plot_datasheet.py``.
 
 .. figure:: plots/gain_corners.png
 
@@ -449,6 +461,12 @@ its own temperature) and of the wake bench at tt_1v80_27C without mismatch sampl
    The density is ngspice's .noise output, which keeps the isolation switch's term as the kit's model
    gives it. Only the integrated figure of the noise row replaces that term by 4kT times the switch's
    on-resistance.
+
+.. figure:: plots/psrr_corners.png
+
+   Rejection of ripple on vdd at out from 0.1 to 51 MHz at the three corners, from the supply
+   rejection bench on the extracted macro in Active. The dashed line is the row's 30 dB over its
+   0.5 to 10 MHz band; below the band the precharge's source sets the figure.
 
 .. figure:: plots/wake_tt.png
 

@@ -118,8 +118,11 @@ def plot_psrr(curves, path):
         band = (frequency >= 0.5e6) & (frequency <= 10e6)
         if not np.any(band):
             raise BadInput(f"{label}: no point between 0.5 and 10 MHz")
+        # Take the band's ends too, interpolated in log frequency, since no point need lie on them
+        ends = np.interp(np.log10([0.5e6, 10e6]), np.log10(frequency), rejection)
+        least = min(rejection[band].min(), ends.min())
         print(f"psrr {label}: {len(rejection)} points from {frequency[0] / 1e6:.4g} to {frequency[-1] / 1e6:.4g} MHz, "
-              f"{rejection.min():.2f} to {rejection.max():.2f} dB, least {rejection[band].min():.2f} dB in 0.5 to 10 MHz")
+              f"{rejection.min():.2f} to {rejection.max():.2f} dB, least {least:.2f} dB in 0.5 to 10 MHz")
     axes.hlines(30, 0.5e6, 10e6, color="gray", linestyle="--", linewidth=1)
     axes.text(0.5e6, 30.5, "row: at least 30 dB, 0.5 to 10 MHz", color="gray", fontsize=8)
     axes.set_xlabel("frequency (Hz)")

@@ -156,6 +156,13 @@ def test_datasheet_psrr_of_a_known_curve(tmp_path):
     assert_small_png(tmp_path / "psrr_corners.png")
 
 
+def test_datasheet_psrr_takes_the_band_end_between_points(tmp_path):
+    done = run_datasheet(tmp_path, "--psrr", f"ss_1v62_m40C={CASES / 'datasheet_psrr_between.txt'}")
+    assert done.returncode == 0, done.stderr
+    # 36 dB at 9 MHz and 30 dB at 11 MHz give 32.85 dB at 10 MHz, below the 36 dB of the last point inside
+    assert "least 32.85 dB in 0.5 to 10 MHz" in done.stdout
+
+
 def test_datasheet_refuses_a_psrr_curve_short_of_the_band(tmp_path):
     done = run_datasheet(tmp_path, "--psrr", f"tt_1v80_27C={CASES / 'datasheet_psrr_narrow.txt'}")
     assert done.returncode != 0

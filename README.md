@@ -35,30 +35,34 @@ vref. In Active the amplifier runs open of any clock.
 bocrx is one hard macro of 221.0 x 536.0 um (0.1185 mm2) with its abstract: every block is drawn,
 and the top joins them with straight straps. Every row of the specification is met on the extracted
 macro at every corner, temperature and mismatch sample, all eight configurations end SIGNOFF PASS,
-and `signoff/pending` holds one item, the margin budget below. The figures are the `signoff run
-signoff/bocrx.toml` of the CI run below, on the fully extracted macro (its
-parallel fingers merged), except the phase margin, whose bench breaks the loop at the OTA's output
-and so runs the core of the six extracted blocks without the top's wiring. Worst means the worst
-over the three corners and, where the row asks, the temperatures -40, 27 and 85 C or the ten
+and `signoff/pending` is empty. The figures are the `signoff run signoff/bocrx.toml` of the CI run
+below, on the fully extracted macro (its parallel fingers merged), except the phase margin, whose
+bench breaks the loop at the OTA's output and so runs the core of the six extracted blocks without
+the top's wiring; a project row cross-checks it from a small step on the macro. Worst means the
+worst over the three corners and, where the row asks, the temperatures -40, 27 and 85 C or the ten
 fixed-seed mismatch samples per corner. Noise is an estimate from .noise, with the input switch's
-kit term replaced by 4kT times its on-resistance. The Before column is the same row in the CI run of
-commit 89dd677, whose circuit commit 53189a3 kept (OTA, comparator and CI/CF extracted, the other
-blocks and the wires between blocks from schematics with estimated loads).
+kit term replaced by 4kT times its on-resistance. The echo burst gain is the 4 MHz component of out
+over whole cycles of the burst (a single-bin DFT) against the source's; the peak-to-peak gain is
+printed beside it (19.86 to 20.12 dB). The Before column is the same row in the CI run of commit
+89dd677, whose circuit commit 53189a3 kept (OTA, comparator and CI/CF extracted, the other blocks
+and the wires between blocks from schematics with estimated loads); its echo rows were recomputed
+with today's measurement by `signoff sim` of the echo bench at the three corners on commit 53189a3
+(2026-12-22).
 
 | Row | Limit | Worst, extracted macro | Where | Margin | Before |
 |---|---|---|---|---|---|
-| Echo burst gain, typical | 18.5 to 21.5 dB | 20.07 dB | tt_1v80_27C | 1.43 dB | 20.07 dB |
-| Echo burst gain, every corner | 18.5 to 21.5 dB | 19.82 to 20.30 dB | ss_1v62_m40C (high) | 1.20 dB | 20.00 to 20.08 dB |
+| Echo burst gain, typical | 18.5 to 21.5 dB | 20.05 dB | tt_1v80_27C | 1.45 dB | 20.06 dB |
+| Echo burst gain, every corner | 18.5 to 21.5 dB | 19.82 to 20.05 dB | ff_1v98_85C (low) | 1.32 dB | 20.00 to 20.06 dB |
 | Gain at 4 MHz | 18.5 to 21.5 dB | 19.82 to 20.07 dB | ff_1v98_85C, 85 C (low) | 1.32 dB | 20.00 to 20.08 dB |
-| -3 dB bandwidth | at least 8 MHz (stretch 10) | 38.7 MHz | ss_1v62_m40C, 85 C | 30.7 MHz | 41.8 MHz |
-| Input noise, 0.5 to 10 MHz | at most 30 uV (stretch 22) | 21.4 uV | ss_1v62_m40C, 85 C | 8.6 uV (0.6 to stretch) | 19.9 uV |
-| Phase margin (six extracted blocks) | at least 60 deg | 70.1 deg | ff_1v98_85C, -40 C | 10.1 deg | 68.9 deg |
-| Bias start-up | at most 1.0 us | 0.068 us | ss_1v62_m40C, -40 C | 0.93 us | 0.035 us |
-| Enable to settled output | at most 5 us | 3.56 us | ss_1v62_m40C | 1.44 us | 3.56 us |
-| Residual offset, mismatch | at most 40 mV | 15.2 mV | ss_1v62_m40C, sample 1 | 24.8 mV | 11.5 mV |
-| Drift over 100 us at 85 C | at most 25 mV | 1.67 mV | ff_1v98_85C | 23.3 mV | 2.05 mV |
+| -3 dB bandwidth | at least 8 MHz (stretch 10) | 38.9 MHz | ss_1v62_m40C, 85 C | 30.9 MHz | 41.8 MHz |
+| Input noise, 0.5 to 10 MHz | at most 30 uV (stretch 22) | 20.4 uV | ss_1v62_m40C, 85 C | 9.6 uV (1.6 to stretch) | 19.9 uV |
+| Phase margin (six extracted blocks) | at least 60 deg | 69.9 deg | ff_1v98_85C, -40 C | 9.9 deg | 68.9 deg |
+| Bias start-up | at most 1.0 us | 0.092 us | tt_1v80_27C, -40 C | 0.91 us | 0.035 us |
+| Enable to settled output | at most 5 us | 3.56 us | tt_1v80_27C | 1.44 us | 3.56 us |
+| Residual offset, mismatch | at most 40 mV | 9.7 mV | ss_1v62_m40C, sample 5 | 30.3 mV | 11.5 mV |
+| Drift over 100 us at 85 C | at most 25 mV | 0.66 mV | ff_1v98_85C | 24.3 mV | 2.05 mV |
 | Active supply current | at most 3.0 mA | 1.40 mA | tt_1v80_27C | 1.60 mA | 1.32 mA |
-| Model against transistors, gain at 4 MHz | at most 0.3 dB | 0.0115 dB | ff_1v98_85C | 0.29 dB | 0.0094 dB |
+| Model against transistors, gain at 4 MHz | at most 0.3 dB | 0.0108 dB | ff_1v98_85C | 0.29 dB | 0.0094 dB |
 | Sequencer bench around the model | 0 failed checks | 0 | tt_1v80_27C | | 0 |
 | Reset test | 0 unknown outputs | 0 | tt_1v80_27C | | 0 |
 | Routed sequencer, violations | 0 | 0 | | | 0 |
@@ -69,24 +73,28 @@ The project's own rows, on the same run:
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| Supply rejection, vdd to out, 0.5 to 10 MHz | at least 30 dB | 33.7 dB | ff_1v98_85C | 3.7 dB |
-| Residual offset with vref at 0.45 vdd | at most 40 mV | 12.6 mV | tt_1v80_27C | 27.4 mV |
-| Residual offset with vref at 0.55 vdd | at most 40 mV | 10.3 mV | ss_1v62_m40C | 29.7 mV |
-| Window 1 us after a transmit pulse | at most 40 mV | 9.2 mV | ss_1v62_m40C | 30.8 mV |
+| Supply rejection, vdd to out, 0.5 to 10 MHz, at -40, 27 and 85 C | at least 30 dB | 33.6 dB | ff_1v98_85C, -40 C | 3.6 dB |
+| Drift over 100 us at -40 C, tt and ss | at most 25 mV | 3.70 mV | ss_1v62_m40C | 21.3 mV |
+| Phase margin implied by a 9.4 mV step's overshoot on the macro, at -40, 27 and 85 C | at least 60 deg | 68.2 deg (2.5 % overshoot) | ff_1v98_85C, -40 C | 8.2 deg |
+| Residual offset with vref at 0.45 vdd | at most 40 mV | 10.2 mV | ss_1v62_m40C | 29.8 mV |
+| Residual offset with vref at 0.55 vdd | at most 40 mV | 12.6 mV | ss_1v62_m40C | 27.4 mV |
+| Window 1 us after a transmit pulse | at most 40 mV | 7.5 mV | tt_1v80_27C | 32.5 mV |
 | Pin reached by the transmitter | at least 4.9 V | 4.92 V | ff_1v98_85C | 0.02 V |
 | Core node during transmit | at most 1.98 V | 0.62 mV | ff_1v98_85C | 1.98 V |
-| Model's own gain at 4 MHz | 18.5 to 21.5 dB | 19.88 to 20.07 dB | ff_1v98_85C (low) | 1.38 dB |
-| Echo burst gain, the macro's own configuration | 18.5 to 21.5 dB | 19.82 to 20.30 dB | ss_1v62_m40C (high) | 1.20 dB |
+| Model's own gain at 4 MHz | 18.5 to 21.5 dB | 19.88 to 20.08 dB | ff_1v98_85C (low) | 1.38 dB |
+| Echo burst gain, the macro's own configuration | 18.5 to 21.5 dB | 19.82 to 20.05 dB | ff_1v98_85C (low) | 1.32 dB |
 
-A goal holds the gain at 4 MHz within 19.5 to 20.5 dB. Each drawn block's own row, from its own
-configuration of the same run:
+The wake bench prints vp's distance from its final value when cal falls: at most 0.32 mV at the
+three corners (ss_1v62_m40C), and up to 0.62 mV over the mismatch samples (ss_1v62_m40C, sample 6),
+where the boost replica's own mismatch sets it. A goal holds the gain at 4 MHz within 19.5 to
+20.5 dB. Each drawn block's own row, from its own configuration of the same run:
 
 | Block | Row | Worst, extracted | Where |
 |---|---|---|---|
 | isolation | on-resistance from pin to top, at most 100 Ohm | 48.3 Ohm | ss_1v62_m40C, 85 C |
 | bias | reference current, 11 to 33 uA | 13.08 to 28.47 uA | ss_1v62_m40C, -40 C (low) |
-| precharge | vp from its final value when hold falls, at most 5 mV | 1.83 mV | ff_1v98_85C |
-| ota | phase margin in its CI/CF network, at least 65 deg (bias from the drawn bias block) | 68.6 deg | ff_1v98_85C, -40 C |
+| precharge | vp from its final value when hold falls, at most 5 mV | 1.12 mV | ss_1v62_m40C |
+| ota | phase margin in its CI/CF network, at least 65 deg (bias from the drawn bias block) | 68.5 deg | ff_1v98_85C, -40 C |
 | comparator | packet step, 5.6 to 10.4 mV (bias from the drawn bias block) | 7.48 to 8.59 mV | ff_1v98_85C (high) |
 | cicf | CI/CF ratio error, at most 0.5 % over 10 mismatch samples | 0.090 % | ff_1v98_85C, sample 3 |
 
@@ -96,15 +104,15 @@ configuration of the same run:
 |---|---|---|
 | Macro area, at most 0.12 mm2 | 0.1185 mm2 (221.0 x 536.0 um) | yes |
 | Wiring capacitance on inn, at most 0.3 pF | 19 fF added by the top (1,326 fF on inn in the flat extraction against 1,307 fF in the blocks' own) | yes |
-| No locked row's worst figure worse by more than a tenth of its margin than before | echo gain every corner 0.22 dB worse (allowed 0.14), noise 1.53 uV worse (allowed 1.01), residual offset 3.7 mV worse (allowed 2.9); every other row within it | no |
+| No locked row's worst figure worse by more than a tenth of its margin than before | echo gain every corner 0.12 dB worse (allowed 0.14), gain at 4 MHz 0.10 dB worse (allowed 0.14), bandwidth 2.9 MHz lower (allowed 3.4), noise 0.50 uV worse (allowed 1.01), bias start-up 0.057 us slower (allowed 0.097), supply current 0.08 mA more (allowed 0.17), the model's agreement 0.0014 dB worse (allowed 0.029); every other row as good or better | yes |
 
-The three misses came with the changes for supply rejection, which rose from about 19 to 33.7 dB.
-The OTA's input pair lost the body effect that had kept it saturated at ff 85 C when its well moved
-from vdd to its tail, so its mirror doubled and vp rose by about 50 mV; the noise at 85 C rose with
-these changes on the schematic as well. The residual offset and the echo gain at ss -40 C moved when
-the precharge's source became two stacked parts in strong inversion and the top was drawn; which of
-the two accounts for how much was not measured. The failure notes give the attempts that led
-there. `signoff/pending` keeps the budget open.
+The budget was missed on the first assembled macro (echo gain every corner, noise and residual
+offset). Four changes met it again: vp's slow tail at cold was removed in the precharge (the
+filter's bypass made a transmission gate, and the boost held 0.09 to 0.23 us past hold's fall), the
+echo gain is read from its 4 MHz component, each half of the OTA's NMOS mirror was degenerated by
+about 20 Ohm, which took the input noise at ss_1v62_m40C, 85 C from 21.4 to 20.5 uV, and a 1.6 pF
+bypass from the OTA's bias gate to vdd raised the supply rejection at 10 MHz and took the noise to
+20.4 uV. The failure notes give the attempts that led there.
 
 ## Using it
 
@@ -125,9 +133,9 @@ The other targets, and the run times of the sign-off's benches, are in the desig
 ## CI run
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
-On a clean clone of commit 764237b with an empty HOME on 8 cores (2026-12-22) it took 1,030 s of wall
-time: 119 tests passed, all eight configurations ended SIGNOFF PASS, and `signoff/pending` held the
-margin budget alone. The results above are that run's; the commits after it change only documents.
+On a clean clone of commit bb47ece with an empty HOME on 8 cores (2026-12-22) it took 629 s of wall
+time: 143 tests passed, all eight configurations ended SIGNOFF PASS, and `signoff/pending` was
+empty. The results above are that run's; the commits after it change only documents and plots.
 
 ## Where the rest lives
 

@@ -93,8 +93,8 @@ bias current from the drawn bias block.
 |---|---|---|---|
 | isolation | 62.6 x 28.2 um (1,790 um2) | g5v0d10v5 pass and discharge switches in one thick-oxide area inside a p+ ring to vss and an n-well ring to vdd; R_pin two 5.73 x 34 um legs | on-resistance from pin to top, at most 100 Ohm |
 | bias | 82.8 x 18.9 um (1,561 um2) | Mn1, Mn2a-d and the three sinks in one common-centroid row of two-finger pairs between dummies; Mp1 and Mp2 ABBA with end dummies | reference current, 11 to 33 uA |
-| precharge | 219.5 x 221.7 um (48,663 um2) | 44 MIM units of 30 x 30 um in a 7 x 7 array over the devices, one metal3 plate on vss; mirror fingers interdigitated with end dummies; filter resistor a 20-finger serpentine | vp within 5 mV of its final value when hold falls |
-| ota | 114.7 x 60.0 um (6,524 um2) | input pair in ABBA units over two rows in a well of its own on tail, NMOS mirror interdigitated, dummies at every end | phase margin in the CI/CF network, at least 65 deg |
+| precharge | 219.5 x 221.7 um (48,663 um2) | 44 MIM units of 30 x 30 um in a 7 x 7 array over the devices, one metal3 plate on vss; mirror fingers interdigitated with end dummies; filter resistor a 20-finger serpentine; the filter's bypass a PMOS and a low-threshold NMOS side by side; the boost's hold-fall delay a 0.42 x 6 um PMOS on a 10 x 5 um gate capacitor | vp within 5 mV of its final value when hold falls |
+| ota | 108.8 x 60.0 um (6,524 um2) | input pair in ABBA units over two rows in a well of its own on tail; the NMOS mirror's two halves as two 14-finger devices side by side between dummies, each on its own 4 x 1.65 um generic-poly degeneration resistor (about 20 Ohm); the bias gate's 1.6 pF bypass to vdd below the Miller capacitor, in a well of its own | phase margin in the CI/CF network, at least 65 deg |
 | comparator | 220.4 x 47.2 um (10,407 um2) | preamplifier pair ABBA between dummies, latch mirrored about its tail, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV both ways |
 | cicf | 215.9 x 147.0 um (31,731 um2) | 9 x 7 common-centroid core (CF a cross on the centre unit) inside a ring of dummy units tied to vss | CI/CF ratio error against 52/5, at most 0.5 %, 10 mismatch samples a corner |
 
@@ -111,6 +111,16 @@ The rows' worst figures are in the README's results, from the CI run it names.
 ![Comparator layout](plots/layout_comparator.png)
 
 ![CI/CF array](plots/layout_cicf.png)
+
+The precharge settles vp before Calibrate ends. While hold is high a boost replica of 48 times
+the main source drives vp with the main diode's 47 fingers beside it, and a transmission gate
+(a PMOS and a low-threshold NMOS) bypasses the 0.5 MOhm gate filter, so the main source's gate
+reaches the reference diode's voltage within Bias. The boost and the bypass stay on for 0.09 to
+0.23 us after hold falls, through a delay of a long PMOS into a gate capacitor and an inverter, so
+the charge that the OTA's pair puts on vp when amp_en rises, and the first packets' reaction, are
+taken back before the main diode is left alone. The wake bench prints vp's distance from its final
+value when cal falls (vp_err_cal_mv); the failure notes give the attempts that led there. A longer
+delay leaves the main diode less of Calibrate to remove the replica's own mismatch error.
 
 The precharge's own row is taken on a capacitance-only extraction, as every block's is. On one RC
 extraction of an earlier drawing, whose boost current was twice today's, the same row read 0.24 to
@@ -173,6 +183,15 @@ macro is clean.
 
 ![Macro layout](plots/layout_bocrx.png)
 
+The phase margin row breaks the loop at the OTA's output, which the flat macro has no place for, so
+it runs on the six blocks extracted apart. `benches/step.sp` cross-checks it on the extracted macro:
+in Active it puts a 0.1 V step through 0.2 pF into inn, which steps out by about 9.4 mV down and
+back up, reads the overshoot of each step (`benches/meas/overshoot.ctl`) and prints the phase margin
+of the second-order loop that gives the same overshoot. The project row phase_margin_step holds that
+to at least 60 deg at -40, 27 and 85 C. In the CI run of commit bb47ece it read 68.2 deg at
+ff_1v98_85C, -40 C (2.5 % overshoot), against the loop row's 69.9 deg there; an overshoot under
+0.05 % of the step, the disc's ring through CI, reads as at least 74.3 deg.
+
 ## Sequencer flow
 
 `make flow` (`flow/run.sh`) takes the sequencer through the PDK's stock OpenROAD flow scripts for
@@ -231,34 +250,42 @@ packages they import (pytest, matplotlib, numpy).
 | `make echo-plot` | runs the demo and copies its plot to `doc/plots/echo_tt_1v80_27C.png` |
 | `make lef` | writes the macro's abstract `build/lef/bocrx.lef` with Magic |
 | `make overload` | runs the echo bench at ss_1v62_m40C with 8-cycle bursts of 0.1 to 1 V and writes `doc/overload.md` (outside CI) |
-| `make datasheet-plots` | runs the ac and noise benches at the three corners and the wake bench at tt_1v80_27C, and draws the datasheet's `gain_corners.png`, `noise_density.png` and `wake_tt.png` in `doc/plots/` |
+| `make datasheet-plots` | runs the ac, noise and supply rejection benches at the three corners and the wake bench at tt_1v80_27C, and draws the datasheet's `gain_corners.png`, `noise_density.png`, `psrr_corners.png` and `wake_tt.png` in `doc/plots/` |
+| `make datasheet-values RUN="..."` | writes `doc/characteristics.rst` from the sign-off run in `build/signoff/bocrx/spec`, naming the run |
 | `make model-records` | runs the model bench at the three corners and the long records on the model, and writes `doc/model_records.md` and its plots (outside CI) |
 | `make crossings` | runs the blocks' benches at the crossings and writes `doc/crossings.md` (outside CI) |
 | `make linear-range` | runs the echo bench at ss_1v62_m40C with bursts up to 80 mV and writes `doc/linear_range.md` (outside CI) |
 
-The datasheet's three plots and the echo plot were made by `make datasheet-plots SIM_FLAGS="-j 3"`
-and `make echo-plot` on the extracted macro of this revision on 2026-12-22. Each corner's curves are
-taken at that corner's own temperature, and the wake run has no mismatch samples.
+The datasheet's four plots and the echo plot were made by `make datasheet-plots SIM_FLAGS="-j 3"`
+and `make echo-plot` on the extracted macro of commit bb47ece on 2026-12-22. Each corner's curves
+are taken at that corner's own temperature, and the wake run has no mismatch samples.
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
-On a clean clone of commit 764237b with an empty HOME on 8 cores, `.ci/run` took 1,030 s of wall
-time: 119 tests passed, and all eight configurations ended SIGNOFF PASS (bocrx's spec in 602 s and
-its three faults in 131 s, as signoff's log gives). The whole-circuit runs on the extracted macro
-logged these analysis times (ngspice's `rusage time`, several runs at a time):
+On a clean clone of commit bb47ece with an empty HOME on 8 cores (2026-12-22), `.ci/run` took 629 s
+of wall time: 143 tests passed, and all eight configurations ended SIGNOFF PASS (bocrx's spec in
+286 s and its three faults in 128 s, as signoff's log gives). The whole-circuit runs on the
+extracted macro logged these analysis times (ngspice's `rusage time`, several runs at a time):
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| wake (3 nominal, 30 mismatch samples, 6 at the ends of the vref range) | 39 | 65 to 89 | 2,921 |
-| echo | 3 | 95 to 119 | 315 |
-| echo, the macro's own configuration | 3 | 83 to 90 | 256 |
-| rewake | 3 | 80 to 83 | 245 |
-| drift (104.5 us) | 2 | 66 to 70 | 136 |
+| wake (3 nominal, 30 mismatch samples, 6 at the ends of the vref range) | 39 | 22.0 to 33.9 | 1,028 |
+| echo | 3 | 36.5 to 38.3 | 113 |
+| echo, the macro's own configuration | 3 | 31.9 to 34.2 | 98 |
+| rewake | 3 | 30.1 to 31.2 | 92 |
+| drift (104.5 us; 85 C on ss and ff, -40 C on tt and ss) | 4 | 26.6 to 32.6 | 117 |
+| step (750 ns, three corners at -40, 27 and 85 C) | 9 | 3.8 to 9.0 | 48 |
+
+In the CI run of commit 764237b a wake run took 65 to 89 s and the wake runs 2,921 s in all, and
+`.ci/run` 1,030 s of wall time. ngspice lowers trtol from 7 to 1 whenever an XSPICE device is in the
+circuit, here the co-simulated sequencer; the whole-circuit configurations set it back with `set
+xtrtol=7` and `.option klu` in `benches/window.spice`, which about halves their time points. On one wake
+run at ss_1v62_m40C, vp's distance from its final value when cal fell read 0.11 mV this way, 0.12 mV
+at reltol 1e-4 and 0.30 mV with trtol at 1 (doc/failures.rst).
 
 Each transient has a maximum step, and the bench clock stops low 0.1 us after Calibrate ends, because
 nothing in the front end is clocked in Active and Active holds while start is high. When these changes
 and reltol 1e-3 in place of 1e-4 were made, the wake, echo and rewake benches at tt were run both ways
 on the circuit of that time: the rows' figures moved by at most 0.13 mV, 0.04 us and 0 dB, and each
 run took 2.3 to 2.6 times less CPU time.
-
