@@ -16,8 +16,9 @@ XMswd diode_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 * Hold the sources' gate to vdd above a few MHz
 * The tail's and the second stage's gates load ibias with about 2 pF, partly towards nodes that do
 * not follow vdd, so at 10 MHz their Vsg took a tenth of any supply ripple and out rejected vdd by
-* only 32.8 dB (ss 27 C). A low-threshold PMOS of 4 x 12 um x 4 um (about 1.6 pF), inverted at the
-* diode's Vsg, ties the gate to vdd there; 12 um fingers keep it within 15 um of its well's tap.
+* only 32.8 dB (ss 27 C). A low-threshold PMOS of 4 x 12 um x 4 um (about 1.4 pF), inverted at the
+* diode's Vsg (1.13 to 1.26 V against a threshold of 0.25 to 0.67 V over the corners), ties the
+* gate to vdd there; 12 um fingers keep it within 15 um of its well's tap.
 XMbyp vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=13.92 as=13.92 pd=56.4 ps=56.4
 
 * Tail source, 760 uA
@@ -44,8 +45,9 @@ XMmirb stage1 mir mirb_s vss sky130_fd_pr__nfet_01v8_lvt w=224 l=1 nf=14 ad=32.4
 * The mirror runs in weak inversion, where a longer channel leaves its gm, and so its noise, as it
 * is (2 um: 21.4 uV at ss 85 C, as with 1 um). About 20 Ohm of generic poly, 4 um wide and 1.65 um
 * long, takes the input noise from 21.4 to about 20.5 uV. 50 Ohm gave 19.7 uV, but it lowered the
-* mirror's pole, so the tail's supply ripple no longer cancelled at 10 MHz and the rejection fell
-* to about 30.7 dB; 100 Ohm put the pair in triode at ff 85 C.
+* mirror's pole, so the tail's supply ripple no longer cancelled at 10 MHz and the rejection read
+* 30.7 dB at the sweep's points, before the band's 10 MHz end itself was read; 100 Ohm put the pair
+* in triode at ff 85 C.
 XRdega mira_s vss sky130_fd_pr__res_generic_po w=4 l=1.65
 XRdegb mirb_s vss sky130_fd_pr__res_generic_po w=4 l=1.65
 

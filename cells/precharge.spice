@@ -76,9 +76,9 @@ XMclamp vp bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * The boost stays on for 0.09 to 0.23 us after hold falls, so it takes up the charge that the OTA's
 * pair puts on vp as it turns on and the reaction of the first packets of Calibrate (together about
 * 5 mV at ss -40 C), which the main diode alone returns with a time constant of about 1 us there.
-* After the boost the main diode must still remove the replica's own error, up to 3 mV over the
-* mismatch samples, before cal falls: a 10 um x 13 um gate (0.18 to 0.38 us) left vp 0.9 mV off
-* in one sample at ss -40 C, 10 um x 5 um at most 0.62 mV. A 0.42 um x 6 um PMOS charges the gate
+* After the boost the main diode must still remove the replica's own error, at most about 3 mV
+* over the mismatch samples, before cal falls: a 10 um x 13 um gate (0.18 to 0.38 us) left vp
+* 0.9 mV off in one sample at ss -40 C, 10 um x 5 um at most 0.62 mV. A 0.42 um x 6 um PMOS charges the gate
 * capacitor; the NMOS resets it at once when hold rises.
 XMdl1p dly hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdl1n dly hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

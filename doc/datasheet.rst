@@ -308,7 +308,7 @@ Supply rejection
 
    So 1 mV of supply ripple in the band moves out by at most 21 uV, about 2 uV at the input. Below
    0.5 MHz the precharge's source sets the figure, and the band's least lies at its low end at ff;
-   at ss it lies at 10 MHz, where a 1.6 pF capacitor from the OTA's bias gate to vdd holds it. Out
+   at ss it lies at 10 MHz, where a 1.4 pF capacitor from the OTA's bias gate to vdd holds it. Out
    follows vss within 0.3 dB, because it is referred to the macro's vss while the bench's vref
    source and load sit on the board's ground: keep vref's divider and the load on the macro's vss.
 

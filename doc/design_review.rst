@@ -359,7 +359,7 @@ The landed design with the OTA, the comparator and CI/CF drawn was read netlist 
      - Supply rejection had 3.7 dB over its 30 dB row at ff, and 29.0 dB at a corner that CI did not run.
      - minor
      - The row now runs at -40, 27 and 85 C on each corner and reads both ends of the band, which
-       the sweep's points had missed (32.8 dB at 10 MHz at ss 27 C); a 1.6 pF bypass from the
+       the sweep's points had missed (32.8 dB at 10 MHz at ss 27 C); a 1.4 pF bypass from the
        OTA's bias gate to vdd holds the band's least at 33.6 dB. The datasheet gives the curve from
        0.1 MHz.
      - The project row psrr_vdd (nine runs); the tests of benches/meas/band_min.ctl; make

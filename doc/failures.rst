@@ -414,7 +414,7 @@ Supply rejection read between the sweep's points
    inside. Probing the extracted macro at ss 27 C showed the OTA's bias gate (ibias) moving by a
    tenth of the ripple against vdd at 10 MHz, where its 2 pF of gate load, partly towards nodes that
    do not follow vdd, outweighs the diode's gm; out carried the resulting current of the tail and the
-   second stage. A 1.6 pF low-threshold PMOS from ibias to vdd, drawn below the Miller capacitor in
+   second stage. A 1.4 pF low-threshold PMOS from ibias to vdd, drawn below the Miller capacitor in
    a well of its own, raised the rejection at 10 MHz to 34.4 dB there; the least over the band at
    every corner and temperature is now 33.6 dB, at 0.5 MHz at ff -40 C, where vp sets it.
 

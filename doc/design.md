@@ -94,7 +94,7 @@ bias current from the drawn bias block.
 | isolation | 62.6 x 28.2 um (1,790 um2) | g5v0d10v5 pass and discharge switches in one thick-oxide area inside a p+ ring to vss and an n-well ring to vdd; R_pin two 5.73 x 34 um legs | on-resistance from pin to top, at most 100 Ohm |
 | bias | 82.8 x 18.9 um (1,561 um2) | Mn1, Mn2a-d and the three sinks in one common-centroid row of two-finger pairs between dummies; Mp1 and Mp2 ABBA with end dummies | reference current, 11 to 33 uA |
 | precharge | 219.5 x 221.7 um (48,663 um2) | 44 MIM units of 30 x 30 um in a 7 x 7 array over the devices, one metal3 plate on vss; mirror fingers interdigitated with end dummies; filter resistor a 20-finger serpentine; the filter's bypass a PMOS and a low-threshold NMOS side by side; the boost's hold-fall delay a 0.42 x 6 um PMOS on a 10 x 5 um gate capacitor | vp within 5 mV of its final value when hold falls |
-| ota | 108.8 x 60.0 um (6,524 um2) | input pair in ABBA units over two rows in a well of its own on tail; the NMOS mirror's two halves as two 14-finger devices side by side between dummies, each on its own 4 x 1.65 um generic-poly degeneration resistor (about 20 Ohm); the bias gate's 1.6 pF bypass to vdd below the Miller capacitor, in a well of its own | phase margin in the CI/CF network, at least 65 deg |
+| ota | 108.8 x 60.0 um (6,524 um2) | input pair in ABBA units over two rows in a well of its own on tail; the NMOS mirror's two halves as two 14-finger devices side by side between dummies, each on its own 4 x 1.65 um generic-poly degeneration resistor (about 20 Ohm); the bias gate's 1.4 pF bypass to vdd below the Miller capacitor, in a well of its own | phase margin in the CI/CF network, at least 65 deg |
 | comparator | 220.4 x 47.2 um (10,407 um2) | preamplifier pair ABBA between dummies, latch mirrored about its tail, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV both ways |
 | cicf | 215.9 x 147.0 um (31,731 um2) | 9 x 7 common-centroid core (CF a cross on the centre unit) inside a ring of dummy units tied to vss | CI/CF ratio error against 52/5, at most 0.5 %, 10 mismatch samples a corner |
 
@@ -116,7 +116,8 @@ The precharge settles vp before Calibrate ends. While hold is high a boost repli
 the main source drives vp with the main diode's 47 fingers beside it, and a transmission gate
 (a PMOS and a low-threshold NMOS) bypasses the 0.5 MOhm gate filter, so the main source's gate
 reaches the reference diode's voltage within Bias. The boost and the bypass stay on for 0.09 to
-0.23 us after hold falls, through a delay of a long PMOS into a gate capacitor and an inverter, so
+0.23 us after hold falls (hold's fall to hold_late's, in wake runs at the three corners on the
+extracted macro of commit bb47ece), through a delay of a long PMOS into a gate capacitor and an inverter, so
 the charge that the OTA's pair puts on vp when amp_en rises, and the first packets' reaction, are
 taken back before the main diode is left alone. The wake bench prints vp's distance from its final
 value when cal falls (vp_err_cal_mv); the failure notes give the attempts that led there. A longer
