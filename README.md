@@ -138,7 +138,9 @@ On a clean clone of commit bb47ece with an empty HOME on 8 cores (2026-12-22) it
 time: 143 tests passed, all eight configurations ended SIGNOFF PASS, and `signoff/pending` was
 empty. The results above are that run's. The commits after it change only documents, plots, the
 plot script with one test, size comments and the pending list, which now names what the later
-releases have not built yet.
+releases have not built yet. On a clean clone of commit 3c9b011, the last of them, `.ci/run` took
+662 s of wall time with the same verdicts and 144 tests passed, and `make demo` then drew its plot
+in 45 s (2026-12-22).
 
 ## Where the rest lives
 
