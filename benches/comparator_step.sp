@@ -11,14 +11,20 @@ Vvp_src vp_src 0 {vpre}
 Rvp vp_src vp 3k
 Cvp vp 0 80p
 
-* Clock through 50 Ohm, rising edges at 10 ns + k 20 ns
-Vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)
+* Clock period, high phase between its 50 % points, and out's distance from vref
+* A run may shorten the clock to the oscillator's fastest, 70 MHz with a 5.7 ns high phase, and bring
+* out near balance, where the latch has least drive.
+.param tper=20n thigh=10n vdiff=20m
+.csparam tper_run={tper}
+
+* Clock through 50 Ohm with 0.5 ns edges, rising edges at 10 ns + k tper
+Vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n {thigh - 0.5n} {tper})
 Rclk clk_src clk 50
 
-* Sequencer outputs through 1 kOhm: Calibrate from 2 ns after the edge at 50 ns
-Vcal cal_src 0 pwl(0 0 52n 0 52.5n {vdd})
+* Sequencer outputs through 1 kOhm: Calibrate from 2 ns after the third rising edge
+Vcal cal_src 0 pwl(0 0 {10n + 2*tper + 2n} 0 {10n + 2*tper + 2.5n} {vdd})
 Rcal cal_src cal 1k
-Vhold hold_src 0 pwl(0 {vdd} 52n {vdd} 52.5n 0)
+Vhold hold_src 0 pwl(0 {vdd} {10n + 2*tper + 2n} {vdd} {10n + 2*tper + 2.5n} 0)
 Rhold hold_src hold 1k
 
 * Bias current from the drawn bias block, enabled through the sequencer's 1 kOhm
@@ -27,8 +33,9 @@ Vbias_en bias_en_src 0 {vdd}
 Rbias_en bias_en_src bias_en 1k
 Xbias bias_en vdd vdd ibias vdd 0 bias
 
-* Amplifier output through 100 Ohm with its 5 pF load: 20 mV above vref, then 20 mV below from 247 ns
-Vout out_src 0 pwl(0 {vdd/2+0.02} 247n {vdd/2+0.02} 248n {vdd/2-0.02})
+* Amplifier output through 100 Ohm with its 5 pF load: vdiff above vref, then vdiff below from 3 ns
+* before the thirteenth rising edge
+Vout out_src 0 pwl(0 {vdd/2+vdiff} {10n + 12*tper - 3n} {vdd/2+vdiff} {10n + 12*tper - 2n} {vdd/2-vdiff})
 Rout out_src out 100
 Cout out 0 5p
 
@@ -64,17 +71,24 @@ XCW5 cfw_in cfw_out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 .control
 save i(vqinn) i(vcfw_in)
-tran 20p 350n 0 0.1n
+let tper = tper_run
+let tstop = 10n + 17*tper
+tran 20p $&tstop 0 0.1n
 
 * Weigh CF, then four packets with out above vref and four with out below, each over whole clock cycles
+* The windows start and end a quarter period before a rising edge.
 let q_sig = i(vqinn)
 let w_sig = i(vcfw_in)
 set step_w_from = 5e-9
 set step_w_to = 40e-9
-set step_down_from = 165e-9
-set step_down_to = 245e-9
-set step_up_from = 265e-9
-set step_up_to = 345e-9
+let t_down_from = 10n + 7.75*tper
+let t_down_to = 10n + 11.75*tper
+let t_up_from = 10n + 12.75*tper
+let t_up_to = 10n + 16.75*tper
+set step_down_from = "$&t_down_from"
+set step_down_to = "$&t_down_to"
+set step_up_from = "$&t_up_from"
+set step_up_to = "$&t_up_to"
 set step_packets = 4
 .include benches/meas/packet_step.ctl
 echo "step_down_mv = $&step_down_mv"

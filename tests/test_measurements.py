@@ -211,6 +211,29 @@ def test_packet_steps_without_weighing_give_no_step():
     assert "step_up_mv" not in figures
 
 
+# Packet of every cycle through the threshold
+def test_packet_cycles_of_known_charges():
+    figures = run_deck("packet_cycles_known.sp")
+    assert figures["cyc_min_mv"] == pytest.approx(6.0, rel=0.01)
+    assert figures["cyc_max_mv"] == pytest.approx(10.0, rel=0.01)
+    assert figures["cyc_flips"] == 1
+
+
+def test_packet_cycles_find_the_small_packet_before_the_sign_change():
+    figures = run_deck("packet_cycles_reversed.sp")
+    assert figures["cyc_min_mv"] == pytest.approx(6.0, rel=0.01)
+    assert figures["cyc_max_mv"] == pytest.approx(10.0, rel=0.01)
+    assert figures["cyc_flips"] == 1
+
+
+@pytest.mark.parametrize("name", ["packet_cycles_missing_weight.sp", "packet_cycles_short.sp"])
+def test_packet_cycles_without_weighing_or_edges_give_no_figures(name):
+    figures = run_deck(name)
+    assert "cyc_min_mv" not in figures
+    assert "cyc_max_mv" not in figures
+    assert "cyc_flips" not in figures
+
+
 # Step overshoot and the implied phase margin
 def second_order_rise(zeta, wn):
     """10-90 rise time of a second-order step, by bisection before its first peak."""
