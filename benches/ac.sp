@@ -5,7 +5,7 @@ bocrx small-signal gain and bandwidth bench
 .include benches/active.spice
 
 * The macro, with its inn reached by name for the DC path
-Xdut pin out vref clk bias_en amp_en conn hold cal vdd vss bocrx
+Xdut pin out vref clk bias_en amp_en conn hold cal osc_en clk_osc vdd vss bocrx
 Rtrim xdut.inn trim 1g
 
 * Transducer source and the closed output

@@ -16,6 +16,10 @@ Rhold hold vss 1k
 Rcal cal vss 1k
 Rclk clk vss 50
 
+* Oscillator stopped, its output loaded by the route to the sequencer's clock mux
+Rosc_en osc_en vss 1k
+Cclk_osc clk_osc vss 50f
+
 * Transducer, driven by the bench's Vs at src
 Xdisc src pin disc
 

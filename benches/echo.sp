@@ -5,6 +5,8 @@ bocrx transmit and echo bench
 .include benches/sequencer.spice
 
 .param tstart=3u
+* The bench's own 50 MHz clock
+.param clock_osc=0
 .include benches/window.spice
 
 * Transmitter, released at 2.0 us with the pin at 0 V

@@ -6,6 +6,8 @@ bocrx window soon after a transmit pulse
 
 * Window requested 1 us after the transmitter lets go of a disc that still rings
 .param tstart=1.7u
+* The bench's own 50 MHz clock
+.param clock_osc=0
 .include benches/window.spice
 
 * Transmitter, released 0.27 us after its pulse

@@ -5,6 +5,8 @@ bocrx wake and calibration bench
 .include benches/sequencer.spice
 
 .param tstart=0.5u
+* The bench's own 50 MHz clock
+.param clock_osc=0
 .include benches/window.spice
 
 * Transducer at rest

@@ -1,9 +1,9 @@
 * bocrx receive front end
 
 * Macro
-* The six blocks as the drawn top joins them; inn, vp and top are labelled in the layout, so benches
+* The seven blocks as the drawn top joins them; inn, vp and top are labelled in the layout, so benches
 * reach them as xdut.inn, xdut.vp and xdut.top in the schematic and in the extracted macro alike.
-.subckt bocrx pin out vref clk bias_en amp_en conn hold cal vdd vss
+.subckt bocrx pin out vref clk bias_en amp_en conn hold cal osc_en clk_osc vdd vss
 * Input path
 Xiso pin top conn bias_en vdd vss isolation
 Xcap top inn out vss cicf
@@ -17,6 +17,9 @@ Xpre vp ibias_pre bias_en hold vdd vss precharge
 
 * Calibration
 Xcmp out vref inn vp clk cal hold ibias_cmp vdd vss comparator
+
+* Clock of its own, for the sequencer
+Xosc osc_en clk_osc vdd vss osc
 
 .ends bocrx
 
