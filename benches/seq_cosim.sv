@@ -3,18 +3,20 @@
 `timescale 1ns / 1ps
 
 module seq_cosim (
-    input  logic [2:0]  controls,
+    input  logic [4:0]  controls,
     input  logic [31:0] counts,
-    output logic [6:0]  out_vec
+    output logic [8:0]  out_vec
 );
 
   logic [1:0] phase;
-  logic       bias_en, amp_en, conn, hold, cal;
+  logic       bias_en, amp_en, conn, hold, cal, osc_en, clk_macro;
 
-  // Unpack inputs
+  // Unpack inputs: clk clk_osc clk_sel rst_n start
   // Icarus's d_cosim bridge misplaces bits of a port wider than 32, so the counts travel in a port of their own.
   bocrx_seq sequencer (
-      .clk          (controls[2]),
+      .clk          (controls[4]),
+      .clk_osc      (controls[3]),
+      .clk_sel      (controls[2]),
       .rst_n        (controls[1]),
       .start        (controls[0]),
       .bias_cycles  (counts[31:24]),
@@ -25,10 +27,12 @@ module seq_cosim (
       .amp_en       (amp_en),
       .conn         (conn),
       .hold         (hold),
-      .cal          (cal)
+      .cal          (cal),
+      .osc_en       (osc_en),
+      .clk_macro    (clk_macro)
   );
 
-  // Pack outputs: phase[1:0] bias_en amp_en conn hold cal
-  assign out_vec = {phase, bias_en, amp_en, conn, hold, cal};
+  // Pack outputs: clk_macro osc_en phase[1:0] bias_en amp_en conn hold cal
+  assign out_vec = {clk_macro, osc_en, phase, bias_en, amp_en, conn, hold, cal};
 
 endmodule

@@ -432,3 +432,15 @@ vp off when cal fell in a mismatch sample (three attempts)
    charge. 5 um was drawn: the boost now stays on 0.09 to 0.23 us after hold falls, vp is within
    0.62 mV when cal falls over the samples and 0.32 mV at the three corners, and the worst residual
    offset is 9.7 mV (wake bench, extracted macro).
+
+Sequencer flops never reset on the oscillator
+   The first bench run on the internal clock saw osc_en and every control unknown after rst_n rose.
+   The bench declared rst_n low at time 0, which is no falling edge, and with the oscillator stopped
+   no clock edge ran the asynchronous reset either, so idle stayed unknown and osc_en with it. On the
+   bench clock the first edge under reset had hidden this. The bench now drives rst_n low from its
+   unknown start, as a reset driver does and as the reset test already did.
+
+Window judged before Off on the oscillator
+   With no gap after a window, the bench judged a window that start had cut just after a rising edge
+   before its release row was logged, and the next window began on that row. The bench now waits five
+   falling edges after start falls, which reach Off in every case, before the gap.

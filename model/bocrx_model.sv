@@ -22,8 +22,15 @@
 // some 25 ns on the transistors at tt) is not carried, so the first decision can differ by one packet.
 // Input noise: Gaussian, seeded, added to vs, with density noise_white^2 (1 + noise_corner/f).
 // Supply current: one figure for each phase of the sequencer.
+// Internal clock: clk_osc rises OSC_START_NS after osc_en rises, then runs with period OSC_PERIOD_NS and
+// high time OSC_DUTY OSC_PERIOD_NS while osc_en stays high. A high phase always runs to its end; osc_en
+// low at that end, or falling in the low phase after it, stops the oscillator with clk_osc low, and the
+// next start takes OSC_START_NS again.
 module bocrx_model #(
-    parameter real STEP_NS = 0.5          // integration step, trapezoidal rule
+    parameter real STEP_NS = 0.5,         // integration step, trapezoidal rule
+    parameter real OSC_PERIOD_NS = 20.0,  // oscillator period
+    parameter real OSC_DUTY = 0.5,        // oscillator high time over its period
+    parameter real OSC_START_NS = 20.0    // osc_en rising to the first rising edge of clk_osc
 ) (
     input  real  pin,      // echo voltage Vs of the disc's source, behind its clamped capacitance C0, V
     input  real  vref,     // reference, V
@@ -34,6 +41,8 @@ module bocrx_model #(
     input  logic conn,
     input  logic hold,
     input  logic cal,
+    input  logic osc_en,
+    output logic clk_osc,
     output real  out,      // output, V
     output real  idd       // supply current, A
 );
@@ -303,6 +312,34 @@ module bocrx_model #(
     if (vref + s[3] > out_hi) s[3] = out_hi - vref;
     if (vref + s[3] < out_lo) s[3] = out_lo - vref;
     out = hold ? vref : vref + s[4];
+  end
+
+  // Run the oscillator
+  task automatic run_for(input real time_ns, output bit running);
+    fork
+      #(time_ns);
+      @(negedge osc_en);
+    join_any
+    disable fork;
+    running = osc_en === 1'b1;
+  endtask
+
+  initial begin : oscillator
+    bit running;
+    if (OSC_PERIOD_NS <= 0.0 || OSC_DUTY <= 0.0 || OSC_DUTY >= 1.0 || OSC_START_NS < 0.0)
+      $fatal(1, "bocrx_model: oscillator period, duty or start delay out of range");
+    forever begin
+      clk_osc = 1'b0;
+      wait (osc_en === 1'b1);
+      run_for(OSC_START_NS, running);
+      while (running) begin
+        clk_osc = 1'b1;
+        #(OSC_DUTY*OSC_PERIOD_NS);
+        clk_osc = 1'b0;
+        if (osc_en !== 1'b1) running = 1'b0;
+        else run_for((1.0 - OSC_DUTY)*OSC_PERIOD_NS, running);
+      end
+    end
   end
 
   // Outputs

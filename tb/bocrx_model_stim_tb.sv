@@ -17,7 +17,7 @@ module bocrx_model_stim_tb;
 
   bocrx_model model (
       .pin(vs), .vref(vref), .vdd(vdd), .clk(clk), .bias_en(bias_en), .amp_en(amp_en),
-      .conn(conn), .hold(hold), .cal(cal), .out(out), .idd(idd));
+      .conn(conn), .hold(hold), .cal(cal), .osc_en(1'b0), .clk_osc(), .out(out), .idd(idd));
 
   initial begin
     // Read the stimulus

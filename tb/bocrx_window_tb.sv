@@ -29,14 +29,16 @@ module bocrx_window_tb;
   string path, line;
   real t_active, charge, charge_all, t_first, out_early, out_late;
 
+  logic clk_osc, osc_en, clk_macro;
+
   bocrx_seq sequencer (
-      .clk(clk), .rst_n(rst_n), .start(start), .bias_cycles(8'd50), .cal_cycles(8'd125),
-      .active_cycles(active_cycles), .phase(phase), .bias_en(bias_en), .amp_en(amp_en), .conn(conn),
-      .hold(hold), .cal(cal));
+      .clk(clk), .clk_osc(clk_osc), .clk_sel(1'b0), .rst_n(rst_n), .start(start), .bias_cycles(8'd50),
+      .cal_cycles(8'd125), .active_cycles(active_cycles), .phase(phase), .bias_en(bias_en),
+      .amp_en(amp_en), .conn(conn), .hold(hold), .cal(cal), .osc_en(osc_en), .clk_macro(clk_macro));
 
   bocrx_model model (
-      .pin(vs), .vref(vref), .vdd(vdd), .clk(clk), .bias_en(bias_en), .amp_en(amp_en),
-      .conn(conn), .hold(hold), .cal(cal), .out(out), .idd(idd));
+      .pin(vs), .vref(vref), .vdd(vdd), .clk(clk_macro), .bias_en(bias_en), .amp_en(amp_en),
+      .conn(conn), .hold(hold), .cal(cal), .osc_en(osc_en), .clk_osc(clk_osc), .out(out), .idd(idd));
 
   // Clock, 50 MHz
   initial clk = 0;

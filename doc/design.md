@@ -43,22 +43,87 @@ noise is within 3 % of the noise bench's at each corner.
 
 ## Sequencer
 
-The sequencer passes start through two flip-flops, because it comes from the meter's controller with
-no relation to the clock, and releases rst_n two clock edges after it rises; rst_n itself stops the
-front end at once, without a clock. A start still high when rst_n is released counts as the request
-already served. A phase ends when its count is reached or passed, so a count lowered while its phase
-runs ends that phase at the next edge.
+The sequencer runs on the bench clock or on the on-chip oscillator, as clk_sel selects, and passes
+the selected clock on to the macro as clk_macro, so the comparator and the controls share one clock.
+clk_sel is static: it may change only while rst_n is low, so the clock mux never cuts a phase short.
 
-The `seq` bench of `signoff/bocrx.toml` (`tb/run_seq.sh`) runs two Icarus benches. The self-checking
-bench `tb/bocrx_seq_tb.sv` drives the sequencer and the model, with the model's parameters from the
-model bench's block runs at tt_1v80_27C: it checks each phase and its length, conn opening one cycle
-before hold rises and the enables fall, start falling in each phase, rst_n in each phase with the
-clock stopped, counts of 0, 255 and between, one window per request, a count lowered mid-phase, 300
-windows with start edges at random phases of the clock (fixed seed), and that out is within 40 mV of
-vref at the end of Calibrate and amplified about ten times in Active. It prints failures. The reset
-test `tb/bocrx_seq_reset_tb.sv` starts nine copies from X, Z and random inputs, with the clock
-stopped, unknown or running, and prints the output bits seen unknown after rst_n (unknown_outputs).
-`make seq-bench` runs both with the parameters kept in `tests/cases/model/params_tt.txt`.
+| Port | Dir | Meaning |
+|---|---|---|
+| clk | in | bench clock, 50 MHz |
+| clk_osc | in | the oscillator's output |
+| clk_sel | in | 0 selects clk, 1 selects clk_osc; static, changed only while rst_n is low |
+| osc_en | out | runs the oscillator; low while clk_sel is low |
+| clk_macro | out | the selected clock, to the macro's clk |
+
+The sequencer passes start through two flip-flops, because it comes from the meter's controller with
+no relation to either clock, and releases rst_n two clock edges after it rises; rst_n itself stops the
+front end and the oscillator at once, without a clock. A start still high when rst_n is released
+counts as the request already served.
+
+With clk_sel high, osc_en is rst_n and (start or not idle). idle is a flip-flop, cleared by reset,
+that sets in Off once the reset synchroniser has released and start has been seen low, and clears when
+a window begins. After rst_n rises the oscillator therefore runs for five edges (two for the reset
+synchroniser, two for start's, one to set idle) and stops. start rising enables it directly, because
+no flip-flop can see start without a clock, and it then runs until the window has ended and start has
+been seen low. The oscillator stops only with its output low, so its last high phase is never cut.
+
+The counts are taken into registers, clamped to their minimum, on every edge in Off, the last time on
+the edge that begins Bias. A window keeps the counts it took, and a count written during a window
+applies to the next one. Paths from the count pins are therefore static in the flow.
+
+The `seq` bench of `signoff/bocrx.toml` (`tb/run_seq.sh`) runs the self-checking bench
+`tb/bocrx_seq_tb.sv` at six clock settings, one Icarus run each, and then the reset test. Each run
+drives the sequencer and the model, with the model's parameters from the model bench's block runs at
+tt_1v80_27C. Setting 0 runs on the 50 MHz bench clock with an unrelated clock on clk_osc, and settings
+1 to 5 on the model's oscillator with the bench clock running on clk:
+
+| Setting | Frequency | Duty | First rising edge after osc_en | Random windows |
+|---|---|---|---|---|
+| 0 | 50 MHz, bench clock | 50 % | | 300 |
+| 1 | 38 MHz | 60 % | 50 ns | 60 |
+| 2 | 38 MHz | 40 % | 5 ns | 60 |
+| 3 | 70 MHz | 40 % | 50 ns | 60 |
+| 4 | 70 MHz | 60 % | 1 ns | 60 |
+| 5 | 53 MHz | 50 % | 23 ns | 60 |
+
+Every setting checks each phase and its length, conn opening one cycle before hold rises and the
+enables fall, start falling in each phase, counts of 0, 255 and between, one window per request, the
+counts changed in each phase of a window, start rising just before and just after the edge that enters
+Off and the edge after it, rst_n released with start low and start raised 1 us and 3 us later (a window
+must follow), rst_n in each phase with the clock stopped where it can be and running, windows with start
+edges at random phases of the clock (fixed seeds), that out is within 40 mV of vref at the end of
+Calibrate and amplified about ten times in Active, and that the windows begun equal those requested.
+It keeps its own copy of the synchronisers and of idle and checks osc_en against the rule after every
+rising edge and every change of start or rst_n, checks that osc_en falls only in Off with start seen
+low, and checks that clk_macro follows the selected clock. On the oscillator it also checks the model's
+clock: rising edges only while osc_en is high, whole high phases, and the period or the start delay
+between rising edges. Each run prints a tally by check and its failures; `tb/run_seq.sh` adds them up
+by clock state and prints failures.
+
+The reset test `tb/bocrx_seq_reset_tb.sv` starts ten cases from X, Z and random inputs, with the clock
+stopped, unknown or running and with clk_sel changed under reset, each with clk_sel low and high (an
+oscillator of 70 MHz and 40 % duty that stops low), and prints the output bits seen unknown after rst_n
+(unknown_outputs), clk_macro counting where its selected clock is known. `make seq-bench` runs both with
+the parameters kept in `tests/cases/model/params_tt.txt`.
+
+In the whole-circuit benches the sequencer runs in ngspice's d_cosim from `benches/sequencer.spice`,
+whose subcircuit has the ports `clk clk_osc clk_sel rst_n start bias_en amp_en conn hold cal phase1
+phase0 osc_en clk_macro vdd`. The wrapper `benches/seq_cosim.sv` takes `controls[4:0] = {clk, clk_osc,
+clk_sel, rst_n, start}` and `counts[31:0]` and gives `out_vec[8:0] = {clk_macro, osc_en, phase[1:0],
+bias_en, amp_en, conn, hold, cal}`. The RTL has no delays, so the subcircuit adds the routed netlist's
+at tt with 50 fF on each port:
+
+| Path | Delay | Edge and drive |
+|---|---|---|
+| clk, clk_osc, clk_sel, rst_n, start into the logic | 10 ps (adc_bridge at vdd/2), then 10 ps (d_cosim) | |
+| clk to clk_macro | 0.64 ns rising, 0.76 ns falling, then the port buffer's load | 30 ps edge through 9 kOhm, the drive of sky130_fd_sc_hd__clkdlybuf4s15_1 that the flow puts on the port: 0.99 ns and 1.07 ns into 50 fF |
+| clk to the controls and osc_en | 0.98 ns | 1 ns edge through 1 kOhm: 1.55 ns into 50 fF |
+
+The controls thus change about 0.55 ns after clk_macro rises, inside its high phase, as in the routed
+netlist (0.31 to 0.80 ns at the fast and slow corners). A short deck, run once on each clock state and
+not kept, drove the subcircuit with the 50 MHz bench clock and a 70 MHz, 40 % clock through 50 Ohm and
+loaded every output with 50 fF: every control crossed vdd/2 0.56 ns after clk_macro's rising crossing
+and at least 5.27 ns before its falling one.
 
 
 ## Planted faults
@@ -72,6 +137,7 @@ failing one.
 | `tests/faults/cicf_cf_four_units.patch` | CF netlisted and drawn with four units (CI/CF = 13) | the model's own gain row (LVS still matches) |
 | `tests/faults/cicf_cf_unit_on_top.patch` | one CF unit's bottom plate wired to top in the layout | LVS of the cicf configuration |
 | `tests/faults/seq_conn_with_hold.patch` | conn opening together with hold in the sequencer | the sequencer bench |
+| `tests/faults/seq_osc_en_without_start.patch` | osc_en without start, so a window asked for while the oscillator is idle gets no clock | the sequencer bench on the oscillator |
 | `tests/faults/top_vp_to_inn_shield.patch` | the pad that grounds inn's shield drawn onto vp's strap in the macro's top | LVS of the macro configuration |
 
 
@@ -196,7 +262,7 @@ ff_1v98_85C, -40 C (2.5 % overshoot), against the loop row's 69.9 deg there; an 
 ## Sequencer flow
 
 `make flow` (`flow/run.sh`) takes the sequencer through the PDK's stock OpenROAD flow scripts for
-sky130hd at a 20 ns clock, in `build/flow`, on `NUM_CORES` cores (2 unless the environment sets it)
+sky130hd with the bench clock at 20 ns and the oscillator at 14.286 ns, in `build/flow`, on `NUM_CORES` cores (2 unless the environment sets it)
 with `OR_SEED = 7`. It then checks the final design for routing rule and antenna violations in
 OpenROAD, times it in OpenSTA with one corner loaded at a time (that corner's Liberty, the final
 netlist and SPEF, and `flow/constraint.sdc`), and prints the figures that the `flow` bench of
@@ -209,27 +275,33 @@ report is missing or unreadable.
 | fast | sky130_fd_sc_hd__ff_n40C_1v95 | the high supply at -40 C, where 1.95 V is the highest that the PDK characterises |
 
 The flow repairs both corners (`CORNERS = slow fast`) with a hold margin of 0.1 ns. The SDC derates
-every cell and net by 5 % early and late. The counts are timed as inputs from the controller with a
-6 ns input delay. start and rst_n are asynchronous, so each has a 5 ns bound to its synchroniser
-without clock latency and no hold check. The controls must settle within the high half of the clock,
-because the comparator takes cal while clk is low, so the outputs carry a 10 ns output delay into
-50 fF. A sky130_fd_sc_hd__buf_2 drives every input. The SPEF comes from OpenRCX with the platform's
+every cell and net by 5 % early and late. It has two clocks, clk at 20 ns and clk_osc at 14.286 ns with
+a 5.714 ns high phase, the oscillator's top frequency and least duty; they are logically exclusive,
+because clk_sel changes only under reset. The controls are timed against clk_macro itself
+(`-reference_pin`): each must change after clk_macro rises and settle before it falls, because the
+comparator takes cal while clk is low, so a control arrives within 10 ns of the bench clock and 5.7 ns
+of the oscillator, into 50 fF. start and rst_n are asynchronous, so each has a bound of a quarter of
+the shorter period (3.5 ns) to its synchroniser without clock latency and no hold check; osc_en and
+clk_macro's own delay have the same bound. The counts and clk_sel are static, so paths from them are
+not timed. A sky130_fd_sc_hd__buf_2 drives every input. The SPEF comes from OpenRCX with the platform's
 nominal rules and serves both corners.
 
-The flow bench of the CI run of commit 89dd677 gave these figures in 113 s of wall time on 2
-cores, as its log gives:
+`signoff sim signoff/bocrx.toml flow` on the revision that added the oscillator clock gave these
+figures in 106 s of wall time on 2 cores (the flow script's own count):
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 3.366 ns | 4.832 ns |
-| Worst hold slack | 0.243 ns | 0.163 ns |
+| Worst setup slack | 1.201 ns | 2.772 ns |
+| Worst hold slack | 0.536 ns | 0.178 ns |
 | Routing and antenna violations | 0 | |
 
-The worst setup slack at the slow corner is the path from active_cycles to phase through the count
-compare, and at the fast corner the 5 ns bound on start; the worst hold slack at both is the removal
-check of the synchronised reset. The routed block is 83.7 x 83.7 um with 33 flip-flops and
-3,009 um2 of cells (47 % utilisation). Synthesis keeps one flip-flop for amp_en and phase[1], which
-are equal in every state.
+The worst setup slack at the slow corner is the 3.5 ns bound from the idle flip-flop to osc_en, and at
+the fast corner the bound on clk_macro's delay; the worst register path at 70 MHz, from the taken
+active count to phase through the count compare, keeps 3.41 ns at the slow corner. The worst hold slack
+at both is the removal check of the synchronised reset. The controls change 0.80 ns (slow) and 0.31 ns
+(fast) after clk_macro rises and settle 4.08 ns before it falls at 70 MHz. The stock flow puts a
+sky130_fd_sc_hd__clkdlybuf4s15_1 on every port, clk_macro's too. The routed block is 103.4 x 103.4 um
+with 66 flip-flops and 4,569 um2 of cells (46 % utilisation).
 
 ## Make targets and run times
 
