@@ -214,8 +214,9 @@ Found while building
      - A count lowered below the running count during its phase let the phase run until the
        counter wrapped (1.3 ms of Bias).
      - minor
-     - A phase ends once its count reaches its length or passes it.
-     - The sequencer bench's count_lowered check.
+     - A phase ends once its count reaches its length or passes it. Since DR2-6 the counts are
+       registered in Off, so a count written during a window applies to the next one.
+     - The sequencer bench's counts_held check.
    * - B-4
      - With the synchroniser, conn opens on the third rising edge after start falls and the enables
        fall one edge later, so three clock cycles from start falling to the transmit pulse no longer
@@ -291,7 +292,8 @@ The landed design with the OTA, the comparator and CI/CF drawn was read netlist 
      - With the on-chip clock, the first window after a reset was lost.
      - serious
      - osc_en held by an idle flop until the sequencer is armed.
-     - Not built yet: the on-chip clock's sequencer bench.
+     - The sequencer bench on the oscillator: idle_after_reset and window_after_reset (start 1 us and
+       3 us after the release), osc_en_rule and osc_stop.
    * - DR2-2
      - An untrimmed 40 to 60 MHz oscillator window cannot be met over corners.
      - serious
@@ -316,7 +318,8 @@ The landed design with the OTA, the comparator and CI/CF drawn was read netlist 
      - Counts read while they change.
      - minor
      - Counts and gain registered on leaving Off.
-     - Not built yet: the sequencer bench with counts changing in a window.
+     - The sequencer bench's counts_held check and its windows with the counts changed in each phase,
+       on both clocks (the gain setting is not built yet).
    * - DR2-7
      - An 8 ns pulse floor contradicted 60 MHz at 40 % duty.
      - minor

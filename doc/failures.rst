@@ -215,7 +215,8 @@ Sequencer restarted after a reset with start held high
 Phase ran on when its count was lowered
    The bench also found that lowering bias_cycles below the running count during Bias let Bias run
    until the 16-bit counter wrapped (65,586 cycles). Each phase now ends once its count reaches the
-   length or passes it; the check count_lowered covers it.
+   length or passes it. The counts have since been registered in Off, so a count written during a
+   window no longer reaches it; the check counts_held covers that.
 
 Model drifted after a clipping echo
    Once the model's swing came from the OTA's gain (0.11 to 1.49 V at ss_1v62_m40C) rather than the
