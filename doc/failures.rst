@@ -215,7 +215,8 @@ Sequencer restarted after a reset with start held high
 Phase ran on when its count was lowered
    The bench also found that lowering bias_cycles below the running count during Bias let Bias run
    until the 16-bit counter wrapped (65,586 cycles). Each phase now ends once its count reaches the
-   length or passes it; the check count_lowered covers it.
+   length or passes it. The counts have since been registered in Off, so a count written during a
+   window no longer reaches it; the check counts_held covers that.
 
 Model drifted after a clipping echo
    Once the model's swing came from the OTA's gain (0.11 to 1.49 V at ss_1v62_m40C) rather than the
@@ -432,3 +433,15 @@ vp off when cal fell in a mismatch sample (three attempts)
    charge. 5 um was drawn: the boost now stays on 0.09 to 0.23 us after hold falls, vp is within
    0.62 mV when cal falls over the samples and 0.32 mV at the three corners, and the worst residual
    offset is 9.7 mV (wake bench, extracted macro).
+
+Sequencer flops never reset on the oscillator
+   The first bench run on the internal clock saw osc_en and every control unknown after rst_n rose.
+   The bench declared rst_n low at time 0, which is no falling edge, and with the oscillator stopped
+   no clock edge ran the asynchronous reset either, so idle stayed unknown and osc_en with it. On the
+   bench clock the first edge under reset had hidden this. The bench now drives rst_n low from its
+   unknown start, as a reset driver does and as the reset test already did.
+
+Window judged before Off on the oscillator
+   With no gap after a window, the bench judged a window that start had cut just after a rising edge
+   before its release row was logged, and the next window began on that row. The bench now waits five
+   falling edges after start falls, which reach Off in every case, before the gap.
