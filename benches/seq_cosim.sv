@@ -1,6 +1,9 @@
 // Sequencer wrapper for ngspice d_cosim
 
-`timescale 1ns / 1ps
+// A precision of 10 ps: when ngspice retracts a time step after the free-running oscillator's edge
+// has reached the logic, the logic is a few ps ahead of the analog time, and the co-simulation reports
+// a time reversal for any step larger than one tick. The logic has no delays of its own.
+`timescale 1ns / 10ps
 
 module seq_cosim (
     input  logic [4:0]  controls,
