@@ -1,0 +1,15 @@
+Clock measurement with no clock given
+
+Vclk clk 0 pulse(0 1.8 10n 0.2n 0.2n 7.8n 20n)
+Rclk clk 0 1k
+
+.control
+tran 0.05n 400n 0 0.1n
+set clock_th = 0.9
+set clock_from = 0
+set clock_cycles = 10
+.include ../../benches/meas/clock.ctl
+echo "freq_mhz = $&clock_freq_mhz"
+echo "duty_pct = $&clock_duty_pct"
+.endc
+.end
