@@ -100,7 +100,16 @@ set stop_edges = 200
 echo "min_high_ns = $&stop_min_high_ns"
 echo "stop_faults = $&stop_faults"
 
-rusage totcputime
+* Report where each stop fell
+let stop_k = 1
+repeat 5
+  meas tran ph_te when v(osc_en)=$&th fall=$&stop_k
+  meas tran ph_tr when v(clk_osc)=$&th rise=last to=$&ph_te
+  let ph_after = 1e9*(ph_te - ph_tr)
+  echo "stop $&stop_k: osc_en fell $&ph_after ns after a rising edge of clk_osc"
+  let stop_k = stop_k + 1
+end
+
 .endc
 
 .end

@@ -432,3 +432,59 @@ vp off when cal fell in a mismatch sample (three attempts)
    charge. 5 um was drawn: the boost now stays on 0.09 to 0.23 us after hold falls, vp is within
    0.62 mV when cal falls over the samples and 0.32 mV at the three corners, and the worst residual
    offset is 9.7 mV (wake bench, extracted macro).
+
+Oscillator held at its threshold
+   The first oscillator drove the timing resistor from the threshold gate's own output, so the
+   resistor biased that gate at its switching point, and the larger kick gate, with another
+   threshold, saw a steady high input. With no gain around the loop the timing node settled at
+   0.82 V at ss and the block never oscillated. The resistor now has a driver of its own after two
+   gain stages, which swings from rail to rail.
+
+Oscillator period stretched by a slow threshold gate
+   With standard-threshold devices in the gate that senses the timing node, its output lagged the
+   slow ramp by about 1.5 ns at ss -40 C and 1.62 V, where both devices barely conduct at the
+   switching point. The period there grew to 1.83 timing constants against 1.55 at ff, and the
+   frequency spread over corners and temperatures reached 1.81 to 1 and more, against the 1.84 that
+   38 to 70 MHz allows. Low-threshold devices, a lightly loaded gain stage and a resistor driver switched
+   beside the kick driver, not after it, brought the spread to 1.70 in schematic runs.
+
+Oscillator drift with one long resistor
+   A timing resistor of one high-po strip moved 5.8 % from -40 to 85 C. Twelve 0.6 um segments put
+   46 % of the resistance in the kit's heads, which have no temperature coefficient, and the drift
+   fell to 3.4 %.
+
+Oscillator current in the threshold gate
+   The timing node crosses the threshold gate's switching point slowly, and an 8/2 um low-threshold
+   gate conducted through most of each ramp: 138 uA at tt against 150 uA. At 4/1 um the block draws
+   100 uA in schematic runs (120 uA extracted, after the centring below) for 0.7 % more spread.
+
+Oscillator off current from short PMOS
+   With 0.15 um logic PMOS the stopped oscillator drew 96 nA at ff 27 C against 10 nA: 25 um of
+   PMOS sit off with vdd across them, at about 5 nA per um. At 0.18 um they leak about 0.04 nA per
+   um, and the block draws 1.6 nA.
+
+Oscillator bench started on a metastable operating point
+   ngspice's operating point put the oscillator on its unstable equilibrium (timing node at 1.0 V,
+   stop at 0.7 V), so the first enable started from a state that later enables never saw, and at
+   ff 85 C a stop meant for 0.5 ns after a rising edge came 0.25 ns before it. The bench now ramps
+   the supply with osc_en low, so the stop latch powers up stopped, and every enable repeats the
+   first one's edges within 10 ps.
+
+Oscillator stop counted a full pulse as a late one
+   A stop at a random phase fell as clk_osc was rising, 0.87 V of 1.98 V. The stop check read the
+   clock at the enable's edge, found it low and counted the full high phase that followed as a pulse
+   after the stop. The check now reads the clock 1 ns after the enable falls, lets the phase in
+   progress finish, and only then requires the clock to stay low.
+
+Oscillator layout: short resistors, MIM spacing and a lost via
+   Magic's rules flag the kit's 0.5 um high-po resistor as narrower than 0.35 um (P+poly.1a), an
+   artefact of the generator at that length; the segments are 0.6 um. The metal4 island that takes
+   the top plates down lay 0.8 um from each capacitor's dielectric, against 1.34 um (cap2m.11), so
+   the gap between the units is 3.6 um. A via3 painted under the vias of a plate's metal5 strip was
+   not written to the GDS, which left Cg's bottom plate open in LVS; the bottom plate vias now sit
+   between the dielectric and the strip.
+
+Oscillator slowed by its drawn wiring
+   The schematic's estimated wire loads put 5 fF on the timing node; the extracted block has about
+   35 fF there, 14 fF of it towards b, so it ran at 33.7 to 58.0 MHz. Twelve resistor segments in
+   place of fourteen and 11.85 um capacitors in place of 12 um centre it at 39.3 to 67.9 MHz.

@@ -92,6 +92,12 @@ def test_stop_counts_a_bad_stop(name):
     assert figures["min_high_ns"] == pytest.approx(8.0, abs=0.01)
 
 
+def test_stop_lets_a_high_phase_begun_with_the_stop_finish():
+    figures = run_deck("clock_stop_at_edge.sp")
+    assert figures["stop_faults"] == 0
+    assert figures["min_high_ns"] == pytest.approx(8.0, abs=0.01)
+
+
 def test_stop_without_enable_gives_no_figures():
     figures = run_deck("clock_stop_missing_enable.sp")
     assert "stop_faults" not in figures

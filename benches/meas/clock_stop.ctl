@@ -2,9 +2,10 @@
 * Expects stop_clock and stop_en (vectors of the transient) and variables stop_th (threshold, V),
 * stop_low (level the clock must stay under once stopped, V), stop_guard (s), stop_count (number of
 * enable falling edges) and stop_edges (most clock rising edges searched).
-* After an enable falls the clock may finish the high phase in progress. From the end of that phase
-* plus the guard to the next enable rising edge, or the end of the run, it must stay under stop_low,
-* so a late pulse, a runt or a clock left high is a fault. Gives stop_faults, the number of stops
+* After an enable falls the clock may finish the high phase in progress, or one that it began within
+* the guard, while the stop latch decided. From the end of that phase plus the guard to the next
+* enable rising edge, or the end of the run, it must stay under stop_low, so a late pulse, a runt or a
+* clock left high is a fault. Gives stop_faults, the number of stops
 * with a fault, and stop_min_high_ns, the shortest complete high phase in the run.
 
 let stop_ok = 1
@@ -74,12 +75,13 @@ repeat $stop_count
     end
   end
   if stop_ok = 1
+    let stop_tg = stop_te + $stop_guard
     let stop_v = 0
-    meas tran stop_v find stop_clock at=$&stop_te
-    let stop_tq = stop_te
+    meas tran stop_v find stop_clock at=$&stop_tg
+    let stop_tq = stop_tg
     if stop_v > $stop_th
       let stop_tq = stop_until
-      meas tran stop_tq when stop_clock=$stop_th fall=1 from=$&stop_te
+      meas tran stop_tq when stop_clock=$stop_th fall=1 from=$&stop_tg
     end
     let stop_a = stop_tq + $stop_guard
     if stop_a >= stop_until
