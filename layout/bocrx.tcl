@@ -1,8 +1,9 @@
 # bocrx macro: the six drawn blocks in one column, joined by straight straps
 
 # Floorplan, bottom to top, 221 um wide: the isolation at the bottom right, turned so that its pin
-# faces the right edge and its enables the bottom edge; CI/CF with its inn bus up; the bias block
-# beside the OTA; the comparator; the precharge on top.
+# faces the right edge and its enables the bottom edge, and the oscillator at the bottom left, 5 um
+# below CI/CF, with its pins straight down to the bottom edge; CI/CF with its inn bus up; the bias
+# block beside the OTA; the comparator; the precharge on top.
 # vss runs as a ring, metal5 up the sides and metal4 across the ends, 3 um for 2 mA; vdd runs inside
 # it the same way but stops below the precharge's plates, open at the top.
 # Straps between blocks: metal4 where the blocks below leave it free, metal5 over CI/CF and across
@@ -13,7 +14,7 @@
 file delete -force build/gds/bocrx.gds
 
 drc off
-foreach cell {isolation cicf ota bias comparator precharge} {
+foreach cell {isolation cicf ota bias comparator precharge osc} {
     gds read build/gds/$cell.gds
 }
 
@@ -94,6 +95,8 @@ set y_bias 233.0
 set y_cmp 259.8
 set x_pre 0.77
 set y_pre 305.2
+set x_osc 20.0
+set y_osc 12.5
 
 place isolation [expr {$W - 0.5}] $y_iso 180
 place cicf 0 $y_cicf
@@ -101,6 +104,7 @@ place ota $x_ota $y_ota
 place bias $x_bias $y_bias
 place comparator 0 $y_cmp
 set pre [place precharge $x_pre $y_pre]
+place osc $x_osc $y_osc
 set H [expr {ceil([lindex $pre 3] + 0.3 + 8.5)}]
 
 # Precharge ports on its bottom edge: metal2 stubs, and vss on metal3
@@ -186,6 +190,26 @@ rect m4 [expr {$pre_vdd - 0.8}] [expr {$y_vdd - 0.8}] [expr {$W - 5.5}] [expr {$
 via4 [expr {$W - 7.0}] $y_vdd
 down42 $pre_vdd $y_vdd
 rect m2 [expr {$pre_vdd - 0.5}] $y_vdd [expr {$pre_vdd + 0.5}] [expr {$y_pre + 0.5}]
+
+# Oscillator supplies, from its metal1 rails right of its capacitors, where it has no metal2
+# vdd: the top rail up to a metal4 strap along the cell's top edge, to the ring's inner side
+set x_osc_tap [expr {$x_osc + 36.0}]
+set y_osc_vdd [expr {$y_osc + 21.6}]
+rect m1 [expr {$x_osc_tap - 0.3}] [expr {$y_osc_vdd - 0.4}] [expr {$x_osc_tap + 0.3}] [expr {$y_osc_vdd + 0.4}]
+via1 $x_osc_tap $y_osc_vdd
+down42 $x_osc_tap $y_osc_vdd
+rect m4 5.5 [expr {$y_osc_vdd - 0.4}] [expr {$x_osc_tap + 0.25}] [expr {$y_osc_vdd + 0.4}]
+via4 7.0 $y_osc_vdd
+# vss: the bottom rail down on metal2 under vdd's end, to the ring's vss end
+set y_osc_vss [expr {$y_osc + 0.4}]
+via1 $x_osc_tap $y_osc_vss
+rect m2 [expr {$x_osc_tap - 0.25}] 1.75 [expr {$x_osc_tap + 0.25}] [expr {$y_osc_vss + 0.25}]
+down42 $x_osc_tap 1.75
+# osc_en and clk_osc: the cell's metal2 stubs straight down to the bottom edge
+set x_osc_en [expr {$x_osc + 1.4}]
+set x_clk_osc [expr {$x_osc + 31.25}]
+rect m2 [expr {$x_osc_en - 0.1}] 0.0 [expr {$x_osc_en + 0.1}] [expr {$y_osc + 0.6}]
+rect m2 [expr {$x_clk_osc - 0.1}] 0.0 [expr {$x_clk_osc + 0.1}] [expr {$y_osc + 0.6}]
 
 # ---- Input path: pin to the right edge, top from the isolation to CI/CF's top bus ----
 rect m3 [expr {$W - 0.6}] [expr {$y_iso - 3.4}] $W [expr {$y_iso - 0.4}]
@@ -313,8 +337,10 @@ tag amp_en metal4 $e 193.25 $W 193.75 6
 tag conn metal2 170.36 0.0 170.64 0.6 7
 tag hold metal4 $e 284.05 $W 284.55 8
 tag cal metal4 $e 281.95 $W 282.45 9
-tag vdd metal5 100.0 0.0 110.0 3.5 10
-tag vss metal5 0.0 0.0 3.5 $H 11
+tag osc_en metal2 [expr {$x_osc_en - 0.1}] 0.0 [expr {$x_osc_en + 0.1}] 0.6 10
+tag clk_osc metal2 [expr {$x_clk_osc - 0.1}] 0.0 [expr {$x_clk_osc + 0.1}] 0.6 11
+tag vdd metal5 100.0 0.0 110.0 3.5 12
+tag vss metal5 0.0 0.0 3.5 $H 13
 tag inn metal5 [expr {$inn_x - 0.8}] 200.0 [expr {$inn_x + 0.8}] 210.0
 tag vp metal4 85.75 220.0 86.25 225.0
 tag top metal3 148.8 20.0 150.0 25.0

@@ -33,6 +33,8 @@ ROWS = [
     ("model_gain", "Model's own gain at 4 MHz", "dB", "model"),
     ("psrr_vdd", "Supply rejection from vdd to out, 0.5 to 10 MHz", "dB", "extracted macro"),
     ("phase_margin_step", "Phase margin implied by a small step's overshoot", "deg", "extracted macro"),
+    ("settling_osc", "Start to output within 10 mV, on the macro's own oscillator", "us", "extracted macro"),
+    ("residual_offset_osc", "Output offset on the macro's own oscillator, ten samples a corner", "mV", "extracted macro"),
 ]
 
 # Figures that benches print without a row: bench, figure, parameter, unit, scale
@@ -50,6 +52,8 @@ REPORTED = [
     ("wake", "wake_step_mv", "Wake step, out - vref at the first decision", "mV", 1.0),
     ("wake", "vp_err_cal_mv", "vp from its final value when cal falls, with the samples", "mV", 1.0),
     ("echo", "gain_pp_db", "Gain of a 5 mV echo burst, peak to peak", "dB", 1.0),
+    ("wake_osc", "osc_mhz", "Oscillator frequency in the macro, wake bench", "MHz", 1.0),
+    ("wake_osc", "supply_ma", "Supply current in Active with the oscillator running", "mA", 1.0),
 ]
 
 SHARES = [("noise_ota_pct", "OTA"), ("noise_precharge_pct", "Precharge"), ("noise_bias_pct", "Bias"),

@@ -116,3 +116,24 @@ def test_missing_peak_to_peak_gain_fails(tmp_path):
         log.write_text("gain_db = 20.0\n")
     with pytest.raises(dv.DatasheetError):
         dv.build(spec, "a run")
+
+
+def test_rows_and_figures_on_the_own_oscillator():
+    # Settling 20, 21 and 22 us at ss, tt and ff; offsets 21 to 24 mV with the samples; the
+    # oscillator at 40, 51 and 66 MHz
+    text = dv.build(SPEC, "the known run")
+    assert re.match(r"Start to output within 10 mV, on the macro's own oscillator +20\.00 +21\.00 +22\.00 +us ",
+                    line_of(text, "Start to output within 10 mV, on"))
+    assert re.match(r"Output offset on the macro's own oscillator.* 21\.00 +22\.00 +24\.00 +mV ",
+                    line_of(text, "Output offset on the macro's own"))
+    assert re.match(r"Oscillator frequency in the macro, wake bench +40\.00 +51\.00 +66\.00 +MHz",
+                    line_of(text, "Oscillator frequency in the macro"))
+
+
+def test_missing_oscillator_figure_fails(tmp_path):
+    spec = tmp_path / "spec"
+    shutil.copytree(SPEC, spec)
+    for log in (spec / "wake_osc").glob("*/run.log"):
+        log.write_text("supply_ma = 1.0\n")
+    with pytest.raises(dv.DatasheetError):
+        dv.build(spec, "a run")
