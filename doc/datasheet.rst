@@ -9,7 +9,8 @@ capacitors) amplifies the echo by CI/CF, 20 dB from the transducer source. The a
 only for an echo window. When a window opens, a clocked comparator compares out with vref and
 moves one charge packet onto the floating inverting input on each clock edge, which cancels the
 amplifier's offset before the echo arrives. The companion sequencer ``bocrx_seq`` steps the front
-end through its phases from a 50 MHz clock.
+end through its phases from a 50 MHz clock, or from the macro's own 38 to 70 MHz oscillator, so the
+meter needs no clock during a window.
 
 Block diagram
 -------------
@@ -37,12 +38,14 @@ extracted macro unless they say otherwise.
                     |   +------+                            +-------------------+   |
                     |   | bias |--> bias currents of the OTA, precharge, comparator |
                     |   +------+                                                    |
-                    |                                                               |
-                    +-----o---------o---------o---------o---------o-----------------+
-                       bias_en   amp_en     conn      hold       cal
-                          ^         ^         ^         ^         ^
-                          +---------+---------+---------+---------+--- bocrx_seq <-- clk, rst_n,
-                                                                         start, counts
+                    |   +-----+                                                     |
+                    |   | osc |--> clk_osc                                          |
+                    |   +-----+                                                     |
+                    +-----o---------o---------o---------o---------o------o------o---+
+                       bias_en   amp_en     conn      hold       cal   osc_en clk_osc
+                          ^         ^         ^         ^         ^      ^      |
+                          +---------+---------+---------+---------+------+      v
+                                 bocrx_seq <-- clk, clk_sel, rst_n, start, counts; clk_macro --> clk
 
 
 Pins
@@ -71,7 +74,8 @@ place on the macro, from its abstract.
      - Mid-supply reference. Calibration steers out onto it.
    * - clk
      - in
-     - 50 MHz clock. The comparator takes it only while cal is high.
+     - The sequencer's clk_macro: the bench clock of 50 MHz or the oscillator's 38 to 70 MHz. The
+       comparator takes it only while cal is high.
    * - bias_en
      - in
      - Enables the bias generator and the precharge. With conn low, it also closes the pin's
@@ -89,6 +93,12 @@ place on the macro, from its abstract.
    * - cal
      - in
      - Lets the comparator move one packet onto inn on each rising clock edge.
+   * - osc_en
+     - in
+     - Runs the oscillator. It starts within 50 ns and stops only with clk_osc low.
+   * - clk_osc
+     - out
+     - The oscillator's clock, for the sequencer's clk_osc; low while stopped.
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V.
@@ -129,6 +139,12 @@ Pin places on the macro (origin at its lower left corner):
    * - conn
      - metal2
      - bottom edge, x 170.36 to 170.64
+   * - osc_en
+     - metal2
+     - bottom edge, x 21.30 to 21.50
+   * - clk_osc
+     - metal2
+     - bottom edge, x 51.15 to 51.35
    * - vdd
      - metal5
      - bottom edge, x 100 to 110
@@ -136,8 +152,9 @@ Pin places on the macro (origin at its lower left corner):
      - metal5
      - left edge, the full height
 
-The sequencer is the module ``bocrx_seq`` in ``rtl/bocrx_seq.sv``. Its five controls drive the
-pins of the same names on the top.
+The sequencer is the module ``bocrx_seq`` in ``rtl/bocrx_seq.sv``. Its five controls, osc_en and
+clk_macro drive the pins of the same names on the top (clk_macro into clk), and clk_osc comes from
+the top's pin of that name.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +165,14 @@ pins of the same names on the top.
      - Meaning
    * - clk
      - in
-     - 50 MHz clock. Every state change happens on its rising edge.
+     - 50 MHz bench clock, used while clk_sel is low.
+   * - clk_osc
+     - in
+     - The macro's own oscillator, used while clk_sel is high.
+   * - clk_sel
+     - in
+     - Static clock select: 0 the bench clock, 1 the oscillator. Change it only while rst_n is low.
+       Every state change happens on a rising edge of the selected clock.
    * - rst_n
      - in
      - Asynchronous stop, active low. It sets the outputs of Off at once, without a clock, and the
@@ -158,7 +182,8 @@ pins of the same names on the top.
      - Window request. It passes two synchroniser flops, so it may change at any time.
    * - bias_cycles[7:0]
      - in
-     - Length of Bias in clock cycles. Values below 40 run 40.
+     - Length of Bias in clock cycles. Values below 40 run 40. The three counts are taken into
+       registers on every edge in Off, so a count written during a window applies to the next one.
    * - cal_cycles[7:0]
      - in
      - Length of Calibrate in clock cycles. Values below 60 run 60.
@@ -171,6 +196,12 @@ pins of the same names on the top.
    * - bias_en, amp_en, conn, hold, cal
      - out
      - Registered controls for the front end.
+   * - osc_en
+     - out
+     - rst_n and clk_sel and (start or not idle), for the macro's osc_en; low while clk_sel is low.
+   * - clk_macro
+     - out
+     - The selected clock, for the macro's clk.
 
 Operation
 ---------
@@ -252,6 +283,71 @@ During Release phase still shows the phase that was left. A start that falls in 
 sequencer to Off directly, since conn is still open there. After start falls, conn opens on the
 third rising edge that samples it low and Off begins on the fourth, at most 4 clock cycles (80 ns)
 after start falls.
+
+On-chip clock
+-------------
+
+The cell ``osc`` in the macro is an RC relaxation oscillator with no bias current of its own: a
+timing node charged through a high-resistance poly resistor between two equal MIM capacitors, a
+low-threshold inverter that senses it, and a driver that kicks the node by half the supply through
+one of the capacitors. A latch lets osc_en stop it only while clk_osc is low, so no high phase is
+cut short. The sequencer selects it with clk_sel high:
+
+* ``osc_en = rst_n and clk_sel and (start or not idle)``. idle is a flop, cleared by reset, that sets
+  in Off once the reset synchroniser has released and start has been seen low, and clears when a
+  window begins.
+* After rst_n rises the oscillator runs for a few edges, until the sequencer is armed, and stops.
+  start rising restarts it before any edge is needed; its first full period ends within 50 ns, and
+  the synchroniser sees start two edges later. It then runs until the window has ended and start
+  has been seen low.
+* clk_sel may change only while rst_n is low. The sequencer's clock is a mux of clk and clk_osc, and
+  clk_macro, the macro's clk, is that clock. The controls change about 0.55 ns after clk_macro rises,
+  inside its high phase, on both clocks (routed netlist at tt; its flow is timed at 70 MHz).
+
+The oscillator alone, extracted, loaded with 50 fF for the route to the sequencer (``signoff run
+signoff/osc.toml`` on commit 9794f9a):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 14 12 14 14 16
+
+   * - Corner
+     - Temp (C)
+     - Frequency (MHz)
+     - Duty (%)
+     - First full period (ns)
+     - Shortest high phase (ns)
+     - Current running (uA)
+   * - tt 1.80 V
+     - -40 / 27 / 85
+     - 51.88 / 51.19 / 50.42
+     - 48.0 / 47.5 / 47.0
+     - 30.3 / 30.9 / 31.6
+     - 9.25 / 9.28 / 9.32
+     - 114.5 / 120.1 / 124.7
+   * - ss 1.62 V
+     - -40 / 27 / 85
+     - 40.03 / 39.77 / 39.33
+     - 47.1 / 46.5 / 45.9
+     - 39.6 / 40.2 / 41.0
+     - 11.75 / 11.68 / 11.65
+     - 74.6 / 78.6 / 81.8
+   * - ff 1.98 V
+     - -40 / 27 / 85
+     - 67.90 / 66.76 / 65.48
+     - 48.7 / 48.3 / 47.9
+     - 23.0 / 23.5 / 24.1
+     - 7.16 / 7.24 / 7.31
+     - 179.3 / 185.4 / 190.6
+
+Rows: 38 to 70 MHz and 40 to 60 % at every corner and temperature, first full period within 50 ns,
+shortest high phase at least 5.7 ns over five stops at every phase, no pulse after a stop, at most
+150 uA at tt and an off current under 10 nA at 27 C (1.02 nA at tt, 1.59 nA at ff; 13.9 nA at ff
+85 C). The spread over corners and temperature is 1.73 to 1, so the window has about 3.5 % to spare
+at each end; mismatch and the skewed corners were not simulated. A window of the default counts
+(50 + 125 cycles) ends 4.7 us after start at 38 MHz, inside the 5 us settling row, and the wake
+bench on the oscillator holds that row and the residual offset row at every corner (below). The
+comparator's own rows run at 70 MHz with the high phase and the low phase each at 5.7 ns.
 
 Electrical characteristics
 --------------------------
