@@ -432,3 +432,32 @@ vp off when cal fell in a mismatch sample (three attempts)
    charge. 5 um was drawn: the boost now stays on 0.09 to 0.23 us after hold falls, vp is within
    0.62 mV when cal falls over the samples and 0.32 mV at the three corners, and the worst residual
    offset is 9.7 mV (wake bench, extracted macro).
+
+Comparator too slow for a 70 MHz clock
+   With the high phase at 5.7 ns (70 MHz, 40 %) the extracted comparator moved no packet at all at
+   ss_1v62_m40C, and at tt_1v80_27C the least packet of a ramp through its threshold was 1.63 mV. Eight
+   gates stood between clk and ph2 and two more before the latch's clock, each 0.5 to 0.8 ns there,
+   because the phase and driver nets ran 50 to 100 um across the cell (30 to 50 fF each), so ph2 rose
+   7 ns after clk and closed before the plate had moved. Near balance the latch also stalled: at ss
+   -40 C its standard cross pairs left both outputs near 0.7 V, below threshold on both sides, for
+   over 5 ns, which gave a 1.2 mV dead zone even at 50 MHz. The phases are now one gate each, ph1 from
+   clk and q, ph2 from ph1 and gclkb, the latch is clocked by ph1 inverted, and its cross pairs are
+   low-threshold devices. ph2 rises 1.0 ns after clk and the up plate has moved 2.6 ns after it at
+   ss -40 C. The phase, driver and latch devices now sit between the injector and the preamplifier,
+   each NMOS facing its PMOS, which brings the fast nets to 4 to 27 fF. At a 5.7 ns low phase the
+   injector's park, a standard device with 0.15 V of overdrive, took about 2 ns to bring injtop back
+   to vp after the plates returned and cost 15 to 20 % of the down packets; it is now a low-threshold
+   device like the injector.
+
+Comparator offset and packet balance from the redrawn layout
+   The first compact drawing moved the threshold by 3.2 mV at tt_1v80_27C and beyond the ramp's 4 mV
+   at ss_1v62_m40C: ck's track lay beside sa_o1's and not sa_o2's (4.2 against 1.2 fF), and the
+   latch's devices all had their gate columns on one side. The latch is now drawn as two mirrored
+   halves with the tail split between its ends, each pair of its nets has columns of one height and
+   tracks of one length, and its rows are mirrored about a row that carries no net there. The
+   threshold now sits 0.1 to 0.3 mV below vref at the three corners. ph1's gate column beside injtop
+   (0.7 fF) then took charge out of inn on every cycle, and the up packets read 13 % below the down
+   ones; injtop's columns now stand between vp and inn. clk's columns beside the clock stacks' middle
+   nodes (4 fF each) kicked them below vss on every falling edge, which drew 1 fC a cycle from vdd,
+   or 78 nA at ff 85 C with a running clock in Off; clk's columns now face steady nets, and the cell
+   draws 6.5 nA there, as with the clock stopped.

@@ -44,8 +44,10 @@ proc endgroup {} {
 }
 
 # Place one transistor: gate pads on top joined by a metal1 bar, a column on each diffusion strip
-proc mos {name type w l nf gate strips} {
-    global cursor grp
+# The gate column goes up beside the last strip, or beside the first with side l, for mirrored halves.
+set lastside r
+proc mos {name type w l nf gate strips {side r}} {
+    global cursor grp lastside
     set model [dict get {n nfet_01v8 p pfet_01v8 nl nfet_01v8_lvt pl pfet_01v8_lvt} $type]
     set p [sky130::sky130_fd_pr__${model}_defaults]
     foreach {key value} [list w $w l $l nf $nf guard 0 topc 1 botc 0] { dict set p $key $value }
@@ -53,6 +55,12 @@ proc mos {name type w l nf gate strips} {
     set dw [expr {$nf * $pitch + 0.29}]
     set ext [expr {[string match p* $type] ? 0.31 : 0.13}]
     set xw [expr {[string match p* $type] ? 0.18 : 0.0}]
+
+    # Leave room for a gate column on the left, unless the device before also has one there
+    if {$side eq "l" && ($lastside ne "l" || $cursor == $grp(x0))} {
+        set cursor [expr {$cursor + 0.6}]
+    }
+    set lastside $side
 
     # Generate with the diffusion top on y = 0
     box [um [expr {$cursor - $xw}]] [um [expr {-$w - $ext}]] [um [expr {$cursor - $xw}]] [um [expr {-$w - $ext}]]
@@ -69,10 +77,15 @@ proc mos {name type w l nf gate strips} {
         incr i
     }
 
-    # Join the gate pads and take them up beside the last strip
+    # Join the gate pads and take them up beside the last strip, or the first
     set xlast [expr {$x0 + $nf * $pitch}]
-    set xg [expr {$xlast + 0.5}]
-    rect m1 [expr {$x0 + $pitch / 2 - 0.145}] 0.16 [expr {$xg + 0.16}] 0.435
+    if {$side eq "l"} {
+        set xg [expr {$x0 - 0.5}]
+        rect m1 [expr {$xg - 0.16}] 0.16 [expr {$xlast - $pitch / 2 + 0.145}] 0.435
+    } else {
+        set xg [expr {$xlast + 0.5}]
+        rect m1 [expr {$x0 + $pitch / 2 - 0.145}] 0.16 [expr {$xg + 0.16}] 0.435
+    }
     via1 $xg 0.2975 1
     pin $gate $xg 0.2975
 
@@ -131,105 +144,69 @@ mim XCdn2 dnmid dnbot 10 4
 
 # Park of the down packet's middle node, beside the capacitors to keep its track short
 group p
-mos XMdnpk p 0.42 0.25 1 ph1y {dnmid vdd}
+mos XMdnpk p 0.42 0.25 1 dnpark {dnmid vdd}
 endgroup
 
-# Injector, preset switches and packet drivers
+# Injector and preset switches, then the phases and packet drivers
+# injtop's columns stand between vp and inn, away from both phases' gate columns: ph1's column beside
+# injtop took charge out of inn on every cycle, and the up packets read 13 % below the down ones.
+# The phase and driver devices sit between the injector and the latch, each NMOS facing its PMOS
+# across the group boundary, so every fast net runs a few um.
+# clk's columns keep away from the stacks' middle nodes: a middle node floats while q is low, and
+# clk kicking it below vss drew about 1 fC a cycle from vdd through the device above at ff 85 C.
 group n
-mos XMupk n 0.42 0.15 1 ph1x {upmid vss}
-mos XMpark n 0.42 0.15 1 ph1 {injtop vp}
+mos XMupk n 0.42 0.15 1 ph1 {upmid vss}
+mos XMpark nl 0.42 0.15 1 ph1 {vp injtop} l
 mos XMinj nl 0.42 0.15 1 ph2 {injtop inn}
 mos XMpin nl 1 0.15 1 holdbuf {inn vp}
 mos XMpon nl 2 0.15 1 holdbuf {vref out}
-mos XMup1n n 0.42 0.15 1 sa_o2 {vss upbot}
-mos XMdn1n n 0.42 0.15 1 sa_o1 {vss sa_o1b}
-mos XMdn2n n 0.42 0.15 1 sa_o1b {vss dnbot}
-endgroup
-
-# Buffers, clock gate latch and phases
-group n
-mos XMcal1n n 0.42 0.15 1 cal {vss calb}
-mos XMcal2n n 0.42 0.15 1 calb {vss calbuf}
-mos XMhold1n n 0.42 0.15 1 hold {vss holdb}
-mos XMhold2n n 0.42 0.15 1 holdb {vss holdbuf}
-mos XMe1n n 0.42 0.15 1 calbuf {vss enb}
-mos XMe2n n 0.42 0.15 1 q {vss enb}
-mos XMe3n n 0.42 0.15 1 enb {vss en}
-mos XMlo1n n 0.42 0.15 1 clk {vss latchen}
-mos XMlo2n n 0.42 0.15 1 enb {vss latchen}
-mos XMlo3n n 0.42 0.15 1 latchen {vss latchenb}
-mos XMcal3n n 0.42 0.15 1 calbuf {vss cald}
-mos XMlin n 0.42 0.15 1 latchen {cald x}
-mos XMlq1n n 0.42 0.15 1 x {vss q}
-mos XMlq2n n 0.42 0.15 1 q {vss xfb}
-mos XMlfn n 0.42 0.15 1 latchenb {xfb x}
-mos XMg2n n 0.84 0.15 1 clk {vss gmid}
+mos XMp1an n 1 0.15 1 clk {vss p1mid} l
+mos XMp1bn n 1 0.15 1 q {p1mid ph1}
+mos XMp1cn n 0.42 0.15 1 ph2 {ph1 vss}
+mos XMg2n n 0.84 0.15 1 clk {vss gmid} l
 mos XMg1n n 0.84 0.15 1 q {gmid gclkb}
-mos XMg3n n 0.84 0.15 1 gclkb {vss gclk}
-mos XMno1an n 0.42 0.15 1 gclk {vss ph1x}
-mos XMno1bn n 0.42 0.15 1 ph2 {vss ph1x}
-mos XMno2an n 0.42 0.15 1 gclkb {vss ph2x}
-mos XMno2bn n 0.42 0.15 1 ph1 {vss ph2x}
-mos XMd1an n 0.42 0.15 1 ph1x {vss ph1y}
-mos XMd1bn n 0.42 0.15 1 ph1y {vss ph1}
-mos XMd2an n 0.42 0.15 1 ph2x {vss ph2y}
-mos XMd2bn n 0.42 0.15 1 ph2y {vss ph2}
-mos XMck1n n 0.42 0.15 1 ph2 {vss ckb}
-mos XMck2n n 0.84 0.15 1 ckb {vss ck}
+mos XMp2bn n 1 0.15 1 gclkb {ph2 vss}
+mos XMp2an n 0.42 0.15 1 ph1 {vss ph2}
+mos XMckn n 1.5 0.15 1 ph1 {ck vss}
+mos XMdq2n n 0.42 0.15 1 dnbot {vss dqmid}
+mos XMdq1n n 0.42 0.15 1 ph1 {dqmid dnpark}
+mos XMdn2n n 1 0.15 1 sa_o1b {vss dnbot}
+mos XMdn1n n 0.84 0.15 1 sa_o1 {sa_o1b vss}
+mos XMup1n n 0.84 0.15 1 sa_o2 {vss upbot}
 endgroup
 
 group p
-mos XMcal1p p 1 0.25 1 cal {vdd calb}
-mos XMcal2p p 1 0.25 1 calb {vdd calbuf}
-mos XMhold1p p 1 0.25 1 hold {vdd holdb}
-mos XMhold2p p 1 0.25 1 holdb {vdd holdbuf}
-mos XMe1p p 2 0.25 1 calbuf {vdd emid}
-mos XMe2p p 2 0.25 1 q {emid enb}
-mos XMe3p p 1 0.25 1 enb {vdd en}
-mos XMlo1p p 2 0.25 1 enb {vdd lomid}
-mos XMlo2p p 2 0.25 1 clk {lomid latchen}
-mos XMlo3p p 1 0.25 1 latchen {vdd latchenb}
-mos XMcal3p p 1 0.25 1 calbuf {vdd cald}
-mos XMlip p 1 0.25 1 latchenb {cald x}
-mos XMlq1p p 1 0.25 1 x {vdd q}
-mos XMlq2p p 1 0.25 1 q {vdd xfb}
-mos XMlfp p 1 0.25 1 latchen {xfb x}
-mos XMlclr p 0.42 0.25 1 holdb {vdd x}
-mos XMg1p p 1 0.25 1 clk {vdd gclkb}
+mos XMup1p p 2 0.25 1 sa_o2 {upbot vdd}
+mos XMdn1p p 2 0.25 1 sa_o1 {vdd sa_o1b}
+mos XMdn2p p 2 0.25 1 sa_o1b {dnbot vdd}
+mos XMdq2p p 1 0.25 1 dnbot {vdd dnpark}
+mos XMdq1p p 1 0.25 1 ph1 {dnpark vdd}
+mos XMckp p 3 0.25 1 ph1 {vdd ck}
+mos XMp2bp p 3 0.25 1 ph1 {ph2 p2pm}
+mos XMp2ap p 3 0.25 1 gclkb {p2pm vdd}
 mos XMg2p p 1 0.25 1 q {vdd gclkb}
-mos XMg3p p 2 0.25 1 gclkb {vdd gclk}
-mos XMno1ap p 2 0.25 1 gclk {vdd no1mid}
-mos XMno1bp p 2 0.25 1 ph2 {no1mid ph1x}
-mos XMno2ap p 2 0.25 1 gclkb {vdd no2mid}
-mos XMno2bp p 2 0.25 1 ph1 {no2mid ph2x}
-mos XMd1ap p 1 0.25 1 ph1x {vdd ph1y}
-mos XMd1bp p 1 0.25 1 ph1y {vdd ph1}
-mos XMd2ap p 1 0.25 1 ph2x {vdd ph2y}
-mos XMd2bp p 1 0.25 1 ph2y {vdd ph2}
-mos XMck1p p 1 0.25 1 ph2 {vdd ckb}
-mos XMck2p p 2 0.25 1 ckb {vdd ck}
-
-# Preset, driver and latch PMOS
+mos XMg1p p 2 0.25 1 clk {gclkb vdd}
+mos XMp1cp p 3 0.25 1 ph2 {ph1 p1pm}
+mos XMp1bp p 3 0.25 1 q {p1pm vdd}
+mos XMp1ap p 3 0.25 1 clk {vdd p1pm}
 mos XMpop pl 2 0.35 1 holdb {vref out}
-mos XMup1p p 1 0.25 1 sa_o2 {vdd upbot}
-mos XMdn1p p 1 0.25 1 sa_o1 {vdd sa_o1b}
-mos XMdn2p p 1 0.25 1 sa_o1b {vdd dnbot}
 
-# Latch, mirrored about its tail
-mos XMsr3 p 0.5 0.15 1 ck {sa_d1 vdd}
-mos XMsr1 p 0.5 0.15 1 ck {sa_o1 vdd}
-mos XMsp1 p 2 0.3 1 sa_o2 {sa_o1 vdd}
-mos XMsp2 p 2 0.3 1 sa_o1 {vdd sa_o2}
-mos XMsr2 p 0.5 0.15 1 ck {vdd sa_o2}
-mos XMsr4 p 0.5 0.15 1 ck {vdd sa_d2}
+# Latch, each half the mirror image of the other, so its two outputs see the same wiring
+mos XMsr3 p 0.5 0.15 1 ck {vdd sa_d1} l
+mos XMsr1 p 1 0.15 1 ck {vdd sa_o1} l
+mos XMsp1 pl 2 0.35 1 sa_o2 {vdd sa_o1} l
+mos XMsp2 pl 2 0.35 1 sa_o1 {sa_o2 vdd}
+mos XMsr2 p 1 0.15 1 ck {sa_o2 vdd}
+mos XMsr4 p 0.5 0.15 1 ck {sa_d2 vdd}
 endgroup
 
 group n
-mos XMsa1 n 4 0.5 1 pa_out {sa_d1 sa_tail}
-mos XMsn1 n 2 0.3 1 sa_o2 {sa_o1 sa_d1}
-mos XMst n 4 0.15 1 ck {sa_tail vss}
-mos XMsn2 n 2 0.3 1 sa_o1 {sa_d2 sa_o2}
-mos XMsa2 n 4 0.5 1 pa_ref {sa_tail sa_d2}
+mos XMst1 n 2 0.15 1 ck {vss sa_tail} l
+mos XMsa1 n 4 0.5 1 pa_out {sa_tail sa_d1} l
+mos XMsn1 nl 2 0.3 1 sa_o2 {sa_d1 sa_o1} l
+mos XMsn2 nl 2 0.3 1 sa_o1 {sa_o2 sa_d2}
+mos XMsa2 n 4 0.5 1 pa_ref {sa_d2 sa_tail}
+mos XMst2 n 2 0.15 1 ck {sa_tail vss}
 endgroup
 
 # Preamplifier pair in ABBA order between dummies, with its tail and bias mirror
@@ -253,32 +230,100 @@ mos XMbp pl 2 1 1 pbias {vdd nbias}
 mos XMboff p 0.42 0.25 1 en {vdd pbias}
 endgroup
 
-
-
 # Load resistors, side by side
 set cursor [expr {$cursor + 2.4}]
 res XRla 38.645 vdd pa_out -1
 res XRlb 38.645 vdd pa_ref 1
 
+# Buffers and clock gate latch
+group n
+mos XMcal1n n 0.42 0.15 1 cal {vss calb}
+mos XMcal2n n 0.42 0.15 1 calb {vss calbuf}
+mos XMhold1n n 0.42 0.15 1 hold {vss holdb}
+mos XMhold2n n 0.42 0.15 1 holdb {vss holdbuf}
+mos XMe1n n 0.42 0.15 1 calbuf {vss enb}
+mos XMe2n n 0.42 0.15 1 q {vss enb}
+mos XMe3n n 0.42 0.15 1 enb {vss en}
+mos XMlo1n n 0.42 0.15 1 clk {vss latchen}
+mos XMlo2n n 0.42 0.15 1 enb {vss latchen}
+mos XMlo3n n 0.42 0.15 1 latchen {vss latchenb}
+mos XMcal3n n 0.42 0.15 1 calbuf {vss cald}
+mos XMlin n 0.42 0.15 1 latchen {cald x}
+mos XMlq1n n 0.42 0.15 1 x {vss q}
+mos XMlq2n n 0.42 0.15 1 q {vss xfb}
+mos XMlfn n 0.42 0.15 1 latchenb {xfb x}
+endgroup
+
+group p
+mos XMlfp p 1 0.25 1 latchen {xfb x}
+mos XMlclr p 0.42 0.25 1 holdb {vdd x}
+mos XMlq2p p 1 0.25 1 q {vdd xfb}
+mos XMlq1p p 1 0.25 1 x {vdd q}
+mos XMlip p 1 0.25 1 latchenb {cald x}
+mos XMcal3p p 1 0.25 1 calbuf {vdd cald}
+mos XMlo3p p 1 0.25 1 latchen {vdd latchenb}
+mos XMlo2p p 2 0.25 1 clk {lomid latchen}
+mos XMlo1p p 2 0.25 1 enb {vdd lomid}
+mos XMe3p p 1 0.25 1 enb {vdd en}
+mos XMe2p p 2 0.25 1 q {emid enb}
+mos XMe1p p 2 0.25 1 calbuf {vdd emid}
+mos XMhold2p p 1 0.25 1 holdb {vdd holdbuf}
+mos XMhold1p p 1 0.25 1 hold {vdd holdb}
+mos XMcal2p p 1 0.25 1 calb {vdd calbuf}
+mos XMcal1p p 1 0.25 1 cal {vdd calb}
+endgroup
+
 # Channel tracks, bottom first
-# Every net has one metal3 track above the row, and every pin rises to it on metal2.
-set tracks {vss vdd inn injtop vp ph1 ph2 out vref pa_out pa_ref tail upbot dnbot upmid dnmid sa_o1b
-    sa_o1 sa_o2 sa_d1 sa_d2 sa_tail ck nbias pbias ibias en enb holdb holdbuf
-    cal calb calbuf hold q x xfb cald latchen latchenb emid lomid clk gmid gclkb gclk
-    no1mid no2mid ph1x ph2x ph1y ph2y ckb}
+# Every net has one metal3 track above the row, and every pin rises to it on metal2. The ports keep
+# their rows, where the macro reaches them, and the fast nets take the low rows, for short columns.
+# The latch's nets lie in mirrored rows about dnmid, which runs only over the capacitors: vref and
+# out below face q and holdbuf above, both steady while the latch works, so each side of the latch
+# sees the same neighbours.
+set tracks {vss vdd inn injtop vp ph1 ph2 out vref sa_d1 sa_o1 dnmid sa_o2 sa_d2 q holdbuf gclkb
+    gmid upmid ck upbot sa_tail dnbot p1mid p2pm ibias sa_o1b pa_out pa_ref dnpark cal p1pm tail
+    hold dqmid nbias pbias en enb holdb calb calbuf clk x xfb cald latchen latchenb emid lomid}
 if {[lsort [dict keys $pins]] ne [lsort $tracks]} {
     error "tracks and pins differ: [lsort [dict keys $pins]]"
 }
 
-# Check that no two columns of different nets come closer than 0.44 um while they overlap
-set columns {}
+# Points where the macro reaches a port's track
+# ibias also runs as far left as cal, so pa_out and pa_ref, between their rows, see the same wiring.
+set reach {vss {38.0 41.5} vdd {38.0 41.5} inn 46.2 vp 44.2 out 196.3 vref 192.7 ibias {102.6 204.7}
+    cal 102.6 hold 105.9 clk 128.7}
+
+# Mirrored nets: each column of one rises as high as its partner's track, and both tracks span the
+# same length, so the two nets of a pair carry the same wiring; for the middle nodes this keeps the
+# up and down packets equal
+set partner [dict create sa_o1 sa_o2 sa_o2 sa_o1 sa_d1 sa_d2 sa_d2 sa_d1 pa_out pa_ref pa_ref pa_out \
+    upmid dnmid dnmid upmid]
 set y 1.4
 foreach net $tracks {
+    dict set rowy $net $y
+    set y [expr {$y + 0.7}]
+}
+foreach net $tracks {
+    set y [dict get $rowy $net]
+    set ytop $y
+    set xs {}
+    foreach p [dict get $pins $net] { lappend xs [lindex $p 0] }
+    if {[dict exists $partner $net]} {
+        set other [dict get $partner $net]
+        set ytop [expr {max($y, [dict get $rowy $other])}]
+        foreach p [dict get $pins $other] { lappend xs [lindex $p 0] }
+    }
+    if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
+    dict set top $net $ytop
+    dict set span $net [list [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]]
+}
+
+# Check that no two columns of different nets come closer than 0.44 um while they overlap
+set columns {}
+foreach net $tracks {
+    set y [dict get $top $net]
     foreach p [dict get $pins $net] {
         lassign $p x y0
         lappend columns [list $x [expr {min($y0, $y)}] [expr {max($y0, $y)}] $net]
     }
-    set y [expr {$y + 0.7}]
 }
 set columns [lsort -real -index 0 $columns]
 for {set i 0} {$i < [llength $columns]} {incr i} {
@@ -293,18 +338,16 @@ for {set i 0} {$i < [llength $columns]} {incr i} {
 }
 
 # Draw each track and its columns
-set y 1.4
 set ports {out vref inn vp clk cal hold ibias vdd vss}
 foreach net $tracks {
-    set xs {}
+    set y [dict get $rowy $net]
+    set ytop [dict get $top $net]
     foreach p [dict get $pins $net] {
         lassign $p x y0
-        lappend xs $x
-        rect m2 [expr {$x - 0.1}] [expr {min($y0, $y)}] [expr {$x + 0.1}] [expr {max($y0, $y)}]
+        rect m2 [expr {$x - 0.1}] [expr {min($y0, $ytop)}] [expr {$x + 0.1}] [expr {max($y0, $ytop)}]
         via2 $x $y
     }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+    lassign [dict get $span $net] x1 x2
     rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     set index [lsearch $ports $net]
     if {$index >= 0} {
@@ -312,7 +355,6 @@ foreach net $tracks {
         label $net c metal3
         port make [expr {$index + 1}]
     }
-    set y [expr {$y + 0.7}]
 }
 
 # Write the GDS
