@@ -455,9 +455,12 @@ Comparator offset and packet balance from the redrawn layout
    latch's devices all had their gate columns on one side. The latch is now drawn as two mirrored
    halves with the tail split between its ends, each pair of its nets has columns of one height and
    tracks of one length, and its rows are mirrored about a row that carries no net there. The
-   threshold now sits 0.1 to 0.3 mV below vref at the three corners. ph1's gate column beside injtop
-   (0.7 fF) then took charge out of inn on every cycle, and the up packets read 13 % below the down
-   ones; injtop's columns now stand between vp and inn. clk's columns beside the clock stacks' middle
-   nodes (4 fF each) kicked them below vss on every falling edge, which drew 1 fC a cycle from vdd,
-   or 78 nA at ff 85 C with a running clock in Off; clk's columns now face steady nets, and the cell
-   draws 6.5 nA there, as with the clock stopped.
+   threshold now sits within 0.2 mV of vref at the three corners. With cal's track two rows from
+   pa_ref's, cal falling up to 1 ns after a rising edge moved pa_ref against pa_out by up to 80 mV and
+   turned the last decision round 0.9 mV from balance at ss_1v62_m40C and ff_1v98_85C; pa_out and
+   pa_ref now lie between ibias and en, both steady then. ph1's gate column beside injtop (0.7 fF)
+   took charge out of inn on every cycle, and the up packets read 13 % below the down ones; injtop's
+   columns now stand between vp and inn. clk's columns beside the clock stacks' middle nodes (4 fF
+   each) kicked them below vss on every falling edge, which drew 1 fC a cycle from vdd, or 78 nA at
+   ff 85 C with a running clock in Off; clk's columns now face steady nets, and the cell draws
+   6.5 nA there, as with the clock stopped.

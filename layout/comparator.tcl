@@ -236,11 +236,12 @@ res XRla 38.645 vdd pa_out -1
 res XRlb 38.645 vdd pa_ref 1
 
 # Buffers and clock gate latch
+# hold's buffer first, so the preamplifier's outputs face no net that moves with cal
 group n
-mos XMcal1n n 0.42 0.15 1 cal {vss calb}
-mos XMcal2n n 0.42 0.15 1 calb {vss calbuf}
 mos XMhold1n n 0.42 0.15 1 hold {vss holdb}
 mos XMhold2n n 0.42 0.15 1 holdb {vss holdbuf}
+mos XMcal1n n 0.42 0.15 1 cal {vss calb}
+mos XMcal2n n 0.42 0.15 1 calb {vss calbuf}
 mos XMe1n n 0.42 0.15 1 calbuf {vss enb}
 mos XMe2n n 0.42 0.15 1 q {vss enb}
 mos XMe3n n 0.42 0.15 1 enb {vss en}
@@ -267,10 +268,10 @@ mos XMlo1p p 2 0.25 1 enb {vdd lomid}
 mos XMe3p p 1 0.25 1 enb {vdd en}
 mos XMe2p p 2 0.25 1 q {emid enb}
 mos XMe1p p 2 0.25 1 calbuf {vdd emid}
-mos XMhold2p p 1 0.25 1 holdb {vdd holdbuf}
-mos XMhold1p p 1 0.25 1 hold {vdd holdb}
 mos XMcal2p p 1 0.25 1 calb {vdd calbuf}
 mos XMcal1p p 1 0.25 1 cal {vdd calb}
+mos XMhold2p p 1 0.25 1 holdb {vdd holdbuf}
+mos XMhold1p p 1 0.25 1 hold {vdd holdb}
 endgroup
 
 # Channel tracks, bottom first
@@ -278,18 +279,20 @@ endgroup
 # their rows, where the macro reaches them, and the fast nets take the low rows, for short columns.
 # The latch's nets lie in mirrored rows about dnmid, which runs only over the capacitors: vref and
 # out below face q and holdbuf above, both steady while the latch works, so each side of the latch
-# sees the same neighbours.
+# sees the same neighbours. pa_out and pa_ref lie between ibias and en, steady while the latch
+# decides, which also shield them from cal: with cal two rows above pa_ref, cal falling just after a
+# rising edge moved pa_ref by up to 80 mV and turned the last decision round.
 set tracks {vss vdd inn injtop vp ph1 ph2 out vref sa_d1 sa_o1 dnmid sa_o2 sa_d2 q holdbuf gclkb
-    gmid upmid ck upbot sa_tail dnbot p1mid p2pm ibias sa_o1b pa_out pa_ref dnpark cal p1pm tail
-    hold dqmid nbias pbias en enb holdb calb calbuf clk x xfb cald latchen latchenb emid lomid}
+    gmid upmid ck upbot sa_tail dnbot p1mid p2pm ibias pa_out pa_ref en sa_o1b cal dnpark p1pm hold
+    dqmid tail nbias pbias enb holdb calb calbuf clk x xfb cald latchen latchenb emid lomid}
 if {[lsort [dict keys $pins]] ne [lsort $tracks]} {
     error "tracks and pins differ: [lsort [dict keys $pins]]"
 }
 
-# Points where the macro reaches a port's track
-# ibias also runs as far left as cal, so pa_out and pa_ref, between their rows, see the same wiring.
+# Points where the macro reaches a port's track, and ends of two steady tracks
+# ibias and en also run as far left as cal, so pa_out and pa_ref, between them, see the same wiring.
 set reach {vss {38.0 41.5} vdd {38.0 41.5} inn 46.2 vp 44.2 out 196.3 vref 192.7 ibias {102.6 204.7}
-    cal 102.6 hold 105.9 clk 128.7}
+    cal 102.6 hold 105.9 clk 128.7 en 102.6}
 
 # Mirrored nets: each column of one rises as high as its partner's track, and both tracks span the
 # same length, so the two nets of a pair carry the same wiring; for the middle nodes this keeps the
