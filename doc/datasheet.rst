@@ -443,13 +443,14 @@ Drawn cells
    ============ ================= ========== =================================================
    Cell         Size              Area       Matching
    ============ ================= ========== =================================================
-   bocrx        221.0 x 536.0 um  118,456    the six cells in one column, vss ring and vdd
-                                  um2        straps, inn shielded on metal5
+   bocrx        221.0 x 536.0 um  118,456    the seven cells, six in one column, vss ring and
+                                  um2        vdd straps, inn shielded on metal5
    isolation    62.6 x 28.2 um    1,790 um2  thick-oxide switches in a p+ ring and an n-well ring
    bias         82.8 x 18.9 um    1,561 um2  common-centroid NMOS row, PMOS mirror ABBA
    precharge    219.5 x 221.7 um  48,663 um2 44 MIM units over the devices, mirror interdigitated
-   ota          114.7 x 60.0 um   6,524 um2  input pair ABBA over two rows in a tail well
-   comparator   220.4 x 47.2 um   10,407 um2 preamplifier pair ABBA, latch mirrored about its tail
+   ota          108.8 x 60.0 um   6,524 um2  input pair ABBA over two rows in a tail well
+   comparator   218.5 x 47.2 um   10,316 um2 preamplifier pair ABBA, latch drawn as mirrored halves
+   osc          43.6 x 22.1 um    960 um2    the two timing capacitors alike and side by side
    cicf         215.9 x 147.0 um  31,731 um2 9 x 7 common-centroid core in a ring of dummies
    bocrx_seq    83.7 x 83.7 um    7,005 um2  routed on sky130hd, 33 flip-flops, 3,009 um2 of cells
    ============ ================= ========== =================================================
@@ -596,11 +597,15 @@ samples, then ``scripts/plot_datasheet.py``.
 
 .. figure:: plots/layout_ota.png
 
-   The OTA (114.7 x 60.0 um).
+   The OTA (108.8 x 60.0 um).
 
 .. figure:: plots/layout_comparator.png
 
-   The comparator (220.4 x 47.2 um).
+   The comparator (218.5 x 47.2 um).
+
+.. figure:: plots/layout_osc.png
+
+   The oscillator (43.6 x 22.1 um): its two timing capacitors over the routing channel.
 
 .. figure:: plots/layout_cicf.png
 

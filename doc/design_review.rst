@@ -224,6 +224,23 @@ Found while building
      - minor
      - The datasheet asks for at least five clock cycles from start falling to the transmit pulse.
      - The sequencer bench's stop_in_* checks, which time conn and hold after start falls.
+   * - B-5
+     - Near balance the comparator's latch decided too late at ss -40 C: a ramp of out through its
+       threshold gave about six cycles of near-zero packets at 50 MHz, a dead zone of about 1.2 mV,
+       and no packet at all at 70 MHz with a 5.7 ns high phase. Its phases passed eight to ten gates
+       of about 0.7 ns each, so ph2 began 7 ns after the clock edge.
+     - serious
+     - Each phase is one gate, the latch is clocked by ph1 inverted with low-threshold cross pairs,
+       and the injector's park is a low-threshold device; the latch is drawn as mirrored halves.
+     - The comparator's rows cycle_packet_min, cycle_packet_max and cycle_flips
+       (benches/comparator_cycles.sp) at 70 MHz with 5.7 ns high and low phases, every corner.
+   * - B-6
+     - On the oscillator, the co-simulated sequencer reported time reversals, and the wake bench's
+       loose truncation tolerance ran the oscillator 6.5 % fast (54.5 against 51.2 MHz at tt).
+     - minor
+     - The co-simulation keeps time in 10 ps ticks, and the wake bench on the oscillator takes at
+       most 0.2 ns steps, within 0.2 % of the oscillator's own bench.
+     - The wake bench on the oscillator prints osc_mhz beside the oscillator's own rows.
 
 
 Review of the drawn core (second landing)
@@ -298,7 +315,9 @@ The landed design with the OTA, the comparator and CI/CF drawn was read netlist 
      - An untrimmed 40 to 60 MHz oscillator window cannot be met over corners.
      - serious
      - At least 38 MHz everywhere, at most 70 MHz.
-     - Not built yet: the oscillator's rows.
+     - The oscillator's rows in signoff/osc.toml at every corner and temperature (39.33 to
+       67.90 MHz, extracted), and the wake bench on the oscillator: settling_osc and
+       residual_offset_osc at every corner.
    * - DR2-3
      - A switch in series with CF adds a pole, about 6 deg at the 20 dB crossover.
      - serious
@@ -324,7 +343,9 @@ The landed design with the OTA, the comparator and CI/CF drawn was read netlist 
      - An 8 ns pulse floor contradicted 60 MHz at 40 % duty.
      - minor
      - One high-phase floor, 5.7 ns.
-     - Not built yet: the comparator's block bench at 5.7 ns at ss -40 C.
+     - The comparator's cycle rows at 70 MHz with the high phase and then the low phase at 5.7 ns,
+       at every corner (ss -40 C included), and the oscillator's osc_high_phase row (at least
+       5.7 ns over five stops at every phase).
    * - DR2-8
      - 60 Calibrate cycles do not cover the first error at 26 dB.
      - minor

@@ -533,3 +533,14 @@ Comparator offset and packet balance from the redrawn layout
    each) kicked them below vss on every falling edge, which drew 1 fC a cycle from vdd, or 78 nA at
    ff 85 C with a running clock in Off; clk's columns now face steady nets, and the cell draws
    6.5 nA there, as with the clock stopped.
+
+Oscillator fast in the wake bench
+   The first wake run on the macro's own oscillator read 54.5 MHz at tt against the oscillator
+   bench's 51.2 MHz, and the co-simulated sequencer reported about twenty time reversals. With an
+   XSPICE device present the whole-circuit benches keep ngspice's loose truncation tolerance
+   (xtrtol 7), which a 5 ns largest step let shorten the RC ramp; with trtol 1 or reltol 1e-4 the
+   period was right again but the run took twice as long. When ngspice retracts a step after an
+   oscillator edge has reached the logic, the logic stands a few ps ahead, and the co-simulation
+   reports any retraction larger than its 1 ps tick. The wake bench on the oscillator now takes at
+   most 0.2 ns steps (51.11 MHz at tt, 33 s for 2.6 us against 53 s with trtol 1), and the
+   co-simulation keeps time in 10 ps ticks; the logic has no delays of its own to lose.

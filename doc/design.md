@@ -161,7 +161,8 @@ bias current from the drawn bias block.
 | bias | 82.8 x 18.9 um (1,561 um2) | Mn1, Mn2a-d and the three sinks in one common-centroid row of two-finger pairs between dummies; Mp1 and Mp2 ABBA with end dummies | reference current, 11 to 33 uA |
 | precharge | 219.5 x 221.7 um (48,663 um2) | 44 MIM units of 30 x 30 um in a 7 x 7 array over the devices, one metal3 plate on vss; mirror fingers interdigitated with end dummies; filter resistor a 20-finger serpentine; the filter's bypass a PMOS and a low-threshold NMOS side by side; the boost's hold-fall delay a 0.42 x 6 um PMOS on a 10 x 5 um gate capacitor | vp within 5 mV of its final value when hold falls |
 | ota | 108.8 x 60.0 um (6,524 um2) | input pair in ABBA units over two rows in a well of its own on tail; the NMOS mirror's two halves as two 14-finger devices side by side between dummies, each on its own 4 x 1.65 um generic-poly degeneration resistor (about 20 Ohm); the bias gate's 1.4 pF bypass to vdd below the Miller capacitor, in a well of its own | phase margin in the CI/CF network, at least 65 deg |
-| comparator | 220.4 x 47.2 um (10,407 um2) | preamplifier pair ABBA between dummies, latch mirrored about its tail, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV both ways |
+| comparator | 218.5 x 47.2 um (10,316 um2) | preamplifier pair ABBA between dummies, latch drawn as two mirrored halves with equal column heights and track lengths, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV both ways; every packet of a ramp through the threshold at 70 MHz with 5.7 ns high and low phases |
+| osc | 43.6 x 22.1 um (960 um2) | the two equal timing MIM units side by side; the timing resistor as 12 short high-resistance poly segments | frequency 38 to 70 MHz and duty 40 to 60 % at every corner and temperature, first full period within 50 ns, shortest high phase 5.7 ns over stops at every phase, no pulse after a stop, 150 uA at tt, off current 10 nA at 27 C |
 | cicf | 215.9 x 147.0 um (31,731 um2) | 9 x 7 common-centroid core (CF a cross on the centre unit) inside a ring of dummy units tied to vss | CI/CF ratio error against 52/5, at most 0.5 %, 10 mismatch samples a corner |
 
 The rows' worst figures are in the README's results, from the CI run it names.
@@ -175,6 +176,8 @@ The rows' worst figures are in the README's results, from the CI run it names.
 ![OTA layout](plots/layout_ota.png)
 
 ![Comparator layout](plots/layout_comparator.png)
+
+![Oscillator layout](plots/layout_osc.png)
 
 ![CI/CF array](plots/layout_cicf.png)
 
@@ -207,12 +210,13 @@ their ratio does not move.
 
 ## The macro
 
-`layout/bocrx.tcl` reads the six blocks' GDS, places them in one column and joins them with
+`layout/bocrx.tcl` reads the seven blocks' GDS, places six of them in one column and joins them with
 straight straps on named layers; `make gds` writes `build/gds/bocrx.gds` and `make lef` its abstract
 `build/lef/bocrx.lef` (Magic's `lef write -hide`). From the bottom: the isolation block turned
 180 degrees in the right corner, with the pin on the right edge and conn and bias_en on the bottom
-edge; the CI/CF array with its inn strap up; the bias block beside the OTA; the comparator; the
-precharge on top. vdd and vss form a ring (metal5 up the sides, metal4 across the ends, 3 um wide,
+edge; the oscillator in the left corner, 5 um below the CI/CF array, with osc_en and clk_osc on
+metal2 straight down to the bottom edge; the CI/CF array with its inn strap up; the bias block beside
+the OTA; the comparator; the precharge on top. vdd and vss form a ring (metal5 up the sides, metal4 across the ends, 3 um wide,
 for 2 mA) with straps into every block. inn runs on metal5 from the array to the OTA and the
 comparator with a 1.6 um metal5 vss shield beside its trunk, grounded on a dummy plate of the array
 and on the comparator's vss strap. Outside the CI/CF array the pin and top nets keep at least 10 um
