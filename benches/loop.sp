@@ -5,7 +5,7 @@ bocrx loop-gain bench
 .include benches/active.spice
 
 * The core with the OTA's output apart, and its inn as a port for the DC path
-Xdut pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd vss bocrx_core
+Xdut pin out ota_out inn vref clk bias_en amp_en conn hold cal osc_en clk_osc vdd vss bocrx_core
 Rtrim inn trim 1g
 
 * Transducer source, quiet

@@ -26,11 +26,12 @@ Xosc osc_en clk_osc vdd vss osc
 * Amplifier core with the OTA's output as a port of its own
 * Only the loop-gain bench uses it, to break the loop at the OTA's output, which the drawn macro
 * joins inside; its blocks are simulated from their own extractions, without the top's wiring.
-.subckt bocrx_core pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd vss
+.subckt bocrx_core pin out ota_out inn vref clk bias_en amp_en conn hold cal osc_en clk_osc vdd vss
 Xiso pin top conn bias_en vdd vss isolation
 Xcap top inn out vss cicf
 Xota vp inn ota_out ibias_ota amp_en vdd vss ota
 Xbias bias_en ibias_ota ibias_pre ibias_cmp vdd vss bias
 Xpre vp ibias_pre bias_en hold vdd vss precharge
 Xcmp out vref inn vp clk cal hold ibias_cmp vdd vss comparator
+Xosc osc_en clk_osc vdd vss osc
 .ends bocrx_core

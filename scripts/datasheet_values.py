@@ -34,7 +34,7 @@ ROWS = [
     ("psrr_vdd", "Supply rejection from vdd to out, 0.5 to 10 MHz", "dB", "extracted macro"),
     ("phase_margin_step", "Phase margin implied by a small step's overshoot", "deg", "extracted macro"),
     ("settling_osc", "Start to output within 10 mV, on the macro's own oscillator", "us", "extracted macro"),
-    ("residual_offset_osc", "Output offset on the macro's own oscillator, ten samples a corner", "mV", "extracted macro"),
+    ("residual_offset_osc", "Output offset on the macro's own oscillator, five samples a corner", "mV", "extracted macro"),
 ]
 
 # Figures that benches print without a row: bench, figure, parameter, unit, scale

@@ -5,7 +5,8 @@ and density meters, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). A capaciti
 amplifier with an inverting gain of CI/CF = 52/5 wakes for each echo window, cancels its own offset
 in its first microseconds by comparator feedback and charge packets, and keeps its input noise under
 30 uV rms. It comes as one hard macro with its abstract (`layout/bocrx.tcl`, `make lef`) and a
-synthesisable sequencer.
+synthesisable sequencer, which runs from the meter's 50 MHz clock or from the macro's own 38 to
+70 MHz oscillator.
 
 ```
                                               CF 2.0 pF
@@ -19,12 +20,15 @@ synthesisable sequencer.
                                     | precharge |    +----+-----------+
   bias_en --> [ bias ] --> ibias    +-----------+    |   comparator:   |<-- vref
                                                      | packets, preset |<-- clk
-  clk, start, counts --> [ sequencer ]               +--------+--------+
-           bias_en amp_en conn hold cal                       inn, vp
+  osc_en --> [ osc ] --> clk_osc                     +--------+--------+
+                                                              inn, vp
+  clk, clk_osc, clk_sel, start, counts --> [ sequencer ] --> bias_en amp_en conn hold cal,
+                                                             osc_en, clk_macro (to clk)
 ```
 
-When start rises, the sequencer steps from Off through Bias (50 cycles of the 50 MHz clock) and
-Calibrate (125 cycles) into Active. In Bias the bias and precharge come up with the OTA off, inn is
+When start rises, the sequencer steps from Off through Bias (50 cycles of its clock, 1.0 us at
+50 MHz) and Calibrate (125 cycles) into Active. With clk_sel high it runs from the macro's own
+oscillator, which runs from start rising until the window has ended and start has been seen low. In Bias the bias and precharge come up with the OTA off, inn is
 held at vp and out at vref, and the pin is disconnected and held at vss, so any charge that the
 transmitter left on the disc is gone. In Calibrate the pin is connected and, on every clock edge,
 the comparator moves one packet of about 16 fC onto inn, which steps out by about 8 mV towards
@@ -157,7 +161,7 @@ in 45 s (2026-12-22).
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, and the top `bocrx.spice` |
-| `layout/` | Magic scripts of the six drawn blocks and of the macro's top, and `paint.tcl` with the painting procedures they share |
+| `layout/` | Magic scripts of the seven drawn blocks and of the macro's top, and `paint.tcl` with the painting procedures they share |
 | `benches/` | ngspice benches of the sign-off, the disc model, the bench transmitter, the co-simulated sequencer, `model/` with the model bench's block decks, and `meas/` with the measurement steps they share |
 | `rtl/` | the sequencer |
 | `model/` | the real-number model |

@@ -13,7 +13,12 @@ in one place: C0 and R_pin at the pin, the isolation switch, CI, CF and the rest
 a two-pole OTA, one charge packet on each clock edge that the comparator's gate passes in Calibrate
 (its size from the supply), the leakage of inn, the OTA's output swing, a seeded input noise shaped
 to the noise bench's density, and one supply current a phase. It steps those equations by the
-trapezoidal rule every 0.5 ns.
+trapezoidal rule every 0.5 ns. It has the macro's oscillator too, as an option: with osc_en high,
+clk_osc rises OSC_START_NS after it and runs with period OSC_PERIOD_NS and high time OSC_DUTY of it,
+and a high phase always runs to its end, so it stops low. These three are module parameters (20 ns,
+0.5 and 20 ns unless set; the oscillator's own rows give 14.7 to 25.4 ns and 46 to 49 % duty over the
+corners, and the first full period ending 23 to 41 ns after osc_en); a chip team's bench wires clk_osc to the
+sequencer's clk_osc and its clk_macro to the model's clk.
 
 Its 24 parameters are read from a file (`+params=FILE`). The `model` bench of `signoff/bocrx.toml`
 (`scripts/model_agreement.py`) writes it at each corner from block runs through the corner's models
