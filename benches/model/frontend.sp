@@ -24,13 +24,16 @@ Rhold hold_src hold 1k
 Vcal cal_src 0 0
 Rcal cal_src cal 1k
 Rclk clk 0 50
+* Oscillator stopped, its output loaded by the route to the sequencer's clock mux
+Rosc_en osc_en 0 1k
+Cclk_osc clk_osc 0 50f
 
 * Source: Vs in series with C0
 Vs src 0 dc 0 ac 1 sin(0 5m 4meg 0.25u)
 C0 src pin {c0}
 
 * Front end with its 5 pF load, the output joined
-Xdut pin out ota_out inn vref clk bias_en amp_en conn hold cal vdd 0 bocrx_core
+Xdut pin out ota_out inn vref clk bias_en amp_en conn hold cal osc_en clk_osc vdd 0 bocrx_core
 Vjoin ota_out out 0
 Cload out 0 5p
 
