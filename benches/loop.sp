@@ -6,6 +6,9 @@ bocrx loop-gain bench
 
 * The core with the OTA's output apart, and its inn as a port for the DC path
 Xdut pin out ota_out inn vref clk bias_en amp_en conn hold cal osc_en clk_osc vdd vss bocrx_core
+* Start the operating point from the stopped oscillator: with osc_en low its loop also has an
+* unstable solution with every node near mid-supply, which the solver can land on
+.nodeset v(xdut.xosc.stop)={vdd} v(xdut.xosc.b)=0
 Rtrim inn trim 1g
 
 * Transducer source, quiet

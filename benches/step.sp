@@ -6,6 +6,9 @@ bocrx small-step bench
 
 * The macro, with its inn reached by name for the DC path and the step
 Xdut pin out vref clk bias_en amp_en conn hold cal osc_en clk_osc vdd vss bocrx
+* Start the operating point from the stopped oscillator: with osc_en low its loop also has an
+* unstable solution with every node near mid-supply, which the solver can land on (ac at ss -40 C)
+.nodeset v(xdut.xosc_stop)={vdd} v(xdut.xosc_b)=0
 Rtrim xdut.inn trim 1g
 
 * Transducer source, quiet

@@ -544,3 +544,25 @@ Oscillator fast in the wake bench
    reports any retraction larger than its 1 ps tick. The wake bench on the oscillator now takes at
    most 0.2 ns steps (51.11 MHz at tt, 33 s for 2.6 us against 53 s with trtol 1), and the
    co-simulation keeps time in 10 ps ticks; the logic has no delays of its own to lose.
+
+Oscillator on its mid-supply operating point
+   With the oscillator in the macro, the model bench's phase currents rose at every corner: Bias
+   from 345 to 647 uA and Calibrate from 1.47 to 1.78 mA at tt, Active to 2.99 mA at ff. Those
+   currents come from operating points after the bench alters the controls, and with osc_en low the
+   oscillator's loop has, besides its stopped state, an unstable solution with every node near
+   mid-supply, where its gates conduct together; the solver landed on it there, and in the ac
+   bench's first operating point at ss -40 C. A transient never leaves it, for nothing disturbs it.
+   The benches that solve an operating point with osc_en low now start it from the stopped state
+   (.nodeset on the oscillator's stop and b nodes); the phase currents are back at 345 uA and
+   1.47 mA at tt. On the chip the supply's rise settles the latch stopped, as the oscillator's own
+   bench shows with its ramped supply.
+
+Residual offset past its margin budget on new mismatch samples
+   Adding the oscillator and the new comparator changed the extracted device list, so every mismatch
+   sample was drawn again. On the new samples the residual offset row's worst is 18.07 mV
+   (ss_1v62_m40C, sample 2, on the 50 MHz bench clock) against 9.7 mV before, within the row's 40 mV
+   but past the margin budget's 14.35 mV. That sample's vp is 1.05 mV from its final value when cal
+   falls (0.62 mV was the worst before), and out follows vp by the noise gain, about 11. It is the
+   boost replica's own mismatch, which the main diode has not removed by the end of Calibrate at
+   ss -40 C: on the oscillator, whose Calibrate lasts 3.1 us there, the same sample reads 7.95 mV.
+   Not attempted here; the budget line stands unmet in the pending list.

@@ -34,6 +34,9 @@ C0 src pin {c0}
 
 * Front end with its 5 pF load, the output joined
 Xdut pin out ota_out inn vref clk bias_en amp_en conn hold cal osc_en clk_osc vdd 0 bocrx_core
+* Start the operating point from the stopped oscillator: with osc_en low its loop also has an
+* unstable solution with every node near mid-supply, which the solver can land on (the model bench's phase currents)
+.nodeset v(xdut.xosc.stop)={vdd} v(xdut.xosc.b)=0
 Vjoin ota_out out 0
 Cload out 0 5p
 
