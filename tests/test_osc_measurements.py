@@ -1,39 +1,9 @@
 """Oscillator measurement tests: the clock .ctl files on clocks and enables of known answer."""
 
-import re
-import shutil
-import subprocess
-import tempfile
-from pathlib import Path
-
 import pytest
 
-CASES = Path(__file__).resolve().parent / "cases"
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-
-
-def run_deck(name):
-    """Run one case in a scratch copy of tests/cases and return its printed figures."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    text = (CASES / name).read_text()
-    with tempfile.TemporaryDirectory() as scratch:
-        deck = Path(scratch) / "tests" / "cases" / name
-        deck.parent.mkdir(parents=True)
-        shutil.copytree(CASES.parent.parent / "benches" / "meas", Path(scratch) / "benches" / "meas")
-        deck.write_text(text)
-        print(f"running {name}")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                              capture_output=True, text=True, timeout=600)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
+# Run each case as the other measurement tests do
+from test_measurements import run_deck  # noqa: E402
 
 
 # Frequency and duty cycle
