@@ -73,16 +73,18 @@ XMbsw vbst boost vp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 
 XMclamp vp bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Delay hold's fall
-* The boost stays on for 0.09 to 0.23 us after hold falls, so it takes up the charge that the OTA's
-* pair puts on vp as it turns on and the reaction of the first packets of Calibrate (together about
-* 5 mV at ss -40 C), which the main diode alone returns with a time constant of about 1 us there.
-* After the boost the main diode must still remove the replica's own error, at most about 3 mV
-* over the mismatch samples, before cal falls: a 10 um x 13 um gate (0.18 to 0.38 us) left vp
-* 0.9 mV off in one sample at ss -40 C, 10 um x 5 um at most 0.62 mV. A 0.42 um x 6 um PMOS charges the gate
+* The boost stays on for 0.16 to 0.41 us after hold falls (tt, ff 85 C, ss -40 C), so it takes up the
+* charge that the OTA's pair puts on vp as it turns on and the return charge of the first packets of
+* Calibrate, which the comparator parks on vp (together about 5 mV at ss -40 C); the main diode alone
+* returns vp with about 1.5 us there, as each packet that follows vp back returns to vp in turn.
+* After the boost the main diode must still remove the replica's own error (2.0 mV sigma at
+* ss -40 C) before cal falls. Over the ten mismatch samples at ss -40 C a 10 um x 10 um gate leaves vp
+* at most 0.95 mV off when cal falls and 0.37 mV on average; 10 um x 3, 5, 8, 13 and 20 um gates
+* left 1.14, 1.05, 0.92, 1.01 and 1.20 mV at most. A 0.42 um x 6 um PMOS charges the gate
 * capacitor; the NMOS resets it at once when hold rises.
 XMdl1p dly hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdl1n dly hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdcap vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=10.58 ps=10.58
+XMdcap vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=10.58 ps=10.58
 * L = 0.5 um PMOS against leakage, as for the mirror release
 XMdl2p hold_late dly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdl2n hold_late dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

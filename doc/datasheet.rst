@@ -89,7 +89,7 @@ place on the macro, from its abstract.
    * - hold
      - in
      - Presets inn to vp and out to vref, and lets the precharge boost charge vp. The boost runs on
-       for 0.09 to 0.23 us after hold falls, so vp is settled again before Calibrate ends.
+       for 0.16 to 0.41 us after hold falls, so vp is settled again before Calibrate ends.
    * - cal
      - in
      - Lets the comparator move one packet onto inn on each rising clock edge.
@@ -266,7 +266,7 @@ In Off the amplifier, the bias and the precharge are off, the pass switch is ope
 at vref. In Bias the bias generator and the precharge come up while the OTA stays off, inn is
 held at vp and out at vref, and the discharge switch holds the pin at vss, so any charge that the
 transmitter left on the disc is gone before the pin is connected. Calibrate connects the pin, lets
-go of inn and out, and turns the OTA on; the precharge's boost runs on for 0.09 to 0.23 us and
+go of inn and out, and turns the OTA on; the precharge's boost runs on for 0.16 to 0.41 us and
 takes back the charge that the OTA's turn-on and the first packets put on vp. On each rising clock
 edge the comparator then decides whether out is above or below vref and moves one packet of the
 matching sign onto inn, so out walks onto vref and dithers around it by about one packet. In Active nothing in the front end is clocked.

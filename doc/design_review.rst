@@ -359,7 +359,7 @@ The landed design with the OTA, the comparator and CI/CF drawn was read netlist 
      - Two sources, both removed. The filter's gate was 7 mV short when the bypass opened, because the
        PMOS bypass had about 0.2 V of overdrive; a low-threshold NMOS beside it settles the gate within
        Bias. The OTA's turn-on charge and the first packets' reaction landed on vp after hold fell; the
-       boost now stays on 0.09 to 0.23 us after hold falls, through a delay in the precharge, short
+       boost now stays on after hold falls (0.16 to 0.41 us), through a delay in the precharge, short
        enough that the main diode removes the replica's own mismatch error before cal falls, and one
        replica diode finger fewer centres the replica's error over temperature.
      - The project row drift_cold (drift over 100 us at -40 C, tt and ss, at most 25 mV); the wake

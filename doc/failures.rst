@@ -559,10 +559,25 @@ Oscillator on its mid-supply operating point
 
 Residual offset past its margin budget on new mismatch samples
    Adding the oscillator and the new comparator changed the extracted device list, so every mismatch
-   sample was drawn again. On the new samples the residual offset row's worst is 18.07 mV
+   sample was drawn again. On the new samples the residual offset row's worst was 18.07 mV
    (ss_1v62_m40C, sample 2, on the 50 MHz bench clock) against 9.7 mV before, within the row's 40 mV
-   but past the margin budget's 14.35 mV. That sample's vp is 1.05 mV from its final value when cal
-   falls (0.62 mV was the worst before), and out follows vp by the noise gain, about 11. It is the
-   boost replica's own mismatch, which the main diode has not removed by the end of Calibrate at
-   ss -40 C: on the oscillator, whose Calibrate lasts 3.1 us there, the same sample reads 7.95 mV.
-   Not attempted here; the budget line stands unmet in the pending list.
+   but past the margin budget's 14.35 mV. That sample's vp was 1.05 mV from its final value when cal
+   fell (0.62 mV was the worst before), and out follows vp by the noise gain, about 11. Two errors
+   add there. The boost replica's own error (2.0 mV sigma over 30 samples of the precharge's
+   schematic at ss -40 C; 1.0 mV with a main diode of 16 times the area, so the main diode's 10 um2
+   sets most of it) is +2.5 mV in samples 2 and 9. And the comparator parks its injector on vp,
+   so every packet's plate returns its charge to vp: the first packets of Calibrate, all of one sign,
+   move vp by about 2 mV, and while vp settles back, out follows it and the packets that follow out
+   return charge against the settling, so the main diode's time constant reads about 1.5 us at
+   ss -40 C in the wake bench against 1.0 us in the precharge's own bench. A longer boost takes up
+   more of the first packets; the rest of Calibrate is then shorter for the replica's error. With
+   the mismatch draws unchanged (the delay's gate only changes size), the hold-fall delay's gate of
+   10 um x 3, 5, 8, 10, 13 and 20 um left vp at most 1.14, 1.05, 0.92, 0.95, 1.01 and 1.20 mV off
+   when cal fell over the ten samples at ss_1v62_m40C, and 0.37 mV on average with 10 um against
+   0.45 with 5 um (`signoff sim` of the wake bench at the three corners, extracted macro). The
+   10 um x 10 um gate is drawn: the boost now stays on 0.16 to 0.41 us after hold falls, and the
+   worst residual offset over the three corners' samples is 10.09 mV (tt_1v80_27C, sample 5), within
+   the budget. Samples 2 and 9 at ss -40 C still have vp about 0.9 mV off when cal falls; their
+   offsets (3.6 and 5.9 mV) are small because their last packets fall on the other side of vref, so
+   the budget's margin on the worst sample depends partly on where the dither stops. A park on a
+   quiet node at vp's level, apart from vp, would remove the packets' return charge from vp.

@@ -266,7 +266,7 @@ row_fet XMdl1n nfet_01v8 1 0.15 1 hold {vss dly}
 set cursor [expr {$cursor + 0.6}]
 row_fet XMdl2n nfet_01v8 0.42 0.15 1 dly {vss hold_late}
 set cursor [expr {$cursor + 0.6}]
-row_fet XMdcap nfet_01v8 10 5 1 dly {vss vss}
+row_fet XMdcap nfet_01v8 10 10 1 dly {vss vss}
 set n_right $cursor
 
 # Tie the substrate under the NMOS row

@@ -164,7 +164,7 @@ bias current from the drawn bias block.
 |---|---|---|---|
 | isolation | 62.6 x 28.2 um (1,790 um2) | g5v0d10v5 pass and discharge switches in one thick-oxide area inside a p+ ring to vss and an n-well ring to vdd; R_pin two 5.73 x 34 um legs | on-resistance from pin to top, at most 100 Ohm |
 | bias | 82.8 x 18.9 um (1,561 um2) | Mn1, Mn2a-d and the three sinks in one common-centroid row of two-finger pairs between dummies; Mp1 and Mp2 ABBA with end dummies | reference current, 11 to 33 uA |
-| precharge | 219.5 x 221.7 um (48,663 um2) | 44 MIM units of 30 x 30 um in a 7 x 7 array over the devices, one metal3 plate on vss; mirror fingers interdigitated with end dummies; filter resistor a 20-finger serpentine; the filter's bypass a PMOS and a low-threshold NMOS side by side; the boost's hold-fall delay a 0.42 x 6 um PMOS on a 10 x 5 um gate capacitor | vp within 5 mV of its final value when hold falls |
+| precharge | 219.5 x 221.7 um (48,663 um2) | 44 MIM units of 30 x 30 um in a 7 x 7 array over the devices, one metal3 plate on vss; mirror fingers interdigitated with end dummies; filter resistor a 20-finger serpentine; the filter's bypass a PMOS and a low-threshold NMOS side by side; the boost's hold-fall delay a 0.42 x 6 um PMOS on a 10 x 10 um gate capacitor | vp within 5 mV of its final value when hold falls |
 | ota | 108.8 x 60.0 um (6,524 um2) | input pair in ABBA units over two rows in a well of its own on tail; the NMOS mirror's two halves as two 14-finger devices side by side between dummies, each on its own 4 x 1.65 um generic-poly degeneration resistor (about 20 Ohm); the bias gate's 1.4 pF bypass to vdd below the Miller capacitor, in a well of its own | phase margin in the CI/CF network, at least 65 deg |
 | comparator | 218.5 x 47.2 um (10,316 um2) | preamplifier pair ABBA between dummies, latch drawn as two mirrored halves with equal column heights and track lengths, loads and packet capacitors side by side | packet step, 5.6 to 10.4 mV both ways; every packet of a ramp through the threshold at 70 MHz with 5.7 ns high and low phases |
 | osc | 43.6 x 22.1 um (960 um2) | the two equal timing MIM units side by side; the timing resistor as 12 short high-resistance poly segments | frequency 38 to 70 MHz and duty 40 to 60 % at every corner and temperature, first full period within 50 ns, shortest high phase 5.7 ns over stops at every phase, no pulse after a stop, 150 uA at tt, off current 10 nA at 27 C |
