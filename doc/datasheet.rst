@@ -370,15 +370,15 @@ and the bias start-up from the bias bench, which joins the extracted blocks with
 Input range
    At the lowest supply (ss_1v62_m40C) the echo bench gives the same gain within 0.01 dB for bursts
    up to 60 mV and 0.4 dB less at 80 mV, where out swings 1.54 V peak to peak (``make
-   linear-range``, doc/linear_range.md, extracted OTA, comparator and CI/CF array). Echoes up to
-   60 mV are linear over the whole supply range. The model's long record (doc/model_records.md)
+   linear-range``, Linear input range, extracted OTA, comparator and CI/CF array). Echoes up to
+   60 mV are linear over the whole supply range. The model's long record (Long records on the model)
    shows the same echoes at the three corners.
 
 Supply current and energy
    The front end draws its Active current only in a window; Bias takes the bias and precharge
    currents with the boost, and Calibrate adds the comparator. The table above gives each phase's
    current from the model bench's block runs, and the off current with the clock stopped. The
-   model's record of 100 windows at tt_1v80_27C (doc/model_records.md, model) gives 30.3 nC for a
+   model's record of 100 windows at tt_1v80_27C (Long records on the model) gives 30.3 nC for a
    measurement of 1 us Bias, 2.5 us Calibrate and 20 us Active, 3.8 nC of it for the wake, so
    100 measurements a second draw 3.0 uA on average.
 
@@ -409,9 +409,9 @@ Supply rejection
    source and load sit on the board's ground: keep vref's divider and the load on the macro's vss.
 
 vref range
-   Drive vref between 0.45 vdd and 0.55 vdd. The residual offset there is at most 12.6 mV at
-   0.45 vdd and 10.3 mV at 0.55 vdd over the three corners (project rows, one run each, no mismatch
-   samples, extracted macro). Far below that range the comparator's NMOS preamplifier turns off at
+   Drive vref between 0.45 vdd and 0.55 vdd. The residual offset there is at most 7.2 mV at
+   0.45 vdd and 5.5 mV at 0.55 vdd over the three corners (project rows, one run each, no mismatch
+   samples, extracted macro, CI run of commit ca14c44). Far below that range the comparator's NMOS preamplifier turns off at
    ss -40 C: with vref at 0.55 V there the latch decides one way on every edge and out is walked
    into vss (a review's stress run on the extracted blocks at 1.62 V).
 
@@ -424,7 +424,7 @@ Transmit pulse
 Overload recovery
    An echo beyond the linear input range clamps the pin's negative half-cycles, and the rectified
    charge drains through R_pin (C0 + Cm), about 1.7 us; out stays near a rail meanwhile. The table
-   is ``make overload`` on the extracted macro at ss_1v62_m40C (doc/overload.md): 8-cycle 4 MHz
+   is ``make overload`` on the extracted macro at ss_1v62_m40C (Overload recovery): 8-cycle 4 MHz
    bursts, recovery from the burst's end until out stays within 10 mV of its final level.
 
    ================ ============== =================

@@ -229,19 +229,7 @@ foreach net $tracks {
     }
     set y [expr {$y + 0.7}]
 }
-set columns [lsort -real -index 0 $columns]
-set clashes {}
-for {set i 0} {$i < [llength $columns]} {incr i} {
-    lassign [lindex $columns $i] xa a1 a2 na
-    for {set j [expr {$i + 1}]} {$j < [llength $columns]} {incr j} {
-        lassign [lindex $columns $j] xb b1 b2 nb
-        if {$xb - $xa >= 0.435} break
-        if {$na ne $nb && $b1 < $a2 + 0.4 && $a1 < $b2 + 0.4} {
-            lappend clashes "$na at $xa and $nb at $xb"
-        }
-    }
-}
-if {[llength $clashes]} { error "columns collide: [join $clashes {; }]" }
+check_columns $columns
 
 # Draw each track and its columns
 set y $ytrack0

@@ -52,3 +52,21 @@ proc tap_cuts {diff x1 y1 x2 y2} {
     rect ${diff}cont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
+
+# Stop if two metal2 columns of different nets, each {x y1 y2 net}, come closer than 0.44 um
+# while they overlap in height
+proc check_columns {columns} {
+    set columns [lsort -real -index 0 $columns]
+    set clashes {}
+    for {set i 0} {$i < [llength $columns]} {incr i} {
+        lassign [lindex $columns $i] xa a1 a2 na
+        for {set j [expr {$i + 1}]} {$j < [llength $columns]} {incr j} {
+            lassign [lindex $columns $j] xb b1 b2 nb
+            if {$xb - $xa >= 0.435} break
+            if {$na ne $nb && $b1 < $a2 + 0.4 && $a1 < $b2 + 0.4} {
+                lappend clashes "$na at $xa and $nb at $xb"
+            }
+        }
+    }
+    if {[llength $clashes]} { error "columns collide: [join $clashes {; }]" }
+}

@@ -39,9 +39,8 @@ vref. In Active the amplifier runs open of any clock.
 bocrx is one hard macro of 221.0 x 536.0 um (0.1185 mm2) with its abstract: every block is drawn,
 the on-chip oscillator included, and the top joins them with straight straps. Every row of the
 specification is met on the extracted macro at every corner, temperature and mismatch sample, all
-nine configurations end SIGNOFF PASS, and `signoff/pending` holds no unmet row. It lists one unmet
-budget figure (the margin budget's residual offset line, below) and what the later releases have not
-built yet (gain settings and the converter). The figures are the `signoff run signoff/bocrx.toml`
+nine configurations end SIGNOFF PASS, and `signoff/pending` holds no unmet row, only what the later
+releases have not built yet (gain settings and the converter). The figures are the `signoff run signoff/bocrx.toml`
 of the CI run below, on the fully extracted macro (its parallel fingers merged), except the phase
 margin, whose bench breaks the loop at the OTA's output and so runs the core of the seven extracted
 blocks without the top's wiring; a project row cross-checks it from a small step on the macro.
@@ -49,7 +48,7 @@ Worst means the worst over the three corners and, where the row asks, the temper
 85 C or the fixed-seed mismatch samples (ten per corner; five on the oscillator). Noise is an
 estimate from .noise, with the input switch's kit term replaced by 4kT times its on-resistance. The
 echo burst gain is the 4 MHz component of out over whole cycles of the burst (a single-bin DFT)
-against the source's; the peak-to-peak gain is printed beside it (19.86 to 20.12 dB). The Before
+against the source's; the peak-to-peak gain is printed beside it (19.85 to 20.11 dB). The Before
 column is the same row in the CI run of commit 89dd677, whose circuit commit 53189a3 kept (OTA,
 comparator and CI/CF extracted, the other blocks and the wires between blocks from schematics with
 estimated loads); its echo rows were recomputed with today's measurement by `signoff sim` of the
@@ -59,16 +58,16 @@ comparator.
 
 | Row | Limit | Worst, extracted macro | Where | Margin | Before |
 |---|---|---|---|---|---|
-| Echo burst gain, typical | 18.5 to 21.5 dB | 20.04 dB | tt_1v80_27C | 1.46 dB | 20.06 dB |
+| Echo burst gain, typical | 18.5 to 21.5 dB | 20.05 dB | tt_1v80_27C | 1.45 dB | 20.06 dB |
 | Echo burst gain, every corner | 18.5 to 21.5 dB | 19.82 to 20.05 dB | ff_1v98_85C (low) | 1.32 dB | 20.00 to 20.06 dB |
 | Gain at 4 MHz | 18.5 to 21.5 dB | 19.82 to 20.07 dB | ff_1v98_85C, 85 C (low) | 1.32 dB | 20.00 to 20.08 dB |
 | -3 dB bandwidth | at least 8 MHz (stretch 10) | 38.8 MHz | ss_1v62_m40C, 85 C | 30.8 MHz | 41.8 MHz |
 | Input noise, 0.5 to 10 MHz | at most 30 uV (stretch 22) | 20.4 uV | ss_1v62_m40C, 85 C | 9.6 uV (1.6 to stretch) | 19.9 uV |
 | Phase margin (seven extracted blocks) | at least 60 deg | 69.9 deg | ff_1v98_85C, -40 C | 9.9 deg | 68.9 deg |
 | Bias start-up | at most 1.0 us | 0.085 us | tt_1v80_27C, -40 C | 0.92 us | 0.035 us |
-| Enable to settled output | at most 5 us | 3.55 us | tt_1v80_27C | 1.45 us | 3.56 us |
-| Residual offset, mismatch | at most 40 mV | 18.1 mV | ss_1v62_m40C, sample 2 | 21.9 mV | 11.5 mV |
-| Drift over 100 us at 85 C | at most 25 mV | 0.89 mV | ss_1v62_m40C | 24.1 mV | 2.05 mV |
+| Enable to settled output | at most 5 us | 3.54 us | tt_1v80_27C | 1.46 us | 3.56 us |
+| Residual offset, mismatch | at most 40 mV | 10.1 mV | tt_1v80_27C, sample 5 | 29.9 mV | 11.5 mV |
+| Drift over 100 us at 85 C | at most 25 mV | 0.66 mV | ss_1v62_m40C | 24.3 mV | 2.05 mV |
 | Active supply current | at most 3.0 mA | 1.40 mA | tt_1v80_27C | 1.60 mA | 1.32 mA |
 | Model against transistors, gain at 4 MHz | at most 0.3 dB | 0.0108 dB | ff_1v98_85C | 0.29 dB | 0.0094 dB |
 | Sequencer bench around the model | 0 failed checks | 0 | tt_1v80_27C | | 0 |
@@ -82,30 +81,31 @@ The project's own rows, on the same run:
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
 | Supply rejection, vdd to out, 0.5 to 10 MHz, at -40, 27 and 85 C | at least 30 dB | 33.6 dB | ff_1v98_85C, -40 C | 3.6 dB |
-| Drift over 100 us at -40 C, tt and ss | at most 25 mV | 4.40 mV | ss_1v62_m40C | 20.6 mV |
+| Drift over 100 us at -40 C, tt and ss | at most 25 mV | 1.61 mV | ss_1v62_m40C | 23.4 mV |
 | Phase margin implied by a 9.4 mV step's overshoot on the macro, at -40, 27 and 85 C | at least 60 deg | 68.2 deg (2.5 % overshoot) | ff_1v98_85C, -40 C | 8.2 deg |
-| Residual offset with vref at 0.45 vdd | at most 40 mV | 7.0 mV | tt_1v80_27C | 33.0 mV |
-| Residual offset with vref at 0.55 vdd | at most 40 mV | 9.4 mV | tt_1v80_27C | 30.6 mV |
-| Window 1 us after a transmit pulse | at most 40 mV | 6.6 mV | tt_1v80_27C | 33.4 mV |
+| Residual offset with vref at 0.45 vdd | at most 40 mV | 7.2 mV | ss_1v62_m40C | 32.8 mV |
+| Residual offset with vref at 0.55 vdd | at most 40 mV | 5.5 mV | tt_1v80_27C | 34.5 mV |
+| Window 1 us after a transmit pulse | at most 40 mV | 6.4 mV | tt_1v80_27C | 33.6 mV |
 | Pin reached by the transmitter | at least 4.9 V | 4.92 V | ff_1v98_85C | 0.02 V |
 | Core node during transmit | at most 1.98 V | 0.62 mV | ff_1v98_85C | 1.98 V |
 | Model's own gain at 4 MHz | 18.5 to 21.5 dB | 19.88 to 20.08 dB | ff_1v98_85C (low) | 1.38 dB |
 | Enable to settled output on the macro's own oscillator | at most 5 us | 3.48 us | tt_1v80_27C | 1.52 us |
-| Residual offset on the macro's own oscillator, five mismatch samples a corner | at most 40 mV | 9.2 mV | ff_1v98_85C, sample 5 | 30.8 mV |
+| Residual offset on the macro's own oscillator, five mismatch samples a corner | at most 40 mV | 10.8 mV | ff_1v98_85C, sample 1 | 29.2 mV |
 | Echo burst gain, the macro's own configuration | 18.5 to 21.5 dB | 19.82 to 20.05 dB | ff_1v98_85C (low) | 1.32 dB |
 
-The wake bench prints vp's distance from its final value when cal falls: at most 0.39 mV at the
-three corners (ss_1v62_m40C), and up to 1.05 mV over the mismatch samples (ss_1v62_m40C, sample 2),
-where the boost replica's own mismatch sets it; that sample gives the residual offset's worst. On
-the macro's own oscillator the wake bench reads 40.0, 51.1 and 65.6 MHz at ss, tt and ff, and the
-same sample gives 7.9 mV, for Calibrate lasts 3.1 us there against 2.5 us on the bench clock. A goal holds the gain at 4 MHz within 19.5 to
-20.5 dB. Each drawn block's own row, from its own configuration of the same run:
+The wake bench prints vp's distance from its final value when cal falls: at most 0.08 mV at the
+three corners, and up to 0.95 mV over the mismatch samples (ss_1v62_m40C, sample 2), where the
+boost replica's own mismatch sets it; that sample's offset is 3.6 mV, as its last packets fall on
+the other side of vref. On the macro's own oscillator the wake bench reads 40.0, 51.1 and 65.6 MHz
+at ss, tt and ff, and settles within 4.37 us over the five mismatch samples a corner
+(ss_1v62_m40C, sample 2), where the samples' oscillators run at 39.4 to 41.2 MHz. A goal holds the
+gain at 4 MHz within 19.5 to 20.5 dB. Each drawn block's own row, from its own configuration of the same run:
 
 | Block | Row | Worst, extracted | Where |
 |---|---|---|---|
 | isolation | on-resistance from pin to top, at most 100 Ohm | 48.3 Ohm | ss_1v62_m40C, 85 C |
 | bias | reference current, 11 to 33 uA | 13.08 to 28.47 uA | ss_1v62_m40C, -40 C (low) |
-| precharge | vp from its final value when hold falls, at most 5 mV | 1.12 mV | ss_1v62_m40C |
+| precharge | vp from its final value when hold falls, at most 5 mV | 1.11 mV | ss_1v62_m40C |
 | ota | phase margin in its CI/CF network, at least 65 deg (bias from the drawn bias block) | 68.5 deg | ff_1v98_85C, -40 C |
 | comparator | packet step, 5.6 to 10.4 mV (bias from the drawn bias block) | 7.65 to 8.49 mV | ff_1v98_85C (high) |
 | comparator | every packet of a ramp through the threshold at 70 MHz, high phase 5.7 or 8.6 ns: 5.6 to 10.4 mV, one sign change | 7.48 to 8.65 mV, 1 | ss_1v62_m40C (low) |
@@ -122,14 +122,15 @@ same sample gives 7.9 mV, for Calibrate lasts 3.1 us there against 2.5 us on the
 |---|---|---|
 | Macro area, at most 0.12 mm2 | 0.1185 mm2 (221.0 x 536.0 um) | yes |
 | Wiring capacitance on inn, at most 0.3 pF | 19 fF added by the top (1,326 fF on inn in the flat extraction against 1,307 fF in the blocks' own) | yes |
-| No locked row's worst figure worse by more than a tenth of its margin than before | residual offset 18.1 mV against 11.5 mV, 6.6 mV worse (allowed 2.85, so at most 14.35 mV): missed, on mismatch samples drawn again (see below); echo gain every corner 0.12 dB worse (allowed 0.14), gain at 4 MHz 0.10 dB worse (allowed 0.14), bandwidth 3.0 MHz lower (allowed 3.4), noise 0.50 uV worse (allowed 1.01), bias start-up 0.050 us slower (allowed 0.097), supply current 0.08 mA more (allowed 0.17), the model's agreement 0.0014 dB worse (allowed 0.029); every other row as good or better | no |
+| No locked row's worst figure worse by more than a tenth of its margin than before | echo gain every corner 0.12 dB worse (allowed 0.14), gain at 4 MHz 0.10 dB worse (allowed 0.14), bandwidth 3.0 MHz lower (allowed 3.4), noise 0.50 uV worse (allowed 1.01), bias start-up 0.050 us slower (allowed 0.097), supply current 0.08 mA more (allowed 0.17), the model's agreement 0.0014 dB worse (allowed 0.029); every other row as good or better | yes |
 
-The residual offset line is missed again. Adding the oscillator and the new comparator changed the
-extracted device list, so every mismatch sample was drawn again, and on the new samples one (ss,
-sample 2) has vp 1.05 mV off when cal falls, from the boost replica's own mismatch, against 0.62 mV
-before; out follows vp by the noise gain. The row's 40 mV is met; the budget line stands in
-`signoff/pending` as unmet, and no attempt on it was made with the oscillator. The budget was missed
-on the first assembled macro (echo gain every corner, noise and residual offset) too. Four changes met it again: vp's slow tail at cold was removed in the precharge (the
+The residual offset line was missed once in this release: with the oscillator and the new
+comparator every mismatch sample was drawn again, and one (ss_1v62_m40C, sample 2) read 18.1 mV,
+with vp 1.05 mV off when cal fell. The precharge's boost now stays on 0.16 to 0.41 us past hold's
+fall (a 10 x 10 um delay gate in place of 10 x 5 um), so it takes up more of the first packets'
+charge, which the comparator parks on vp; the worst is 10.1 mV again. The budget was missed on the
+first assembled macro (echo gain every corner, noise and residual offset) too. Four changes met it
+again: vp's slow tail at cold was removed in the precharge (the
 filter's bypass made a transmission gate, and the boost held 0.09 to 0.23 us past hold's fall), the
 echo gain is read from its 4 MHz component, each half of the OTA's NMOS mirror was degenerated by
 about 20 Ohm, which took the input noise at ss_1v62_m40C, 85 C from 21.4 to 20.5 uV, and a 1.4 pF
@@ -150,18 +151,14 @@ sequencer's flow also needs Yosys, OpenROAD, OpenSTA and the OpenROAD flow scrip
 | `make demo` | runs the echo bench at tt_1v80_27C on the extracted macro and draws `build/demo/echo_tt_1v80_27C.png` |
 
 The other targets, and the run times of the sign-off's benches, are in the design notes
-(`doc/design.md`, "Make targets and run times").
+(bocrx design notes, "Make targets and run times").
 
 ## CI run
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
-On a clean clone of commit bb47ece with an empty HOME on 8 cores (2026-12-22) it took 629 s of wall
-time: 143 tests passed, all eight configurations ended SIGNOFF PASS, and `signoff/pending` was
-empty. The results above are that run's. The commits after it change only documents, plots, the
-plot script with one test, size comments and the pending list, which now names what the later
-releases have not built yet. On a clean clone of commit 3c9b011, the last of them, `.ci/run` took
-662 s of wall time with the same verdicts and 144 tests passed, and `make demo` then drew its plot
-in 45 s (2026-12-22).
+On a clean clone of commit ca14c44 with an empty HOME on 8 cores (2026-12-23) it took 886 s of wall
+time: 166 tests passed, all nine configurations ended SIGNOFF PASS, and `signoff/pending` held only
+what the later releases have not built yet. The results above are that run's.
 
 ## Where the rest lives
 

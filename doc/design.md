@@ -189,17 +189,19 @@ The rows' worst figures are in the README's results, from the CI run it names.
 The precharge settles vp before Calibrate ends. While hold is high a boost replica of 48 times
 the main source drives vp with the main diode's 47 fingers beside it, and a transmission gate
 (a PMOS and a low-threshold NMOS) bypasses the 0.5 MOhm gate filter, so the main source's gate
-reaches the reference diode's voltage within Bias. The boost and the bypass stay on for 0.09 to
-0.23 us after hold falls (hold's fall to hold_late's, in wake runs at the three corners on the
-extracted macro of commit bb47ece), through a delay of a long PMOS into a gate capacitor and an inverter, so
-the charge that the OTA's pair puts on vp when amp_en rises, and the first packets' reaction, are
-taken back before the main diode is left alone. The wake bench prints vp's distance from its final
-value when cal falls (vp_err_cal_mv); the failure notes give the attempts that led there. A longer
-delay leaves the main diode less of Calibrate to remove the replica's own mismatch error.
+reaches the reference diode's voltage within Bias. The boost and the bypass stay on for 0.16 to
+0.41 us after hold falls (hold's fall to the boost's, in the precharge's own bench at the three
+corners on the extracted block of commit ca14c44), through a delay of a long PMOS into a 10 x 10 um
+gate capacitor and an inverter, so the charge that the OTA's pair puts on vp when amp_en rises, and
+the return charge of the first packets, which the comparator parks on vp, are taken back before the
+main diode is left alone. The wake bench prints vp's distance from its final value when cal falls
+(vp_err_cal_mv); the failure notes give the attempts that led there. A longer delay leaves the main
+diode less of Calibrate to remove the replica's own mismatch error, a shorter one more of the first
+packets' charge.
 
 The precharge's own row is taken on a capacitance-only extraction, as every block's is. On one RC
 extraction of an earlier drawing, whose boost current was twice today's, the same row read 0.24 to
-0.34 mV; capacitance-only extraction had once hidden a 31 mV error there (doc/failures.rst).
+0.34 mV; capacitance-only extraction had once hidden a 31 mV error there (Design failures).
 
 The comparator's load resistors are drawn 0.35 um wide and 38.65 um long (the kit
 draws no 0.5 um high-resistance poly). Each packet capacitor is a 2 x 2 um MIM, the kit's smallest,
@@ -345,26 +347,27 @@ are taken at that corner's own temperature, and the wake run has no mismatch sam
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
 `signoff/pending` lists every row, cell and fault that is not met or not built yet.
 
-On a clean clone of commit bb47ece with an empty HOME on 8 cores (2026-12-22), `.ci/run` took 629 s
-of wall time: 143 tests passed, and all eight configurations ended SIGNOFF PASS (bocrx's spec in
-286 s and its three faults in 128 s, as signoff's log gives). The whole-circuit runs on the
+On a clean clone of commit ca14c44 with an empty HOME on 8 cores (2026-12-23), `.ci/run` took 886 s
+of wall time: 166 tests passed, and all nine configurations ended SIGNOFF PASS (bocrx's spec in
+484 s and its four faults in 157 s, as signoff's log gives). The whole-circuit runs on the
 extracted macro logged these analysis times (ngspice's `rusage time`, several runs at a time):
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| wake (3 nominal, 30 mismatch samples, 6 at the ends of the vref range) | 39 | 22.0 to 33.9 | 1,028 |
-| echo | 3 | 36.5 to 38.3 | 113 |
-| echo, the macro's own configuration | 3 | 31.9 to 34.2 | 98 |
-| rewake | 3 | 30.1 to 31.2 | 92 |
-| drift (104.5 us; 85 C on ss and ff, -40 C on tt and ss) | 4 | 26.6 to 32.6 | 117 |
-| step (750 ns, three corners at -40, 27 and 85 C) | 9 | 3.8 to 9.0 | 48 |
+| wake (3 nominal, 30 mismatch samples, 6 at the ends of the vref range) | 39 | 26.6 to 33.7 | 1,138 |
+| wake on the oscillator (3 nominal, 15 mismatch samples; 0.2 ns largest step) | 18 | 65.1 to 95.6 | 1,382 |
+| echo | 3 | 46.3 to 48.1 | 141 |
+| echo, the macro's own configuration | 3 | 41.7 to 42.7 | 126 |
+| rewake | 3 | 31.7 to 34.1 | 99 |
+| drift (104.5 us; 85 C on ss and ff, -40 C on tt and ss) | 4 | 32.0 to 33.6 | 132 |
+| step (750 ns, three corners at -40, 27 and 85 C) | 9 | 4.2 to 12.6 | 57 |
 
 In the CI run of commit 764237b a wake run took 65 to 89 s and the wake runs 2,921 s in all, and
 `.ci/run` 1,030 s of wall time. ngspice lowers trtol from 7 to 1 whenever an XSPICE device is in the
 circuit, here the co-simulated sequencer; the whole-circuit configurations set it back with `set
 xtrtol=7` and `.option klu` in `benches/window.spice`, which about halves their time points. On one wake
 run at ss_1v62_m40C, vp's distance from its final value when cal fell read 0.11 mV this way, 0.12 mV
-at reltol 1e-4 and 0.30 mV with trtol at 1 (doc/failures.rst).
+at reltol 1e-4 and 0.30 mV with trtol at 1 (Design failures).
 
 Each transient has a maximum step, and the bench clock stops low 0.1 us after Calibrate ends, because
 nothing in the front end is clocked in Active and Active holds while start is high. When these changes
