@@ -158,7 +158,10 @@ The other targets, and the run times of the sign-off's benches, are in the desig
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
 On a clean clone of commit ca14c44 with an empty HOME on 8 cores (2026-12-23) it took 886 s of wall
 time: 166 tests passed, all nine configurations ended SIGNOFF PASS, and `signoff/pending` held only
-what the later releases have not built yet. The results above are that run's.
+what the later releases have not built yet. The results above are that run's. Commit c8045ca adds
+documents and moves the layouts' shared column check into the painting procedures, with the same
+GDS; on a clean clone of it `.ci/run` took 819 s with the same verdicts and figures and 166 tests
+passed (2026-12-23). The commit after it changes only documents and the layout plots.
 
 ## Where the rest lives
 
