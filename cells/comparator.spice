@@ -153,6 +153,7 @@ XCdn2 dnmid dnbot sky130_fd_pr__cap_mim_m3_1 w=10 l=4
 XMupk upmid ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdnpk dnmid dnpark vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Park the down node while ph1 and the down plate are high
+* Minimum size: the gate drives only the 0.42 um park device
 XMdq1n dnpark ph1 dqmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdq2n dqmid dnbot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdq1p dnpark ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58

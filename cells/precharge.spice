@@ -73,10 +73,11 @@ XMbsw vbst boost vp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 
 XMclamp vp bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Delay hold's fall
-* The boost stays on for 0.16 to 0.41 us after hold falls (tt, ff 85 C, ss -40 C), so it takes up the
-* charge that the OTA's pair puts on vp as it turns on and the return charge of the first packets of
-* Calibrate, which the comparator parks on vp (together about 5 mV at ss -40 C); the main diode alone
-* returns vp with about 1.5 us there, as each packet that follows vp back returns to vp in turn.
+* The boost stays on after hold falls for 0.16 us at ff 85 C, 0.22 us at tt and 0.41 us at ss -40 C,
+* so it takes up the charge that the OTA's pair puts on vp as it turns on and the return charge of
+* the first packets of Calibrate, which the comparator parks on vp (together about 5 mV at ss -40 C);
+* the main diode alone returns vp with about 1.5 us there, as each packet that follows vp back
+* returns its charge to vp in turn.
 * After the boost the main diode must still remove the replica's own error (2.0 mV sigma at
 * ss -40 C) before cal falls. Over the ten mismatch samples at ss -40 C a 10 um x 10 um gate leaves vp
 * at most 0.95 mV off when cal falls and 0.37 mV on average; 10 um x 3, 5, 8, 13 and 20 um gates

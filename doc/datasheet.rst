@@ -385,21 +385,21 @@ Supply current and energy
 Supply rejection
    Out rejects ripple on vdd by at least 33.6 dB from 0.5 to 10 MHz, both ends included, on the
    extracted macro in Active at every corner and temperature, with the controls driven from the
-   same supply (``benches/psrr.sp``, the CI run of commit bb47ece; project row at least 30 dB):
+   same supply (``benches/psrr.sp``, the CI run of commit c8045ca; project row at least 30 dB):
 
    ============== ===== ======= ========== ======= ======= ======= =======
    Corner         Temp  0.1 MHz 0.5 to 10  1 MHz   4 MHz   10 MHz  50 MHz
                                 MHz, least
    ============== ===== ======= ========== ======= ======= ======= =======
-   tt_1v80_27C    -40 C 24.3 dB 34.1 dB    38.1 dB 38.9 dB 35.6 dB 30.3 dB
-   tt_1v80_27C    27 C  25.2 dB 34.7 dB    38.5 dB 38.7 dB 35.4 dB 30.5 dB
-   tt_1v80_27C    85 C  25.5 dB 35.3 dB    39.9 dB 41.7 dB 38.5 dB 32.1 dB
-   ss_1v62_m40C   -40 C 23.3 dB 34.4 dB    38.0 dB 37.5 dB 34.4 dB 30.2 dB
-   ss_1v62_m40C   27 C  24.5 dB 34.4 dB    38.5 dB 37.6 dB 34.4 dB 30.3 dB
-   ss_1v62_m40C   85 C  25.0 dB 35.5 dB    39.4 dB 38.8 dB 35.5 dB 30.8 dB
-   ff_1v98_85C    -40 C 25.1 dB 33.6 dB    37.6 dB 39.1 dB 35.9 dB 30.5 dB
-   ff_1v98_85C    27 C  25.7 dB 34.2 dB    38.1 dB 39.6 dB 36.4 dB 31.0 dB
-   ff_1v98_85C    85 C  25.8 dB 34.4 dB    39.3 dB 44.3 dB 44.7 dB 36.1 dB
+   tt_1v80_27C    -40 C 24.3 dB 34.0 dB    38.1 dB 38.8 dB 35.5 dB 30.3 dB
+   tt_1v80_27C    27 C  25.2 dB 34.7 dB    38.5 dB 38.6 dB 35.3 dB 30.4 dB
+   tt_1v80_27C    85 C  25.5 dB 35.3 dB    39.8 dB 41.6 dB 38.4 dB 32.0 dB
+   ss_1v62_m40C   -40 C 23.3 dB 34.3 dB    37.9 dB 37.5 dB 34.3 dB 30.2 dB
+   ss_1v62_m40C   27 C  24.5 dB 34.4 dB    38.4 dB 37.6 dB 34.4 dB 30.3 dB
+   ss_1v62_m40C   85 C  25.0 dB 35.4 dB    39.3 dB 38.7 dB 35.4 dB 30.7 dB
+   ff_1v98_85C    -40 C 25.1 dB 33.6 dB    37.5 dB 39.0 dB 35.8 dB 30.4 dB
+   ff_1v98_85C    27 C  25.7 dB 34.1 dB    38.1 dB 39.5 dB 36.3 dB 31.0 dB
+   ff_1v98_85C    85 C  25.8 dB 34.3 dB    39.2 dB 44.4 dB 44.7 dB 36.0 dB
    ============== ===== ======= ========== ======= ======= ======= =======
 
    So 1 mV of supply ripple in the band moves out by at most 21 uV, about 2 uV at the input. Below
@@ -540,7 +540,7 @@ Plots
 -----
 
 The plots come from ``make datasheet-plots SIM_FLAGS="-j 3"`` and ``make echo-plot``, run on the
-circuit of commit bb47ece on 2026-12-22, with every block drawn and the macro extracted. It runs
+circuit of commit ca14c44 on 2026-12-23, with every block drawn and the macro extracted. It runs
 ``signoff sim`` of the ac, noise and supply rejection benches at tt_1v80_27C, ss_1v62_m40C and
 ff_1v98_85C (each at its own temperature) and of the wake bench at tt_1v80_27C without mismatch
 samples, then ``scripts/plot_datasheet.py``.

@@ -175,17 +175,7 @@ foreach net $tracks {
     }
     set y [expr {$y + 0.7}]
 }
-set columns [lsort -real -index 0 $columns]
-for {set i 0} {$i < [llength $columns]} {incr i} {
-    lassign [lindex $columns $i] xa a1 a2 na
-    for {set j [expr {$i + 1}]} {$j < [llength $columns]} {incr j} {
-        lassign [lindex $columns $j] xb b1 b2 nb
-        if {$xb - $xa >= 0.435} break
-        if {$na ne $nb && $b1 < $a2 + 0.4 && $a1 < $b2 + 0.4} {
-            error "columns of $na and $nb at x = $xa and $xb collide"
-        }
-    }
-}
+check_columns $columns
 
 # Take the block's outline from the devices, with the left edge at x = 0
 select top cell

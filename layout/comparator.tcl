@@ -328,17 +328,7 @@ foreach net $tracks {
         lappend columns [list $x [expr {min($y0, $y)}] [expr {max($y0, $y)}] $net]
     }
 }
-set columns [lsort -real -index 0 $columns]
-for {set i 0} {$i < [llength $columns]} {incr i} {
-    lassign [lindex $columns $i] xa a1 a2 na
-    for {set j [expr {$i + 1}]} {$j < [llength $columns]} {incr j} {
-        lassign [lindex $columns $j] xb b1 b2 nb
-        if {$xb - $xa >= 0.435} break
-        if {$na ne $nb && $b1 < $a2 + 0.4 && $a1 < $b2 + 0.4} {
-            error "columns of $na and $nb at x = $xa and $xb collide"
-        }
-    }
-}
+check_columns $columns
 
 # Draw each track and its columns
 set ports {out vref inn vp clk cal hold ibias vdd vss}

@@ -266,7 +266,7 @@ it runs on the six blocks extracted apart. `benches/step.sp` cross-checks it on 
 in Active it puts a 0.1 V step through 0.2 pF into inn, which steps out by about 9.4 mV down and
 back up, reads the overshoot of each step (`benches/meas/overshoot.ctl`) and prints the phase margin
 of the second-order loop that gives the same overshoot. The project row phase_margin_step holds that
-to at least 60 deg at -40, 27 and 85 C. In the CI run of commit bb47ece it read 68.2 deg at
+to at least 60 deg at -40, 27 and 85 C. In the CI run of commit c8045ca it read 68.2 deg at
 ff_1v98_85C, -40 C (2.5 % overshoot), against the loop row's 69.9 deg there; an overshoot under
 0.05 % of the step, the disc's ring through CI, reads as at least 74.3 deg.
 
@@ -341,7 +341,7 @@ packages they import (pytest, matplotlib, numpy).
 | `make linear-range` | runs the echo bench at ss_1v62_m40C with bursts up to 80 mV and writes `doc/linear_range.md` (outside CI) |
 
 The datasheet's four plots and the echo plot were made by `make datasheet-plots SIM_FLAGS="-j 3"`
-and `make echo-plot` on the extracted macro of commit bb47ece on 2026-12-22. Each corner's curves
+and `make echo-plot` on the extracted macro of the circuit of commit ca14c44 on 2026-12-23. Each corner's curves
 are taken at that corner's own temperature, and the wake run has no mismatch samples.
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
