@@ -128,7 +128,7 @@ The residual offset line was missed once in this release: with the oscillator an
 comparator every mismatch sample was drawn again, and one (ss_1v62_m40C, sample 2) read 18.1 mV,
 with vp 1.05 mV off when cal fell. The precharge's boost now stays on 0.16 to 0.41 us past hold's
 fall (a 10 x 10 um delay gate in place of 10 x 5 um), so it takes up more of the first packets'
-charge, which the comparator parks on vp; the worst is 10.1 mV again. The budget was missed on the
+charge, which the comparator parks on vp; the worst is 10.1 mV, within the budget. It was missed on the
 first assembled macro (echo gain every corner, noise and residual offset) too. Four changes met it
 again: vp's slow tail at cold was removed in the precharge (the
 filter's bypass made a transmission gate, and the boost held 0.09 to 0.23 us past hold's fall), the
@@ -158,10 +158,11 @@ The other targets, and the run times of the sign-off's benches, are in the desig
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and its own wall time.
 On a clean clone of commit ca14c44 with an empty HOME on 8 cores (2026-12-23) it took 886 s of wall
 time: 166 tests passed, all nine configurations ended SIGNOFF PASS, and `signoff/pending` held only
-what the later releases have not built yet. The results above are that run's. Commit c8045ca adds
-documents and moves the layouts' shared column check into the painting procedures, with the same
-GDS; on a clean clone of it `.ci/run` took 819 s with the same verdicts and figures and 166 tests
-passed (2026-12-23). The commit after it changes only documents and the layout plots.
+what the later releases have not built yet. The results above are that run's. The commits after it
+add documents and comments, redraw the plots and take the layouts' shared column check from the
+painting procedures, with the same GDS. On a clean clone of commit c40c94c, the last of them but
+this one, `.ci/run` took 812 s of wall time with the same verdicts and figures and 166 tests passed,
+and `make demo` then drew its plot in 47 s (2026-12-23).
 
 ## Where the rest lives
 
