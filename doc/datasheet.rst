@@ -176,7 +176,9 @@ the top's pin of that name.
    * - rst_n
      - in
      - Asynchronous stop, active low. It sets the outputs of Off at once, without a clock, and the
-       sequencer leaves reset on the second rising clock edge after rst_n rises.
+       sequencer leaves reset on the second rising clock edge after rst_n rises. A start that is
+       high at the third rising clock edge after rst_n rises counts as the request already served:
+       the sequencer stays in Off until start has been low and rises again.
    * - start
      - in
      - Window request. It passes two synchroniser flops, so it may change at any time.
@@ -417,9 +419,9 @@ vref range
 
 Transmit pulse
    R_pin is two 5.73 x 34 um high-resistance poly legs in parallel (994 Ohm at tt). Each 0 to 5 V
-   transmit pulse of 125 ns through 50 Ohm drives at most 4.97 mA through it (0.43 mA per um of
-   width in each leg) and dissipates 2.85 to 2.89 nJ in it, from the echo bench's pin voltage and
-   R_pin's typical value, at the three corners.
+   transmit pulse of 125 ns through 2 Ohm with 2 ns edges (the echo bench's transmitter) drives at
+   most 4.97 mA through it (0.43 mA per um of width in each leg) and dissipates 2.85 to 2.89 nJ in
+   it, from the echo bench's pin voltage and R_pin's typical value, at the three corners.
 
 Overload recovery
    An echo beyond the linear input range clamps the pin's negative half-cycles, and the rectified
@@ -474,8 +476,8 @@ Clock
 Starting and stopping
    Use start to open and close windows. Use rst_n when the clock is not running or the front end
    must stop at once. rst_n opens conn and raises hold in the same instant, so it skips the Release
-   step. A start still high when rst_n is released counts as the request already served: the
-   sequencer stays in Off until start has been low and rises again.
+   step. A start that is high at the third rising clock edge after rst_n rises counts as the
+   request already served: the sequencer stays in Off until start has been low and rises again.
 
 Firing the transmitter
    Fire the transmitter only in Off, with conn open and bias_en low. After start falls, wait at least
@@ -497,10 +499,11 @@ Amplifier current against excitation
 
 A quieter amplifier costs current for the whole time it is powered; a stronger echo costs
 excitation energy. Each excitation cycle charges the disc's clamped capacitance C0 to the
-transmit amplitude U, which takes C0 U^2 / 2 from the transmitter's supply. Raising the amplitude
-by a factor k raises the echo by k and costs C0 U^2 (k^2 - 1) / 2 more each cycle. An amplifier
-current Iamp drawn from Vsup for the time Tamp that the amplifier is powered per excitation cycle
-costs Iamp Vsup Tamp. The two break even at
+transmit amplitude U, which stores C0 U^2 / 2 in C0. A driver that charges C0 hard from its supply
+draws twice that, C0 U^2, a cycle, so its break-even current is twice the formula's. Raising the
+amplitude by a factor k raises the echo by k and costs C0 U^2 (k^2 - 1) / 2 more each cycle. An
+amplifier current Iamp drawn from Vsup for the time Tamp that the amplifier is powered per
+excitation cycle costs Iamp Vsup Tamp. The two break even at
 
 .. math::
 

@@ -452,3 +452,9 @@ The landed design with the OTA, the comparator and CI/CF drawn was read netlist 
      - 50 ns conversion with a flag, a CPU table, sar_en low in the specification's benches, codes per
        volt in the datasheet, the tone within out's swing.
      - Not built yet: the conversion-time row and CI's printed time.
+   * - DS-1
+     - Datasheet: transmit figures said 50 Ohm (2 Ohm ran); start counted as served only if high at
+       rst_n's release (the third edge decides); C0 U^2 / 2 called supply energy (C0 U^2).
+     - minor
+     - Statements corrected.
+     - No test: documents only.

@@ -86,7 +86,7 @@ The project's own rows, on the same run:
 | Residual offset with vref at 0.45 vdd | at most 40 mV | 7.2 mV | ss_1v62_m40C | 32.8 mV |
 | Residual offset with vref at 0.55 vdd | at most 40 mV | 5.5 mV | tt_1v80_27C | 34.5 mV |
 | Window 1 us after a transmit pulse | at most 40 mV | 6.4 mV | tt_1v80_27C | 33.6 mV |
-| Pin reached by the transmitter | at least 4.9 V | 4.92 V | ff_1v98_85C | 0.02 V |
+| Pin reached by the 2 Ohm bench transmitter | at least 4.9 V | 4.92 V | ff_1v98_85C | 0.02 V |
 | Core node during transmit | at most 1.98 V | 0.62 mV | ff_1v98_85C | 1.98 V |
 | Model's own gain at 4 MHz | 18.5 to 21.5 dB | 19.88 to 20.08 dB | ff_1v98_85C (low) | 1.38 dB |
 | Enable to settled output on the macro's own oscillator | at most 5 us | 3.48 us | tt_1v80_27C | 1.52 us |

@@ -62,8 +62,9 @@ clk_sel is static: it may change only while rst_n is low, so the clock mux never
 
 The sequencer passes start through two flip-flops, because it comes from the meter's controller with
 no relation to either clock, and releases rst_n two clock edges after it rises; rst_n itself stops the
-front end and the oscillator at once, without a clock. A start still high when rst_n is released
-counts as the request already served.
+front end and the oscillator at once, without a clock. A start that is high at the third rising clock
+edge after rst_n rises counts as the request already served: the sequencer stays in Off until start has
+been low and rises again.
 
 With clk_sel high, osc_en is rst_n and (start or not idle). idle is a flip-flop, cleared by reset,
 that sets in Off once the reset synchroniser has released and start has been seen low, and clears when
