@@ -421,7 +421,8 @@ Transmit pulse
    R_pin is two 5.73 x 34 um high-resistance poly legs in parallel (994 Ohm at tt). Each 0 to 5 V
    transmit pulse of 125 ns through 2 Ohm with 2 ns edges (the echo bench's transmitter) drives at
    most 4.97 mA through it (0.43 mA per um of width in each leg) and dissipates 2.85 to 2.89 nJ in
-   it, from the echo bench's pin voltage and R_pin's typical value, at the three corners.
+   it, from the echo bench's pin voltage and R_pin's typical value, at the three corners (CI run of
+   commit ca14c44).
 
 Overload recovery
    An echo beyond the linear input range clamps the pin's negative half-cycles, and the rectified

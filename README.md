@@ -160,9 +160,9 @@ On a clean clone of commit ca14c44 with an empty HOME on 8 cores (2026-12-23) it
 time: 166 tests passed, all nine configurations ended SIGNOFF PASS, and `signoff/pending` held only
 what the later releases have not built yet. The results above are that run's. The commits after it
 add documents and comments, redraw the plots and take the layouts' shared column check from the
-painting procedures, with the same GDS. On a clean clone of commit c40c94c, the last of them but
-this one, `.ci/run` took 812 s of wall time with the same verdicts and figures and 166 tests passed,
-and `make demo` then drew its plot in 47 s (2026-12-23).
+painting procedures, with the same GDS. On a clean clone of commit 1b45ca1, the last of them but
+this one, `.ci/run` took 881 s of wall time with the same verdicts and figures and 166 tests passed,
+and `make demo` then drew its plot in 51 s (2026-12-23).
 
 ## Where the rest lives
 
